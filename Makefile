@@ -41,9 +41,10 @@ loop-behavioural:
 	benches/behavioural/run.sh $(abspath $(BUILD))/behavioural
 
 # CLOSED LOOP AT THE TYPICAL CORNER WITH ITS PLOT
-lock: meas logic
+LOOP_TT := $(BUILD)/signoff/rinft.sim.loop/spec/loop/tt
+lock:
 	signoff sim $(CONFIG) loop --corner tt
-	python3 doc/plot_lock.py $(BUILD)/signoff/rinft.sim.loop/spec/loop/tt doc/lock_tt.png
+	python3 doc/plot_lock.py $(LOOP_TT)/build/meas/rinft_meas $(LOOP_TT)/closed/loop_wave.txt doc/lock_tt.png
 
 clean:
 	rm -rf $(BUILD)

@@ -11,10 +11,11 @@ div bench: prescaler, counter, converters and edge selector at every division ra
 .csparam fast_ring={fast_ring}
 
 * SCHEDULE
-* The supplies ramp up in 0.2 ns and the counter starts at release. The first select pulse
-* comes N - 1 to N + 9 periods later, as the prescaler runs free while the counter is held. inject stays low through the first reference cycle, so
-* that pulse must not appear, and arm drops half way through the second.
-.param ramp=0.2n release=0.5n
+* The supplies ramp up in 1 ns and the counter starts at release. The prescaler runs free
+* while the counter is held, so the first select pulse comes N - 1 to N + 9 periods later.
+* inject stays low through that first reference cycle, so its pulse must not appear, and arm
+* drops half way through the second.
+.param ramp=1n release=1.3n
 .param inject_on={release + (1.5*ratio + 3)*period}
 .param arm_off={release + (2.5*ratio + 3)*period}
 .csparam release={release}
@@ -23,7 +24,7 @@ div bench: prescaler, counter, converters and edge selector at every division ra
 * A latch has no single operating point, so the run starts from zero with uic and the
 * supplies ramp up. Every other level hangs from its supply and follows the ramp. The 1 Gohm
 * shunts give the solver a path at the follower emitters while the supplies are still low.
-.option rshunt=1e9 trtol=1
+.option rshunt=1e9
 vcc vcc 0 pwl(0 0 {ramp} {vcc})
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vcollector collector vcc -0.9
@@ -47,8 +48,8 @@ bib_tap 0 ib_tap i={ib_nominal}*(temper+273.15)/300.15
 
 * RING OUTPUT
 * The mux output node is driven through the 200 ohm of the ring load and tapped by a copy of
-* the ring's own follower, so the tap carries its real delay and load. e(k) is the crossing of
-* the output node.
+* the ring's own follower, so the tap carries its real delay and load. e(k) is a rising
+* crossing of the output node, and the mux ring input switches one td before it.
 vring_p ring_p vcc pulse(-0.3 0 {period/2} 25p 25p {period/2-25p} {period})
 vring_n ring_n vcc pulse(0 -0.3 {period/2} 25p 25p {period/2-25p} {period})
 rring_p ring_p out_p 200
@@ -89,11 +90,11 @@ xcounter q_cmos load m s0 s1 s2 mode last last_five vdd 0 counter
 xmode_conv mode mode_p mode_n ib_mode vcc vdd 0 cmos2cml
 xlast_conv last last_p last_n ib_last vcc vdd 0 cmos2cml
 xarm_conv arm arm_p arm_n ib_arm vcc vdd 0 cmos2cml
-xinject_conv inject inj_p inj_n ib_inject vcc vdd 0 cmos2cml
+xinject_conv inject inject_p inject_n ib_inject vcc vdd 0 cmos2cml
 
 * EDGE SELECTOR
 xedge last_p last_n vcc five_n q_p q_n tap_p tap_n phase_high phase_low phase_high phase_low
-+ phase_high phase_low arm_p arm_n inj_p inj_n sel_p sel_n e1_p e1_n e2_p e2_n ib_edge vcc 0
++ phase_high phase_low arm_p arm_n inject_p inject_n sel_p sel_n e1_p e1_n e2_p e2_n ib_edge vcc 0
 + edge_sel
 
 * LOADS
@@ -113,6 +114,8 @@ xe2_follow_p vcc e2_p e2_level_p 0 npn13G2 Nx=1
 xe2_follow_n vcc e2_n e2_level_n 0 npn13G2 Nx=1
 xe2_divider_p e2_level_p 0 0 rppd w=1u l=35u b=0
 xe2_divider_n e2_level_n 0 0 rppd w=1u l=35u b=0
+
+* WIRE ESTIMATES
 cw_sel_p sel_p 0 6f
 cw_sel_n sel_n 0 6f
 cw_tap_p tap_p 0 10f
@@ -152,7 +155,8 @@ foreach top 0 1
     end
     let n = $ratio
     let t_stop = release + (3*n + 12)/f
-    let t_step = 0.04/f
+    * 50 steps a period; with fewer the solver stalls now and then on a saturated latch.
+    let t_step = 0.02/f
     tran $&t_step $&t_stop uic
     let cases = cases + 1
 
@@ -252,20 +256,37 @@ foreach top 0 1
     end
 
     * LARGEST VCE
-    * A collector that hangs from a load is taken at vcc, which it reaches when its side is off.
+    * A collector on a load resistor is taken at vcc, which it reaches when its side is off.
+    let settled = time gt t_inject
     let vce = 0*time
-    foreach latch xfinal_master xfinal xshift1_master xshift1 xshift2_master xshift2 xe1_master xe1 xe2_master xe2
-      let d = v(vcc) - v(xedge.{$latch}.track)
+    foreach latch xedge.xfinal_master xedge.xfinal xedge.xshift1_master xedge.xshift1 xedge.xshift2_master xedge.xshift2 xedge.xe1_master xedge.xe1 xedge.xe2_master xedge.xe2
+      let d = v(vcc) - v({$latch}.track)
       let vce = 0.5*(vce + d + abs(vce - d))
-      let d = v(vcc) - v(xedge.{$latch}.hold)
+      let d = v(vcc) - v({$latch}.hold)
       let vce = 0.5*(vce + d + abs(vce - d))
-      let d = v(xedge.{$latch}.track) - v(xedge.{$latch}.tail)
+      let d = v({$latch}.track) - v({$latch}.tail)
       let vce = 0.5*(vce + d + abs(vce - d))
-      let d = v(xedge.{$latch}.hold) - v(xedge.{$latch}.tail)
+      let d = v({$latch}.hold) - v({$latch}.tail)
       let vce = 0.5*(vce + d + abs(vce - d))
     end
-    foreach node xedge.q_shifted_p xedge.q_shifted_n sel_p sel_n xedge.arm_shifted_p xedge.arm_shifted_n xq_conv.level_p xq_conv.level_n xedge.pulse_tail xedge.pick_final xedge.pick_shift xmode_conv.emitter_p xmode_conv.emitter_n xlast_conv.emitter_p xlast_conv.emitter_n xarm_conv.emitter_p xarm_conv.emitter_n xinject_conv.emitter_p xinject_conv.emitter_n
+    foreach latch master1 slave1 master2 slave2 master3 slave3
+      let d = v(vcc) - v(xpresc.{$latch}_track)
+      let vce = 0.5*(vce + d + abs(vce - d))
+      let d = v(vcc) - v(xpresc.{$latch}_hold)
+      let vce = 0.5*(vce + d + abs(vce - d))
+      let d = v(xpresc.{$latch}_track) - v(xpresc.{$latch}_tail)
+      let vce = 0.5*(vce + d + abs(vce - d))
+      let d = v(xpresc.{$latch}_hold) - v(xpresc.{$latch}_tail)
+      let vce = 0.5*(vce + d + abs(vce - d))
+    end
+    foreach node xedge.q_shifted_p xedge.q_shifted_n sel_p sel_n xedge.arm_shifted_p xedge.arm_shifted_n xq_conv.level_p xq_conv.level_n xedge.pulse_tail xedge.pick_final xedge.pick_shift
       let d = v(vcc) - v($node)
+      let vce = 0.5*(vce + d + abs(vce - d))
+    end
+    foreach conv mode last arm inject
+      let d = v({$conv}_p) - v(x{$conv}_conv.emitter_p)
+      let vce = 0.5*(vce + d + abs(vce - d))
+      let d = v({$conv}_n) - v(x{$conv}_conv.emitter_n)
       let vce = 0.5*(vce + d + abs(vce - d))
     end
     let high = 0.5*(v(xedge.clock_p) + v(xedge.clock_n) + abs(v(xedge.clock_p) - v(xedge.clock_n)))
@@ -274,7 +295,6 @@ foreach top 0 1
     let high = 0.5*(v(xedge.pick_final) + v(xedge.pick_shift) + abs(v(xedge.pick_final) - v(xedge.pick_shift)))
     let d = high - v(xedge.pick_tail)
     let vce = 0.5*(vce + d + abs(vce - d))
-    let settled = time gt t_inject
     let vce = vecmax(vce*settled)
     let vce_max_v = (vce gt vce_max_v) ? vce : vce_max_v
 
@@ -295,8 +315,20 @@ let sel_start_max_td = start_high
 let sel_end_min_td = finish_low
 let sel_end_max_td = finish_high
 let sel_margin_td = margin_td
-print cases pulses wrong_counts misplaced wrong_edges
-print fast_ring_ghz count_errors sel_start_min_td sel_start_max_td sel_end_min_td sel_end_max_td sel_margin_td vce_max_v mos_max_v
+echo cases = $&cases
+echo pulses = $&pulses
+echo wrong_counts = $&wrong_counts
+echo misplaced = $&misplaced
+echo wrong_edges = $&wrong_edges
+echo fast_ring_ghz = $&fast_ring_ghz
+echo count_errors = $&count_errors
+echo sel_start_min_td = $&sel_start_min_td
+echo sel_start_max_td = $&sel_start_max_td
+echo sel_end_min_td = $&sel_end_min_td
+echo sel_end_max_td = $&sel_end_max_td
+echo sel_margin_td = $&sel_margin_td
+echo vce_max_v = $&vce_max_v
+echo mos_max_v = $&mos_max_v
 .endc
 
 .end

@@ -130,8 +130,8 @@ cwfixed fixed_out vss 5f ; wire estimate
 xbbpd line_out fixed_out ref clk_ctl early vdd vss bbpd
 
 * LOGIC INPUT LOAD
-xload_n early_load early vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xload_p early_load early vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xload_n early_load early vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; a standard-cell flop input
+xload_p early_load early vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; a standard-cell flop input
 cwearly early vss 5f ; wire estimate
 
 .control
@@ -149,7 +149,7 @@ setplot const
 let half = supply/2
 let cml_low = cml_high - 0.3
 
-* E2 EDGE, AS IN THE SOURCE DEFINITIONS
+* TIMES OF THE SOURCES ABOVE
 let t_e1 = 1.03e-9
 let edge = 25e-12
 let width = 0.9e-9
@@ -238,12 +238,20 @@ let tries = 0
 let guess = 0
 let tested = 0
 let threshold = 0
-let low_threshold = 0
 let raw_coarse = 0
 let raw_fine = 0
 let best = 0
 let index = 0
-let step_delay = vector(5)
+let step_delay = vector(11)
+let step_coarse = vector(11)
+let step_fine = vector(11)
+let step_coarse[1] = 15
+let step_coarse[2] = 15
+let step_coarse[3] = 15
+let step_coarse[4] = 15
+let step_fine[2] = 1
+let step_fine[3] = 30
+let step_fine[4] = 31
 let early_bit = 0
 let skew = 0
 let level = 0
@@ -290,11 +298,11 @@ while phase < 10
   let m_ta = -1
   let m_tb = -1
   let m_hold = -1
-  let m_decision = -1
-  let m_early = -1
-  let m_before = -1
-  let m_low_p = -1
-  let m_low_n = -1
+  let m_decision = -10
+  let m_early = -10
+  let m_before = -10
+  let m_low_p = -10
+  let m_low_n = -10
 
   * A delay alone needs neither the detector nor the long time step.
   if phase = 8
@@ -317,8 +325,12 @@ while phase < 10
     meas tran m_low_n min v(xbbpd.sense_n) from=1n to=$&t_check
 
     * CHECKS
-    if (m_ta < 0) | (m_tb < 0) | (m_hold < 0) | (m_early < 0)
+    if (m_ta < 0) | (m_tb < 0) | (m_hold < 0)
       echo "tic: missing edge at coarse $&set_coarse fine $&set_fine"
+      let failures = failures + 1
+    end
+    if (m_decision < -5) | (m_before < -5) | (m_early < -5) | (m_low_p < -5) | (m_low_n < -5)
+      echo "tic: missing measurement at coarse $&set_coarse fine $&set_fine"
       let failures = failures + 1
     end
     let early_bit = 0
@@ -349,6 +361,7 @@ while phase < 10
       let m_cross = -1
       meas tran m_cross when v(early)=$&half cross=1 td=$&t_check
       if m_cross < 0
+        echo "tic: no edge on early after the hold edge"
         let failures = failures + 1
       else
         if m_cross - m_hold > decision_delay
@@ -429,6 +442,11 @@ while phase < 10
         let high_skew = last_skew
       end
 
+      let step_coarse[2*k + 5] = set_coarse
+      let step_coarse[2*k + 6] = set_coarse
+      let step_fine[2*k + 5] = low_code
+      let step_fine[2*k + 6] = high_code
+
       * The stored code gave early at zero delta, so the flip lies within one step below.
       let phase = 4
       let set_fine = low_code
@@ -490,7 +508,6 @@ while phase < 10
         end
         let offset = low_skew + threshold
         let offset_guess = offset
-        let low_threshold = threshold
         let set_fine = high_code
         let delta_low = offset - high_skew - 0.1e-12
         let delta_high = offset - high_skew + 0.1e-12
@@ -499,9 +516,6 @@ while phase < 10
       if phase = 5
         if abs(threshold) > error
           let error = abs(threshold)
-        end
-        if threshold - low_threshold > step
-          let step = threshold - low_threshold
         end
         let best = 1
         let index = 0
@@ -550,29 +564,23 @@ while phase < 10
     let delta_high = offset - skew + 0.3e-12
   else
 
-  * FINE STEPS AT THE HEAVIEST TAP LOAD
+  * FINE STEPS
+  * Both ends of the fine range at the heaviest tap load, and the two codes of every dither.
   if phase = 8
-    if index = 0
-      let range_low = set_interval + m_ta - m_tb
-    else
-      let step_delay[index] = m_ta
-    end
-    if index = 4
-      let range_high = set_interval + m_ta - m_tb
-    end
+    let step_delay[index] = m_ta - m_tb
     let index = index + 1
-    if index < 5
-      let set_coarse = 15
-      let set_fine = index - 1
-      if set_fine >= 2
-        let set_fine = set_fine + 28
-      end
+    if index < 11
+      let set_coarse = step_coarse[index]
+      let set_fine = step_fine[index]
     else
-      if step_delay[2] - step_delay[1] > step
-        let step = step_delay[2] - step_delay[1]
-      end
-      if step_delay[4] - step_delay[3] > step
-        let step = step_delay[4] - step_delay[3]
+      let range_low = set_interval + step_delay[0]
+      let range_high = set_interval + step_delay[4]
+      let index = 1
+      while index < 11
+        if step_delay[index+1] - step_delay[index] > step
+          let step = step_delay[index+1] - step_delay[index]
+        end
+        let index = index + 2
       end
       let phase = 10
     end

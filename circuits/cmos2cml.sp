@@ -19,7 +19,7 @@ xbottom reference vss vss rppd w=0.5u l=34u b=0 ; 17.8 kohm, reference at 0.34 o
 * SWITCH PAIR
 xdiode ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 25 uA/um, 0.56 V at 50 uA
 xtail tail ibias vss vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; four times ibias, 0.2 mA
-xswitch emitter_n in tail vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; takes the tail 0.2 V above the reference
+xswitch emitter_n in tail vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; takes the tail once in passes the reference
 xreference emitter_p reference tail vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; twice the switch, keeps the tail above 0.1 V
 
 .ends cmos2cml

@@ -5,7 +5,7 @@ xload_p vcc out_p vss rppd w=0.5u l={lload} b=0      $ lload sets 0.3 V of swing
 xload_n vcc out_n vss rppd w=0.5u l={lload} b=0      $ same as xload_p
 
 * DATA, HOLD AND CLOCK PAIRS
-xdata_p out_n data_p track vss npn13G2 Nx=1          $ smallest emitter, 0.1 to 0.3 mA gives fT 96 to 198 GHz (tables/npn_ic.csv)
+xdata_p out_n data_p track vss npn13G2 Nx=1          $ smallest emitter, 0.1 to 0.4 mA gives fT 96 to 220 GHz (tables/npn_ic.csv)
 xdata_n out_p data_n track vss npn13G2 Nx=1          $ same as xdata_p
 xhold_p out_n out_p hold vss npn13G2 Nx=1            $ same as xdata_p
 xhold_n out_p out_n hold vss npn13G2 Nx=1            $ same as xdata_p
@@ -23,9 +23,10 @@ cw_n out_n vss 3f                                    $ wire estimate
 .subckt edge_sel last_p last_n five_p five_n q_p q_n ck_p ck_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n
 + arm_p arm_n inj_p inj_n sel_p sel_n e1_p e1_n e2_p e2_n ibias vcc vss
 
-* The count starts from the prescaler edge that opens a reference cycle, so the modulus of the
-* final prescaler cycle never enters it and five_p/n stay unconnected. The select flop runs on
-* ck itself, which leaves ph1 to ph3 unconnected as well.
+* The count starts from the prescaler edge that opens a reference cycle, and e(N) is the second
+* output edge after it. The modulus of the final prescaler cycle never enters the count, so
+* five_p/n stay unconnected. The select flop runs on ck itself, which leaves ph1 to ph3
+* unconnected as well.
 
 * BIAS
 xbias ibias ibias vss vss sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ 17 uA/um, gm/ID 8 and port near 0.5 V (tables/nmos_gmid.csv)
@@ -35,7 +36,7 @@ xbias ibias ibias vss vss sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.6
 * followers and track VBE as the ring taps do.
 xbuffer_p clock_n ck_p buffer_tail vss npn13G2 Nx=1                                             $ one pair on the ring tap instead of six
 xbuffer_n clock_p ck_n buffer_tail vss npn13G2 Nx=1                                             $ same as xbuffer_p
-xbuffer_tail buffer_tail ibias vss vss sg13_lv_nmos w=21u l=0.5u ng=7 as=7.14p ad=7.14p ps=46.8u pd=46.8u   $ 0.38 mA, edges of 30 ps into six clock pairs
+xbuffer_tail buffer_tail ibias vss vss sg13_lv_nmos w=21u l=0.5u ng=7 as=7.14p ad=7.14p ps=46.8u pd=46.8u   $ 0.38 mA, its 790 ohm loads drive six clock pairs
 xshift vcc vcc shift vss npn13G2 Nx=1                                                           $ diode at 0.38 mA, VBE 0.84 V (tables/npn_ic.csv)
 xclock_load_p shift clock_p vss rppd w=0.5u l=1.28u b=0                                         $ 790 ohm, 0.3 V at 0.38 mA
 xclock_load_n shift clock_n vss rppd w=0.5u l=1.28u b=0                                         $ same as xclock_load_p
@@ -54,13 +55,6 @@ xq_sink_n q_shifted_n vss vss rppd w=0.5u l=46u b=0                             
 xfinal_master last_p last_n q_shifted_n q_shifted_p final_master_p final_master_n ibias vcc vss edge_sel_latch lload=5.63u wtail=6u ngtail=2   $ 0.1 mA, 3 kohm, a whole prescaler cycle of setup
 xfinal final_master_p final_master_n q_shifted_p q_shifted_n final_p final_n ibias vcc vss edge_sel_latch lload=5.63u wtail=6u ngtail=2         $ 0.1 mA, 3 kohm, lands mid-period for the chain
 
-* SELECT THRESHOLD
-* The midpoint of the final flag sits half a swing below vcc and scales with the bias as every
-* swing does. The capacitor holds it against the kick of the select gate's own tail.
-xthreshold_p final_p threshold vss rppd w=0.5u l=197u b=0                                      $ 100 kohm, 1.5 uA from the flag
-xthreshold_n final_n threshold vss rppd w=0.5u l=197u b=0                                      $ same as xthreshold_p
-xhold_threshold vcc threshold cap_cmim w=8u l=8u                                                $ 96 fF, a 1.5 fC kick moves it 15 mV
-
 * SHIFT CHAIN
 xshift1_master final_n final_p clock_n clock_p shift1_master_p shift1_master_n ibias vcc vss edge_sel_latch lload=2.68u wtail=12u ngtail=4   $ 0.2 mA, 1.5 kohm
 xshift1 shift1_master_p shift1_master_n clock_p clock_n shift1_p shift1_n ibias vcc vss edge_sel_latch lload=2.68u wtail=12u ngtail=4         $ 0.2 mA, 1.5 kohm, a stiff drive keeps the select latches fast
@@ -70,6 +64,12 @@ xshift2 shift2_master_p shift2_master_n ck_p ck_n shift2_p shift2_n ibias vcc vs
 * SELECT PULSE
 * The master of shift2 rises half a period before the slave, and the gate passes the master
 * until the slave follows, so the pulse lasts half a period whatever the latch delay.
+* The gate compares single-ended inputs with the midpoint of shift2, which sits half a swing
+* below vcc whatever the bias does. The capacitor holds it through the kick of the gate's
+* own tail.
+xthreshold_p shift2_p threshold vss rppd w=0.5u l=59u b=0                                       $ 30 kohm, 5 uA from the slave
+xthreshold_n shift2_n threshold vss rppd w=0.5u l=59u b=0                                       $ same as xthreshold_p
+xhold_threshold vcc threshold cap_cmim w=8u l=8u                                                $ 96 fF, a 1.5 fC kick moves it 15 mV
 xpulse_open pulse_p shift2_master_n pulse_tail vss npn13G2 Nx=1                                $ 0.4 mA, fT 220 GHz
 xpulse_close pulse_p shift2_p pulse_tail vss npn13G2 Nx=1                                      $ same as xpulse_open
 xpulse_inject pulse_p inj_n pulse_tail vss npn13G2 Nx=1                                        $ same as xpulse_open

@@ -19,7 +19,7 @@ xq7 out_n out_p e7 vss npn13G2 Nx=1                  $ 0.08 to 0.65 mA, smallest
 xq8 out_p out_n e8 vss npn13G2 Nx=1                  $ same as xq7
 xrdegen7 e7 t2 vss rppd w=1u l=0.7u b=0              $ 250 ohm, keeps the period nearly linear in icc
 xrdegen8 e8 t2 vss rppd w=1u l=0.7u b=0              $ same as xrdegen7
-xq9 t2 t2 s2 vss npn13G2 Nx=1                        $ one VBE of level shift, as the select pair gives the other tail
+xq9 t2 t2 s2 vss npn13G2 Nx=1                        $ smallest device, one VBE of shift as the select pair gives the other tail
 
 * TUNING MIRRORS
 xmdp_diode idp idp vss vss sg13_lv_nmos w=7.5u l=0.5u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u      $ 19 uA/um, gm/ID 7.7 at 142.5 uA (tables/nmos_gmid.csv)

@@ -18,8 +18,8 @@ xrdegen4 e4 t2 vss rppd w=1u l=0.7u b=0              $ same as xrdegen3
 * A diode-connected npn under each pair drops its tail one VBE, the same stack as the select pair
 * of the multiplexer, so the tail nMOS drains stay under 1.32 V. Cascodes whose bases cross onto
 * the other pair's emitter node would save the bias but form a loop that oscillates near 37 GHz.
-xq5 t1 t1 s1 vss npn13G2 Nx=1                        $ carries the input pair tail
-xq6 t2 t2 s2 vss npn13G2 Nx=1                        $ carries the cross-coupled tail
+xq5 t1 t1 s1 vss npn13G2 Nx=1                        $ up to 1.43 mA, same device as xq1
+xq6 t2 t2 s2 vss npn13G2 Nx=1                        $ up to 0.65 mA, smallest device
 
 * TUNING MIRRORS
 xmdp_diode idp idp vss vss sg13_lv_nmos w=7.5u l=0.5u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u      $ 19 uA/um, gm/ID 7.7 at 142.5 uA (tables/nmos_gmid.csv)

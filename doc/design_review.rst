@@ -46,14 +46,19 @@ is missed; *risk* means a row can be missed at some corner, temperature or contr
      - ``last`` crossed about one ring period of CMOS path, so retiming by ring phases alone
        picked a different ring edge as e(N) where that delay crossed a period.
      - blocks
-     - ``last`` comes one prescaler cycle early, is latched on the prescaler edge that opens
-       the final cycle, and a CML chain clocked by the output counts to e(N).
+     - ``last`` comes from the counter during the second-last prescaler cycle, which gives the
+       CMOS path a whole prescaler cycle of setup, and is latched on the prescaler edge. A CML
+       chain clocked by the output then counts from the prescaler edge that opens the next
+       reference cycle; e(N) is the second output edge after it.
      - ``div`` bench, row ``divider_count`` at N = 14 to 18 and every corner.
    * - R4
      - At N = 15 every prescaler cycle divides by five, and a fixed count of four put the
        pulse on e(14).
      - blocks
-     - ``counter`` drives ``last_five`` and ``edge_sel`` counts five periods.
+     - ``edge_sel`` counts from the prescaler edge that opens a reference cycle, not from the
+       start of the final cycle, so the modulus of the final cycle never enters the count and
+       N = 15 needs no special case. ``counter`` still drives ``last_five``; ``edge_sel`` does not
+       use it.
      - ``div`` bench at N = 15 (``divider_count``).
    * - R5
      - One bank code could not hold the target over temperature with a mid-code binary search

@@ -98,7 +98,61 @@ def header_lines(args):
             f".temp {temp}", f".param vdd={vdd}", f".param vcc={vcc}"]
 
 
+def omitted_cells(args, names):
+    """Empty stand-ins for cells left out of an open-loop run; bias inputs sink their current."""
+    text = []
+    files = [args.netlist] if args.netlist else [ROOT / "circuits" / f"{cell}.sp" for cell in names]
+    for line in npn_subckt_headers(files):
+        words = line.split()
+        if words[1].lower() in names:
+            ports = [word for word in words[2:] if "=" not in word]
+            text.append(card([".subckt", words[1]] + ports))
+            for port in ports:
+                if port == "ibias":
+                    text.append("vsink ibias vss 0.6")
+                if port == "sel_p":
+                    text.append("* the select pair held at the level that passes the ring")
+                    text.append("vsel_p sel_p vss {vcc-1.2}")
+                    text.append("vsel_n sel_n vss {vcc-0.9}")
+            text.append(f".ends {words[1]}")
+    return text
+
+
+def without_subckts(text, names):
+    kept, skipping = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() in names:
+            skipping = True
+        if not skipping:
+            kept.append(line)
+        if skipping and words[:1] and words[0].lower().startswith(".ends"):
+            skipping = False
+    return "\n".join(kept) + "\n"
+
+
+def npn_subckt_headers(files):
+    lines = []
+    for path in files:
+        for raw in pathlib.Path(path).read_text().splitlines():
+            line = raw.split("$")[0].rstrip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+    return [line for line in lines if line.lower().startswith(".subckt ")]
+
+
 def cell_lines(args):
+    if args.omit:
+        kept = argparse.Namespace(**vars(args))
+        kept.omit = []
+        if args.netlist:
+            filtered = pathlib.Path(args.out).with_name("cells_kept.spice")
+            filtered.write_text(without_subckts(pathlib.Path(args.netlist).read_text(), set(args.omit)))
+            return [f".include {filtered}"] + omitted_cells(args, set(args.omit))
+        lines = [line for line in cell_lines(kept) if not any(line.endswith(f"/{cell}.sp") for cell in args.omit)]
+        return lines + omitted_cells(args, set(args.omit))
     if args.netlist:
         return [f".include {args.netlist}"]
     behavioural = set(args.behavioural.split(",")) if args.behavioural else set()
@@ -217,7 +271,7 @@ def deck(args):
             text.append("  let vce_max_v = vce_one")
             text.append("end")
         text.append('echo "vce_max_v = $&vce_max_v"')
-    text.append("rusage totaltime")
+    text.append("rusage all")
     text.append(".endc")
     text.append(".end")
     return "\n".join(text) + "\n"
@@ -239,7 +293,7 @@ def main():
                         help="an .ic line that starts the ring; may be given more than once")
     parser.add_argument("--power-from-ns", type=float)
     parser.add_argument("--out", required=True)
-    parser.set_defaults(start=None, hold_ns=1.0, hints=[])
+    parser.set_defaults(start=None, hold_ns=1.0, hints=[], omit=[])
     args = parser.parse_args()
     pathlib.Path(args.out).write_text(deck(args))
 

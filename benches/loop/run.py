@@ -54,14 +54,19 @@ def cell_files(args):
     return files + [ROOT / "circuits" / "ring.sp", ROOT / "circuits" / "rinft.sp"]
 
 
+OPEN_LOOP_OMIT = ["presc45", "counter", "edge_sel", "dcdl", "bbpd", "div2"]
+
+
 def make_deck(args, folder, stop_ns, start, closed=False):
+    omit = [] if closed else OPEN_LOOP_OMIT
     options = argparse.Namespace(
-        start=start, hold_ns=1.0, hints=args.hints,
+        omit=omit, start=start, hold_ns=1.0,
+        hints=operating_hints(args, start, folder) if closed else [],
         npn=loop_deck.npn_devices(cell_files(args)) if closed else [],
         power_from_ns=stop_ns - 80.0 if closed else None,
         corner=args.corner, header=args.header, netlist=args.netlist,
         behavioural=args.behavioural, ring_level=str(ROOT / "circuits" / "ring.sp"),
-        logic=str(args.logic_inc), stop_ns=stop_ns, step_ps=args.step_ps, reset_ns=4.0,
+        logic=str(args.logic_inc), stop_ns=stop_ns, step_ps=args.step_ps, reset_ns=1.5,
         kick=[".ic v(xtop.xring.n1_p)={vcc} v(xtop.xring.n1_n)={vcc-0.3}"], out=str(folder / "loop.cir"))
     (folder / "loop.cir").write_text(loop_deck.deck(options))
 
@@ -153,7 +158,7 @@ def solve(folder, deck):
     return print_all(folder)
 
 
-def operating_hints(args, start):
+def operating_hints(args, start, base):
     transistor = [cell for cell in TIMING_CELLS if cell not in (args.behavioural or "").split(",")]
     if not transistor:
         return []
@@ -161,11 +166,12 @@ def operating_hints(args, start):
     # Whole deck with behavioural timing cells
     saved = args.behavioural
     args.behavioural = ",".join(filter(None, [saved] + transistor))
-    folder = args.dir / "hint_deck"
+    folder = base / "hint_deck"
     options = argparse.Namespace(
         corner=args.corner, header=args.header, netlist=None, behavioural=args.behavioural,
         ring_level=str(ROOT / "circuits" / "ring.sp"), logic=str(args.logic_inc), stop_ns=1.0,
-        step_ps=args.step_ps, reset_ns=4.0, kick=[], out="", npn=[], power_from_ns=None,
+        step_ps=args.step_ps, reset_ns=4.0, kick=[], out=str(folder / "op.cir"), npn=[], power_from_ns=None,
+        omit=[],
         start=start, hold_ns=1.0e6, hints=[])
     text = loop_deck.deck(options)
     text = re.sub(r"\.tran .*", "", text)
@@ -206,7 +212,7 @@ def operating_hints(args, start):
                 nodes.append(f"{port}_node")
         deck += ["vvcc vcc_rail 0 {vcc}", "vvdd vdd_rail 0 {vdd}", loop_deck.card(["xcell"] + nodes + [cell])]
         deck += [".control", "op", "print all > op_values.txt", ".endc", ".end"]
-        alone = solve(args.dir / f"hint_{cell}", "\n".join(deck) + "\n")
+        alone = solve(base / f"hint_{cell}", "\n".join(deck) + "\n")
         if alone is None:
             raise BenchError(f"the operating point of {cell} alone failed")
         hints += [f"v(xtop.{instance}.{name[6:]})={value:.4f}" for name, value in alone.items()
@@ -258,8 +264,9 @@ def find_presets(args):
     medium = reverse_code + START_STEPS
     if not 0 <= medium <= 127:
         raise BenchError(f"medium code {medium} out of range at band {band}")
+    start_period = open_loop_period(args, band, medium, fine)
     log(f"presets band {band} medium {medium} fine {fine}")
-    return band, medium, fine, slope
+    return band, medium, fine, slope, REFERENCE_PS - N * start_period
 
 
 # CLOSED LOOP
@@ -271,6 +278,7 @@ def main():
     parser.add_argument("--behavioural", default="")
     parser.add_argument("--step-ps", type=float, default=6.25)
     parser.add_argument("--stop-ns", type=float, default=420.0)
+    parser.add_argument("--presets", help="band,medium,fine: skip the open-loop search (while designing)")
     args = parser.parse_args()
     if not args.dir:
         raise BenchError("give --dir or run under signoff")
@@ -290,9 +298,13 @@ def main():
     args.meas = build / "meas" / "rinft_meas"
 
     # PRESETS
-    args.hints = operating_hints(args, start_codes(3, 64, 32))
-    band, medium, fine, slope = find_presets(args)
+    if args.presets:
+        band, medium, fine = (int(word) for word in args.presets.split(","))
+        slope, start_error = float("nan"), float("nan")
+    else:
+        band, medium, fine, slope, start_error = find_presets(args)
     print(f"medium_step_ps = {slope:.3f}")
+    print(f"start_t1t0_ps = {abs(start_error):.2f}")
 
     # LOOP
     folder = args.dir / "closed"
@@ -310,13 +322,6 @@ def main():
         if not match:
             raise BenchError(f"ngspice printed no {name}")
         print(f"{name} = {float(match.group(1)):.3f}")
-    # The ring runs free at the start codes until injection begins near 14 ns
-    start, message = run_meas(args, "period", "--wave", str(folder / "loop_wave.txt"), "--signal", "out",
-                              "--from", "8n", "--to", "13n")
-    if "period_ps" not in start:
-        raise BenchError("no free-running period before injection: " + message)
-    print(f"start_t1t0_ps = {abs(REFERENCE_PS - N * start['period_ps']):.2f}")
-
     figures, message = run_meas(args, "loop", "--wave", str(folder / "loop_wave.txt"), "--n", str(N),
                                 "--window", str(WINDOW), "--from", "150n")
     if message:

@@ -26,8 +26,8 @@ the period.
   and its nMOS sink drops 0.75 V, so the sink stays under 1.32 V at 2.625 V and 125 C.
 
 The multiplexer has the ring pair and the reference pair on the loads, with the select pair
-below them (`sel_p` high passes the reference). Its tail nMOS sits at `vcc` minus two VBE,
-the same as in the other stages.
+below them (`sel_p` high passes the reference). Its tail nMOS sits about two VBE below `vcc`,
+as in the other stages.
 
 | cell | npn | rppd | nMOS | cap_cmim | total |
 |---|---|---|---|---|---|
@@ -57,7 +57,9 @@ Results of the `ring` bench (medium and fine codes through the real `bias`, `dac
 | `mos_max_v` (tail and tap sinks) | 0.86 | 0.86 | 1.04 | below 1.32 |
 | `power_mw` (ring and taps, from `vcc`) | 19.7 | 20.7 | 19.8 | |
 
-The fine step is the slope over the whole fine range in band 7 at medium 125, where the period
+The bench runs six single transients for the fine figures and two transients in which the band
+steps from 0 to 7, one at each end of the DAC range. It takes 7 to 12 minutes a corner. The fine
+step is the slope over the whole fine range in band 7 at medium 125, where the period
 is most sensitive. The fine span is the smaller of the values in band 3 at medium 60 and in
 band 7 at medium 125, each measured against two medium steps so that the curvature of the
 period cancels.
@@ -75,23 +77,48 @@ Band edges in GHz, at medium 0 and fine 0 (fast end) and at medium 127 and fine 
 | 6 | 3.62 to 2.19 | 2.92 to 1.81 | 4.56 to 2.68 |
 | 7 | 3.48 to 2.10 | 2.81 to 1.74 | 4.38 to 2.57 |
 
+Crossings of the corners, run once outside CI (same bench, same figures):
+
+| crossing | fmax | fmin | overlap | fine step | fine span | VCE | tail nMOS |
+|---|---|---|---|---|---|---|---|
+| ss, wcs, 2.375 V, -40 C | 3.92 | 1.78 | 51.1 | 0.057 | 2.05 | 1.19 | 0.87 |
+| ff, bcs, 2.375 V, 125 C | 5.64 | 2.56 | 55.2 | 0.046 | 2.23 | 1.20 | 0.88 |
+| ff, bcs, 2.625 V, 125 C | 5.67 | 2.52 | 57.2 | 0.049 | 2.24 | 1.20 | 1.11 |
+| ss MOS, wcs npn, bcs rppd and cap_cmim, 2.5 V, 27 C | 5.25 | 2.52 | 47.9 | 0.038 | 2.13 | 1.20 | 0.88 |
+| ff MOS, bcs npn, wcs rppd and cap_cmim, 2.5 V, 27 C | 4.26 | 1.77 | 61.9 | 0.075 | 2.19 | 1.20 | 0.85 |
+
+Frequencies are in GHz, overlap in %, the fine step in ps, the fine span in medium steps and
+voltages in V. The fine span comes closest to its limit at the slow and cold crossing, where it
+is set by the ratio of the two DACs.
+
 ## Tuning near 3.2 GHz
 
 At the typical corner 3.2 GHz lies in band 3 near medium 60 (311.3 ps at fine 0). There one
 medium step is 1.09 ps and one fine step 0.038 ps.
 
-TUNING_TABLE
+Period against medium code in band 3 at fine 32, typical corner:
+
+| medium code | 0 | 16 | 32 | 48 | 64 | 80 | 96 | 112 | 127 |
+|---|---|---|---|---|---|---|---|---|---|
+| period (ps) | 244.3 | 261.8 | 279.5 | 298.0 | 317.3 | 337.4 | 358.2 | 379.4 | 399.2 |
+
+The medium step grows from 1.09 ps at the bottom of the range to 1.32 ps at the top.
 
 ## Hazards
 
 - An open bank switch leaves the bottom plate of its cap floating near `vss`. If `vcc` ramps
-  while a switch is open, the plate follows the node up and the switch sees up to about 1.6 V.
-  The band inputs must therefore be held high while `vcc` ramps.
+  while a switch is open, the plate follows the node up and the open switch can see more than
+  1.32 V. The band inputs must therefore be held high while `vcc` ramps.
 - In a testbench, an `.ic` on ring nodes makes the transient operating point fail once the real
   bias and DACs are in. The `ring` bench instead lets the select input pass the static
   reference for the first 50 ps, which starts the ring from a defined state.
 - The npn self-heating settles with a time constant near 5 ns, so a period measured within
   the first 10 ns drifts by about 0.05 ps. Differences are always taken between runs with the
   same start.
-- The tap followers run at 150 uA. The multiplexer tap clocks the prescaler, the edge selector
-  and the output buffer, and every clock pair it drives slows its falling edge.
+- The tail currents follow the PTAT bias, so the swing follows temperature. At ss, 2.375 V and
+  -40 C the ring draws 5.1 mA from `vcc` and swings about 200 mV, against 7.7 mA and 290 mV
+  at the typical corner. Every tail nMOS drain still keeps more than 0.41 V there.
+- The tap followers run at 150 uA. In the bench the multiplexer tap drives three clock pairs of
+  0.5 mA and the other taps one each. Over the medium range in band 3 the 20 to 80% fall time
+  is 53 to 83 ps at the multiplexer tap and 49 to 78 ps at a tap with one pair, so each added
+  pair costs about 2 ps.
