@@ -1,8 +1,10 @@
 div bench: prescaler, counter, converters and edge selector at every division ratio
 
 * CASE
-* top selects the fastest ring frequency of the corner, told apart by its vcc.
-.param fast_ring={vcc > 2.6 ? 4.4e9 : (vcc < 2.45 ? 4.0e9 : 4.2e9)}
+* top selects the fastest ring frequency of the corner, told apart by its vcc: the band ceiling
+* of the ring bench (4.72 GHz typical, 5.94 GHz fast), and 4.0 GHz at the slow corner, above
+* its ceiling of 3.78 GHz.
+.param fast_ring={vcc > 2.6 ? 5.94e9 : (vcc < 2.45 ? 4.0e9 : 4.72e9)}
 .param top=0 freq={top ? fast_ring : 3.6e9} period={1/freq}
 .param ratio=14 program={ratio > 15 ? 1 : 0} swallow={ratio - 12 - 4*program}
 .param s0_level={vdd*(swallow - 2*floor(swallow/2))}

@@ -3,7 +3,7 @@ Design review findings
 
 The plan was reviewed before any design work by reviewers who worked concrete cases through
 it. A second set of cases came from a later reading of the plan and the specification. Each
-finding below is listed with the case that shows it, how much it matters, what we did about it
+finding below is listed with the case that shows it, how much it matters, what was done about it
 and the test or run that covers it. Where that test does not exist yet, the entry says so.
 
 Severity: *blocks* means the loop cannot lock or a row cannot be met; *misses* means a row
@@ -84,7 +84,10 @@ is missed; *risk* means a row can be missed at some corner, temperature or contr
      - blocks CI
      - The run uses the acquisition gear from presets that the bench finds in short open-loop
        runs of the same deck, and stops after the lock window.
-     - ``loop`` bench prints ``sim_time_ns``, ``cpu_loop_s`` and ``cpu_total_s``.
+     - ``loop`` bench prints ``sim_time_ns``, ``cpu_loop_s`` and ``cpu_total_s``. At the typical
+       corner 560 ns took 4961 s of CPU with five other runs on the machine (run guess), over
+       the 30 minutes a corner at which the two-run form should take its place; the two-run
+       form is not built yet, and the bench runs 500 ns in CI.
    * - R8
      - The prescaler was benched below the ring frequencies that band search reaches.
      - risk
@@ -125,5 +128,9 @@ is missed; *risk* means a row can be missed at some corner, temperature or contr
      - misses ``t1_t0``, ``spur``
      - The closed loop runs whole on transistors at N = 16 (3.2 GHz), from a start 20 ps or
        more away from lock, and ``t1_t0`` and ``spur`` are taken over its last compared
-       cycles. The fallback is not used.
-     - ``loop`` bench at every corner.
+       cycles against the mean free period, so a disturbed first period shows. The fallback is
+       not used. At the typical corner (run guess) the period after the forced edge came out
+       1.3 ps longer than the free period, and the detector saw T1 - T0 + 1.2 ps in all.
+     - ``loop`` bench. It runs at the typical corner but does not lock within its run yet, and
+       its operating point fails at the slow corner; ``lock_typical``, ``lock_corners``,
+       ``t1_t0`` and ``spur`` stand in the pending list.

@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Writes the results table of README.md from the last signoff run of signoff/rinft.toml."""
+"""Writes the results table of README.md from the last signoff run of signoff/rinft.toml.
+
+Usage: doc/results.py [BUILD/signoff/rinft], by default this clone's build folder.
+"""
 
 import csv
 import datetime
@@ -45,8 +48,9 @@ def pending_rows():
 
 
 def main():
-    report = RUN / "report.json"
-    values_path = RUN / "spec" / "values.csv"
+    run = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else RUN   # another clone's build/signoff/rinft
+    report = run / "report.json"
+    values_path = run / "spec" / "values.csv"
     if not report.exists() or not values_path.exists():
         sys.exit("results: run 'signoff run signoff/rinft.toml' first; build/signoff/rinft holds no report")
     verdict = json.loads(report.read_text()).get("verdict", "unknown")

@@ -1,5 +1,11 @@
 // Medium and fine tail-current codes integrated from the T1 comparisons.
-module tracker (
+module tracker #(
+  // T1 decisions ignored after each step of the medium gear. A medium step moves the ring by
+  // about 17 ps of T1 - T0 and settles over some 10 ns (the tuning mirrors in bias), while the
+  // next T1 comparison comes 4.4 ns after the step; with none ignored the medium gear steps once
+  // past lock (loop bench, typical corner).
+  parameter int SETTLE_DECISIONS = 1
+) (
   input  logic         clk,
   input  logic         rst_n,
   input  logic         enable,
@@ -35,6 +41,7 @@ module tracker (
   logic       running;                  // presets loaded and enabled
   logic       last_up;
   logic       have_last;
+  logic [1:0] settle_count;             // decisions still to be ignored
 
   logic [6:0] medium_next;
   logic [5:0] fine_next;
@@ -141,6 +148,7 @@ module tracker (
       gear         <= GEAR_MEDIUM;
       last_up      <= 1'b0;
       have_last    <= 1'b0;
+      settle_count <= 2'd0;
     end else if (!enable || !running) begin
       running      <= enable;
       medium_state <= medium_preset;
@@ -149,6 +157,9 @@ module tracker (
       fine_count   <= 7'd0;
       gear         <= GEAR_MEDIUM;
       have_last    <= 1'b0;
+      settle_count <= 2'd0;
+    end else if (t1_valid && settle_count != 2'd0) begin
+      settle_count <= settle_count - 1'b1;
     end else if (t1_valid) begin
       medium_state <= medium_next;
       fine_state   <= fine_next;
@@ -157,6 +168,8 @@ module tracker (
       gear         <= gear_next;
       last_up      <= up;
       have_last    <= 1'b1;
+      if (gear == GEAR_MEDIUM && medium_next != medium_state)
+        settle_count <= 2'(SETTLE_DECISIONS);
     end
   end
 

@@ -98,61 +98,7 @@ def header_lines(args):
             f".temp {temp}", f".param vdd={vdd}", f".param vcc={vcc}"]
 
 
-def omitted_cells(args, names):
-    """Empty stand-ins for cells left out of an open-loop run; bias inputs sink their current."""
-    text = []
-    files = [args.netlist] if args.netlist else [ROOT / "circuits" / f"{cell}.sp" for cell in names]
-    for line in npn_subckt_headers(files):
-        words = line.split()
-        if words[1].lower() in names:
-            ports = [word for word in words[2:] if "=" not in word]
-            text.append(card([".subckt", words[1]] + ports))
-            for port in ports:
-                if port == "ibias":
-                    text.append("vsink ibias vss 0.6")
-                if port == "sel_p":
-                    text.append("* the select pair held at the level that passes the ring")
-                    text.append("vsel_p sel_p vss {vcc-1.2}")
-                    text.append("vsel_n sel_n vss {vcc-0.9}")
-            text.append(f".ends {words[1]}")
-    return text
-
-
-def without_subckts(text, names):
-    kept, skipping = [], False
-    for line in text.splitlines():
-        words = line.split()
-        if words[:1] and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() in names:
-            skipping = True
-        if not skipping:
-            kept.append(line)
-        if skipping and words[:1] and words[0].lower().startswith(".ends"):
-            skipping = False
-    return "\n".join(kept) + "\n"
-
-
-def npn_subckt_headers(files):
-    lines = []
-    for path in files:
-        for raw in pathlib.Path(path).read_text().splitlines():
-            line = raw.split("$")[0].rstrip()
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            else:
-                lines.append(line)
-    return [line for line in lines if line.lower().startswith(".subckt ")]
-
-
 def cell_lines(args):
-    if args.omit:
-        kept = argparse.Namespace(**vars(args))
-        kept.omit = []
-        if args.netlist:
-            filtered = pathlib.Path(args.out).with_name("cells_kept.spice")
-            filtered.write_text(without_subckts(pathlib.Path(args.netlist).read_text(), set(args.omit)))
-            return [f".include {filtered}"] + omitted_cells(args, set(args.omit))
-        lines = [line for line in cell_lines(kept) if not any(line.endswith(f"/{cell}.sp") for cell in args.omit)]
-        return lines + omitted_cells(args, set(args.omit))
     if args.netlist:
         return [f".include {args.netlist}"]
     behavioural = set(args.behavioural.split(",")) if args.behavioural else set()
@@ -233,9 +179,9 @@ def deck(args):
     text.append("")
     text.append(f".tran {args.step_ps}p {args.stop_ns}n 0 {args.step_ps}p")
     text.append(".control")
-    text.append("save v(vdd_rail) v(xtop.out_p) v(xtop.out_n) v(xtop.ref_p) v(xtop.ref_n) v(xtop.sel_p) v(xtop.sel_n)")
+    text.append("save v(vcc_rail) v(vdd_rail) v(xtop.out_p) v(xtop.out_n) v(xtop.ref_p) v(xtop.ref_n) v(xtop.sel_p) v(xtop.sel_n)")
     text.append("+ v(xtop.xring.n3_p) v(xtop.xring.n3_n) v(clk_ctl) v(early) v(arm_t1) v(searching) v(done)")
-    text.append("+ v(gear0) v(gear1) i(vvcc) i(vvdd)")
+    text.append("+ v(gear0) v(gear1) i(vvcc) i(vvdd) v(xtop.e1_cmos) v(xtop.e2_cmos) v(load) v(inject)")
     text.append(card(["save"] + [f"v({net})" for net in logic_nets() if net.startswith(("medium_", "fine_", "coarse", "dcdl_"))]))
     for device in args.npn:
         text.append(f"save @{device}[vbe] @{device}[vbc]")
@@ -248,6 +194,8 @@ def deck(args):
     text.append("let early = v(early)")
     text.append("let arm = v(arm_t1)")
     text.append("let searching = v(searching)")
+    text.append("let e1 = v(xtop.e1_cmos)")
+    text.append("let e2 = v(xtop.e2_cmos)")
     text.append("let medium = (" + "+".join(f"v(medium_therm{index})" for index in range(127)) + ")/v(vdd_rail)")
     text.append("let fine = (" + "+".join(f"v(fine_therm{index})" for index in range(63)) + ")/v(vdd_rail)")
     text.append("let dcdl = (32*(v(coarse0)+2*v(coarse1)+4*v(coarse2)+8*v(coarse3))+" + "+".join(f"v(dcdl_fine{index})" for index in range(31)) + ")/v(vdd_rail)")
@@ -255,7 +203,7 @@ def deck(args):
     text.append("let vdd_current = -i(vvdd)")
     text.append("set wr_singlescale")
     text.append("set wr_vecnames")
-    text.append("wrdata loop_wave.txt out ref sel ringin clk early arm searching medium fine dcdl vcc_current vdd_current")
+    text.append("wrdata loop_wave.txt out ref sel ringin clk early arm searching medium fine dcdl vcc_current vdd_current e1 e2")
     if args.power_from_ns is not None:
         text.append(f"meas tran vcc_amps avg i(vvcc) from={args.power_from_ns}n to={args.stop_ns}n")
         text.append(f"meas tran vdd_amps avg i(vvdd) from={args.power_from_ns}n to={args.stop_ns}n")
@@ -293,7 +241,7 @@ def main():
                         help="an .ic line that starts the ring; may be given more than once")
     parser.add_argument("--power-from-ns", type=float)
     parser.add_argument("--out", required=True)
-    parser.set_defaults(start=None, hold_ns=1.0, hints=[], omit=[])
+    parser.set_defaults(start=None, hold_ns=1.0, hints=[])
     args = parser.parse_args()
     pathlib.Path(args.out).write_text(deck(args))
 

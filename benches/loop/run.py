@@ -19,7 +19,14 @@ M_FOR_N = {14: (0, 2), 15: (0, 3), 16: (1, 0), 17: (1, 1), 18: (1, 2)}
 REFERENCE_PS = 5000.0
 TARGET_ERROR_PS = 4.0      # T1 - T0 aimed for at the code where the medium gear reverses
 START_STEPS = 2            # medium codes above that code at the start
+# Phase alignment comes with the sequencer. Until then the first select pulse lands about
+# 2.3 ns after a reference edge and injection pulls it in by about 120 ps a reference cycle
+# (run full1, typical corner), so the DCDL search waits this many logic cycles: a search
+# during the pull-in stores a period that the injection has cut short.
+PULL_CYCLES = 12
 WINDOW = 16                # compared reference cycles judged for lock
+POWER_WINDOW_NS = 80.0     # supply currents averaged over the end of the closed run
+TRACK_FROM_NS = 250.0      # after the pull-in and the DCDL search: figures are taken from here
 OPEN_LOOP_NS = 8.0
 
 
@@ -38,10 +45,10 @@ def start_codes(band, medium, fine):
     return {"band": band, "medium": medium, "fine": fine, "m": m, "s": s}
 
 
-def write_presets(folder, band, medium, fine, wait_inject):
+def write_presets(folder, band, medium, fine, wait_inject, wait_search):
     m, s = M_FOR_N[N]
     text = (f"band {band}\nmedium {medium}\nfine {fine}\nm {m}\ns {s}\n"
-            f"wait_inject {wait_inject}\nwait_search 0\nwait_track 1\n")
+            f"wait_inject {wait_inject}\nwait_search {wait_search}\nwait_track 1\n")
     (folder / "presets.txt").write_text(text)
 
 
@@ -54,20 +61,17 @@ def cell_files(args):
     return files + [ROOT / "circuits" / "ring.sp", ROOT / "circuits" / "rinft.sp"]
 
 
-OPEN_LOOP_OMIT = ["presc45", "counter", "edge_sel", "dcdl", "bbpd", "div2"]
-
-
 def make_deck(args, folder, stop_ns, start, closed=False):
-    omit = [] if closed else OPEN_LOOP_OMIT
+    kick = [".ic v(xtop.xring.n1_p)={vcc} v(xtop.xring.n1_n)={vcc-0.3}"]
     options = argparse.Namespace(
-        omit=omit, start=start, hold_ns=1.0,
-        hints=operating_hints(args, start, folder) if closed else [],
+        start=start, hold_ns=1.0,
+        hints=operating_hints(args, start, folder, kick),
         npn=loop_deck.npn_devices(cell_files(args)) if closed else [],
-        power_from_ns=stop_ns - 80.0 if closed else None,
+        power_from_ns=stop_ns - POWER_WINDOW_NS if closed else None,
         corner=args.corner, header=args.header, netlist=args.netlist,
         behavioural=args.behavioural, ring_level=str(ROOT / "circuits" / "ring.sp"),
         logic=str(args.logic_inc), stop_ns=stop_ns, step_ps=args.step_ps, reset_ns=1.5,
-        kick=[".ic v(xtop.xring.n1_p)={vcc} v(xtop.xring.n1_n)={vcc-0.3}"], out=str(folder / "loop.cir"))
+        kick=kick, out=str(folder / "loop.cir"))
     (folder / "loop.cir").write_text(loop_deck.deck(options))
 
 
@@ -110,18 +114,24 @@ def run_meas(args, *words):
 
 
 # OPERATING POINT HINTS
-# CML latches and level shifts that sit on vcc can send the first Newton steps of the whole
-# deck to NaN in the npn self-heating, and the operating point then fails. The deck is solved
-# first with its timing cells behavioural; each timing cell is then solved alone with its
-# inputs at the values found, and both results seed the operating point of the whole deck.
+# CML latches and level shifts that sit on vcc, and the output buffer's 2.5 mA mirror, can
+# send the first Newton steps of the whole deck to NaN in the npn self-heating, and the
+# operating point then fails. The deck is solved first with those cells behavioural; each of
+# them is then solved alone with its inputs at the values found. Both results go in as .ic:
+# the operating point is solved with those nodes held, and the transient releases them. As
+# .nodeset they left the operating point failing at the slow and fast corners, and the
+# typical run stopped at the first select pulse (runs loop2/slow, loop2/fast, var/D); with
+# the transistor output buffer in the first deck, that deck failed at the slow corner (var/H0
+# against var/Bo).
 
-TIMING_CELLS = {
+HINTED_CELLS = {
     # cell: (instance, outputs left open)
     "edge_sel": ("xedge_sel", {"sel_p", "sel_n", "e1_p", "e1_n", "e2_p", "e2_n"}),
     "presc45": ("xpresc", {"q_p", "q_n"}),
     "counter": ("xcounter", {"mode", "last", "last_five"}),
     "dcdl": ("xdcdl", {"out", "fix_out"}),
     "bbpd": ("xbbpd", {"early"}),
+    "outbuf": ("xoutbuf", {"clk_p", "clk_n"}),
 }
 
 
@@ -146,7 +156,7 @@ def print_all(folder):
         match = re.match(r"^(\S+) = (\S+)$", line.strip())
         if match and "#" not in match.group(1):
             values[match.group(1).lower()] = float(match.group(2))
-    return values
+    return values or None          # ngspice leaves the file empty when the operating point fails
 
 
 def solve(folder, deck):
@@ -158,12 +168,12 @@ def solve(folder, deck):
     return print_all(folder)
 
 
-def operating_hints(args, start, base):
-    transistor = [cell for cell in TIMING_CELLS if cell not in (args.behavioural or "").split(",")]
+def operating_hints(args, start, base, kick):
+    transistor = [cell for cell in HINTED_CELLS if cell not in (args.behavioural or "").split(",")]
     if not transistor:
         return []
 
-    # Whole deck with behavioural timing cells
+    # Whole deck with those cells behavioural
     saved = args.behavioural
     args.behavioural = ",".join(filter(None, [saved] + transistor))
     folder = base / "hint_deck"
@@ -171,7 +181,6 @@ def operating_hints(args, start, base):
         corner=args.corner, header=args.header, netlist=None, behavioural=args.behavioural,
         ring_level=str(ROOT / "circuits" / "ring.sp"), logic=str(args.logic_inc), stop_ns=1.0,
         step_ps=args.step_ps, reset_ns=4.0, kick=[], out=str(folder / "op.cir"), npn=[], power_from_ns=None,
-        omit=[],
         start=start, hold_ns=1.0e6, hints=[])
     text = loop_deck.deck(options)
     text = re.sub(r"\.tran .*", "", text)
@@ -179,16 +188,17 @@ def operating_hints(args, start, base):
     whole = solve(folder, text)
     args.behavioural = saved
     if whole is None:
-        raise BenchError(f"the operating point with behavioural timing cells failed; see {folder}")
-    hints = [f"v({name})={value:.4f}" for name, value in whole.items()
-             if name.startswith("xtop.") or name in ("early", "clk_ctl")]
+        raise BenchError(f"the operating point with behavioural stand-ins failed; see {folder}")
+    hints = {name: value for name, value in whole.items()
+             if name.startswith("xtop.") or name in ("early", "clk_ctl")}
 
-    # Each timing cell alone, its inputs at the values found
+    # Each of them alone, its inputs at the values found
     files = cell_files(args)
     lines = subckt_lines(files)
     top = subckt_lines([ROOT / "circuits" / "rinft.sp"])
+    top_ports = set(next(line.split()[2:] for line in top if line.lower().startswith(".subckt rinft ")))
     for cell in transistor:
-        instance, open_ports = TIMING_CELLS[cell]
+        instance, open_ports = HINTED_CELLS[cell]
         ports = next((line.split()[2:] for line in lines
                       if line.lower().startswith(".subckt ") and line.split()[1].lower() == cell), None)
         nets = next((line.split()[1:-1] for line in top if line.split()[:1] == [instance]), None)
@@ -196,16 +206,19 @@ def operating_hints(args, start, base):
             raise BenchError(f"cannot find {cell} or its instance {instance}")
         ports = [port for port in ports if "=" not in port]
         deck = ["operating point of one cell"] + loop_deck.header_lines(args)
-        deck += [f".include {file}" for file in files if "rinft" not in str(file)]
+        deck += [f".include {file}" for file in files if pathlib.Path(file).name != "rinft.sp"]
         nodes = []
+        driven = {}                  # top-level net: the node that the cell alone drives it on
         for port, net in zip(ports, nets):
             if net in ("vcc_rail", "vdd_rail", "vss"):
                 nodes.append(net if net != "vss" else "0")
             elif port in open_ports:
                 nodes.append(f"open_{port}")
+                driven[net] = f"open_{port}"
             elif net.startswith("ib"):
                 deck.append(f"i_{port} vdd_rail {port}_node 50u")
                 nodes.append(f"{port}_node")
+                driven[net] = f"{port}_node"
             else:
                 value = whole.get(f"xtop.{net}", whole.get(net, 0.0))
                 deck.append(f"v_{port} {port}_node 0 {value:.4f}")
@@ -215,9 +228,15 @@ def operating_hints(args, start, base):
         alone = solve(base / f"hint_{cell}", "\n".join(deck) + "\n")
         if alone is None:
             raise BenchError(f"the operating point of {cell} alone failed")
-        hints += [f"v(xtop.{instance}.{name[6:]})={value:.4f}" for name, value in alone.items()
-                  if name.startswith("xcell.")]
-    return [loop_deck.card([".nodeset"] + hints)]
+        hints.update({f"xtop.{instance}.{name[6:]}": value for name, value in alone.items()
+                      if name.startswith("xcell.")})
+        # The cell's outputs and bias input take the values it settles to alone, not those of
+        # the behavioural stand-in: a follower held against its own base would blow up.
+        hints.update({(net if net in top_ports else f"xtop.{net}"): alone[node]
+                      for net, node in driven.items() if node in alone})
+    kicked = set(re.findall(r"v\(([^)]+)\)", " ".join(kick)))
+    return [loop_deck.card([".ic"] + [f"v({name})={value:.4f}" for name, value in hints.items()
+                                      if name not in kicked])]
 
 
 # OPEN LOOP
@@ -226,7 +245,7 @@ def open_loop_period(args, band, medium, fine):
     """Ring period with the whole deck, injection off and the counter held."""
     folder = args.dir / f"open_b{band}_m{medium}_f{fine}"
     folder.mkdir(parents=True, exist_ok=True)
-    write_presets(folder, band, medium, fine, wait_inject=1000)
+    write_presets(folder, band, medium, fine, wait_inject=1000, wait_search=0)
     make_deck(args, folder, OPEN_LOOP_NS, start_codes(band, medium, fine))
     args.cpu_s += run_ngspice(folder)
     figures, message = run_meas(args, "period", "--wave", str(folder / "loop_wave.txt"),
@@ -276,8 +295,8 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--behavioural", default="")
-    parser.add_argument("--step-ps", type=float, default=6.25)
-    parser.add_argument("--stop-ns", type=float, default=420.0)
+    parser.add_argument("--step-ps", type=float, default=12.5)
+    parser.add_argument("--stop-ns", type=float, default=500.0)
     parser.add_argument("--presets", help="band,medium,fine: skip the open-loop search (while designing)")
     args = parser.parse_args()
     if not args.dir:
@@ -309,7 +328,7 @@ def main():
     # LOOP
     folder = args.dir / "closed"
     folder.mkdir(parents=True, exist_ok=True)
-    write_presets(folder, band, medium, fine, wait_inject=1)
+    write_presets(folder, band, medium, fine, wait_inject=1, wait_search=PULL_CYCLES)
     make_deck(args, folder, args.stop_ns, start_codes(band, medium, fine), closed=True)
     wall = time.time()
     cpu = run_ngspice(folder)
@@ -323,7 +342,7 @@ def main():
             raise BenchError(f"ngspice printed no {name}")
         print(f"{name} = {float(match.group(1)):.3f}")
     figures, message = run_meas(args, "loop", "--wave", str(folder / "loop_wave.txt"), "--n", str(N),
-                                "--window", str(WINDOW), "--from", "150n")
+                                "--window", str(WINDOW), "--from", f"{TRACK_FROM_NS:.0f}n")
     if message:
         log(message)
     for name in ["locked", "t1t0_ps", "t1t0_last_ps", "select_width_periods", "select_margin_ps",

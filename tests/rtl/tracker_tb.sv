@@ -23,7 +23,21 @@ module tracker_tb;
   logic [62:0]  fine_therm;
   logic [1:0]   gear;
 
-  tracker dut (.*);
+  // The gear cases below step the medium code on every decision; the settling decisions of
+  // the product setting have a case of their own on a second instance.
+  tracker #(.SETTLE_DECISIONS(0)) dut (.*);
+
+  logic [6:0]   settled_medium;
+  logic [5:0]   settled_fine;
+  logic [126:0] settled_medium_therm;
+  logic [62:0]  settled_fine_therm;
+  logic [1:0]   settled_gear;
+
+  tracker settled (
+    .clk, .rst_n, .enable, .t1_valid, .t1_early, .hold_acquire, .medium_preset, .fine_preset,
+    .medium_code (settled_medium), .fine_code (settled_fine), .medium_therm (settled_medium_therm),
+    .fine_therm (settled_fine_therm), .gear (settled_gear)
+  );
 
   wire [204:0] outputs = {medium_code, fine_code, medium_therm, fine_therm, gear};
 
@@ -137,6 +151,26 @@ module tracker_tb;
     decide(0);
     expect_codes(60, 32, GEAR_FINE, "late again");
     end_case("medium_until_reversal");
+
+    // Product setting: the decision after each medium step is ignored, of either sign, and
+    // fine steps have none ignored
+    begin_case();
+    preset(64, 32, 1);
+    decide(1);
+    check(settled_medium == 65 && settled_fine == 32 && settled_gear == GEAR_MEDIUM, "settled: first step");
+    decide(0);
+    check(settled_medium == 65 && settled_fine == 32 && settled_gear == GEAR_MEDIUM, "settled: late ignored");
+    decide(1);
+    check(settled_medium == 66 && settled_gear == GEAR_MEDIUM, "settled: second step");
+    decide(1);
+    check(settled_medium == 66 && settled_gear == GEAR_MEDIUM, "settled: early ignored");
+    decide(0);
+    check(settled_medium == 66 && settled_fine == 31 && settled_gear == GEAR_FINE, "settled: reversal");
+    decide(0);
+    check(settled_medium == 66 && settled_fine == 30 && settled_gear == GEAR_FINE, "settled: fine step");
+    decide(1);
+    check(settled_medium == 66 && settled_fine == 31 && settled_gear == GEAR_FINE, "settled: fine back");
+    end_case("settling_decisions");
 
     // The tracking gear comes after 64 fine decisions unless held
     begin_case();

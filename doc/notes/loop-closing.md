@@ -1,8 +1,10 @@
 # Closing the loop
 
-We closed the loop three times: first with event models of every block around the real logic,
+The loop was closed three times: first with event models of every block around the real logic,
 then in ngspice with behavioural stand-ins, then swapping the stand-ins for transistors. The
-notes below are the failures met on the way, each with its cause and fix.
+notes below are the failures met on the way, each with its cause and fix. Run names (full1,
+loop2/slow, var/A and so on) are working runs of `benches/loop/run.py` or of decks it wrote,
+at the typical corner unless named otherwise; their waveforms are not kept in the repository.
 
 ## Order
 
@@ -28,9 +30,60 @@ with its own count.
 **First select pulse far from the reference edge (event models).** The counter is released by
 the logic almost a nanosecond after a reference edge, so the first pulse landed up to 1.8 ns
 from the next reference edge and injection needed some 25 reference cycles to pull the phase
-in. With the transistor counter and edge selector the first pulse lands about 2.3 ns from the
-edge and the phase is pulled in within the nine cycles of the DCDL search, which compares free
-periods only and is not disturbed by it. Phase alignment proper comes with the sequencer.
+in. With the transistor counter and edge selector the first pulse lands about 2.3 ns after the
+edge. Phase alignment proper comes with the sequencer; see the next note for what the bench
+does until then.
+
+**DCDL search during the pull-in (transistors, run full1).** The search started with injection
+and ran while the select pulse was still being pulled in, by about 120 ps a reference cycle,
+from 2.3 ns after the reference edge. Until the edge lies inside the pulse, the pulse forces
+the ring to the reference level, and the two periods after the forced edge came out 80 and
+100 ps short (235 and 218 ps against 316 ps). The search stored such a period as T0. Once the
+phase was in, every T0 and T1 comparison read long, the medium gear stepped the ring slower,
+away from lock, from code 62 to 74, and the meas loop figure ended at 83 ps. Cause: the claim
+that the search sees only free periods was wrong; T0 is the period just after the forced edge.
+Fix: the search waits twelve logic cycles after injection starts (`PULL_CYCLES` in the bench),
+which covers the pull-in at the typical corner.
+
+**Presets from open-loop runs without the timing cells (transistors, run full1).** The
+open-loop runs that find the presets left out the prescaler, counter and edge selector to save
+time. The prescaler and the edge selector's clock buffer load the ring's fourth tap, and the
+closed loop ran 5.7 ps a period slower than the open-loop runs had found (316.2 against
+310.5 ps at band 3, medium 62, fine 24), a start 91 ps of T1 - T0 from the aim. Fix: the
+open-loop runs take the whole deck with injection held off.
+
+**Operating point of the whole deck at the slow and fast corners (transistors).** With the
+hints as `.nodeset`, gmin and source stepping still failed at the slow and fast corners, and at
+the typical corner the run stopped at 14.7 ns, at the first select pulse, with the time step
+too small (runs loop2/fast, loop2/slow, var/D). At the slow corner even the first deck of the
+hints, with behavioural timing cells, failed: its transistor output buffer, a 2.5 mA tail
+mirrored 50 to 1, sent the npn self-heating to NaN in the first Newton steps (the deck passed
+with only the buffer behavioural, var/Bo, and failed with the receiver, converters, halver,
+bias or ring behavioural instead, var/Ba to var/Be). Fix: the output buffer joins the cells
+that the hints solve alone, and the hints go in as `.ic`, so the operating point is solved
+with those nodes held and the transient releases them (run var/A passes the instant where
+var/D stopped; loop5/slow solves its operating point).
+
+**Hint deck of one cell lost its netlist under signoff (bench).** The deck that solves one
+timing cell alone left out every include whose path held the word rinft, meant for the top
+level `rinft.sp`; signoff's cell netlist lies in a folder of that name, so the cell was
+missing and its operating point failed in CI. Fix: the filter compares the file name.
+
+**Medium steps that settle too slowly (transistors, run guess, still open).** With the search
+after the pull-in, the DCDL stores the right period and the comparator decides right to about
+1 ps: at steady codes the interval that reaches the detector in T1 cycles, less that of T0
+cycles, is T1 - T0 + 1.2 ps, from the edge selector's own skew between the two modes and the
+injection's lengthening of the period after the forced edge by 1.3 ps. But the free period
+settles over some 10 ns after a medium step (313.4 to 311.8 ps for code 60 to 59), because the
+gates of the tuning mirrors in `bias` (the `itune` and `pdp` lines, about 3 and 6 pF) are
+driven by diodes of under 1 mS. The tracker applies a decision one logic cycle after it
+samples it, and the next T1 comparison comes 4.4 ns after the step, so the medium gear saw
+code 59 before it had settled and stepped once more, to 58, 24 ps past lock. The fine gear then
+walks back at 0.58 ps a decision, some 40 decisions or 800 ns, longer than the bench runs.
+Fix, attempt 1: the tracker ignores the T1 decision that follows each medium step
+(`SETTLE_DECISIONS` = 1), so the decision it acts on comes 24 ns after the step. Faster tuning
+mirrors (shorter devices on `itune` and `pdp`) would also shorten the fine gear's own lag and
+remain to be tried.
 
 **Behavioural ring barely injectable.** First-order B-source stages with a soft tanh swung only
 part of the rail, so a forced edge was undone by the stages behind it. The behavioural ring
@@ -54,8 +107,5 @@ the logic itself drives from then on.
 **Operating point failed with the transistor edge selector.** The first Newton steps from the
 default start drive an npn through self-heating to NaN, and gmin and source stepping then
 fail. Fix: the bench first solves the deck with behavioural timing cells, then each timing cell
-alone with its inputs at the values found, and passes both as `.nodeset` to the whole deck.
-
-**Open loop with the timing cells left out.** The open-loop runs that find the presets need no
-edge selector or comparator, so they leave them out and hold the select pair at the level that
-passes the ring. The period agrees with the whole deck within 0.01 ps at the typical corner.
+alone with its inputs at the values found, and passes both as hints to the whole deck. See
+"Operating point of the whole deck" above for why the hints became `.ic`.

@@ -18,7 +18,7 @@ the period.
   put the fine step over its limit. With it the period grows by about 1.6 times and nearly
   linearly in `icc`.
 - A diode-connected npn under each pair drops the tail node one VBE, as the select pair does
-  in the multiplexer, so every tail nMOS drain stays under 1.32 V. We first crossed the
+  in the multiplexer, so every tail nMOS drain stays under 1.32 V. A first version crossed the
   cascode bases onto the other pair's emitter node to avoid a bias line. The two cascodes then
   form a loop that oscillates near 37 GHz on the tail nodes, and the transient stops with a
   time step too small.
