@@ -232,7 +232,8 @@ foreach top 0 1
 
     * EDGE PAIRS
     * One pair each reference cycle, the first one while inject is still low. arm is high for
-    * the first two.
+    * the first two. e2 is taken as the first rise after its e1: the e2 latches have no reset,
+    * and one that powers up high gives a rise of its own before the first pair.
     let ve1 = v(e1_p) - v(e1_n)
     let ve2 = v(e2_p) - v(e2_n)
     let i = 1
@@ -240,7 +241,9 @@ foreach top 0 1
       let t_e1 = -1
       let t_e2 = -1
       meas tran t_e1 when ve1=0 rise=$&i td=$&t_edges > /dev/null
-      meas tran t_e2 when ve2=0 rise=$&i td=$&t_edges > /dev/null
+      if t_e1 gt 0
+        meas tran t_e2 when ve2=0 rise=1 td=$&t_e1 > /dev/null
+      end
       let k = k_first + (i - 2)*n
       let armed = (i lt 3) ? 1 : 0
       if t_e1 lt 0 or t_e2 lt 0 or k_first lt 0

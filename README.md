@@ -28,6 +28,19 @@ tail-current DACs until T1 = T0. The control word N runs from 14 to 18 (2.8 to 3
 <!-- results:begin -->
 <!-- results:end -->
 
+## State of the design
+
+Every block is a first-cut transistor circuit, and the whole loop runs on them in ngspice with
+the logic in d_cosim (`benches/loop/run.py`). The ring, divider and comparator rows are met at
+all three corners. The closed loop finds its presets, pulls its phase in, stores T0 and
+compares T1 with it to about 1 ps at the typical corner, but has not yet been shown to settle
+within its run: `lock_typical` and the other loop rows stand in `signoff/pending` with their
+figures and reasons, and the loop-closing notes in `doc/notes/` give each failure met on the way.
+`doc/lock_tt.png` is T1 - T0 per reference cycle of run guess (typical corner, presets band 3,
+medium 61, fine 13, 560 ns, before the tracker ignored the decision after a medium step),
+which does not lock: the medium gear overshoots one code and the fine gear walks back slowly.
+The loop model, the rest of the logic, the layouts and the datasheet are not built yet.
+
 ## Set-up and use
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code
