@@ -84,10 +84,11 @@ is missed; *risk* means a row can be missed at some corner, temperature or contr
      - blocks CI
      - The run uses the acquisition gear from presets that the bench finds in short open-loop
        runs of the same deck, and stops after the lock window.
-     - ``loop`` bench prints ``sim_time_ns``, ``cpu_loop_s`` and ``cpu_total_s``. At the typical
-       corner 560 ns took 4961 s of CPU with five other runs on the machine (run guess), over
-       the 30 minutes a corner at which the two-run form should take its place; the two-run
-       form is not built yet, and the bench runs 500 ns in CI.
+     - ``loop`` bench prints ``sim_time_ns``, ``cpu_loop_s`` and ``cpu_total_s``. In the CI run
+       of commit fb0b816 the typical corner took 4659 s of CPU for 500 ns, presets included,
+       and the whole of CI 101 minutes: over the 30 minutes a corner at which the two-run form
+       should take its place. The two-run form is not built yet; it stands in the pending
+       list.
    * - R8
      - The prescaler was benched below the ring frequencies that band search reaches.
      - risk
@@ -131,6 +132,7 @@ is missed; *risk* means a row can be missed at some corner, temperature or contr
        cycles against the mean free period, so a disturbed first period shows. The fallback is
        not used. At the typical corner (run guess) the period after the forced edge came out
        1.3 ps longer than the free period, and the detector saw T1 - T0 + 1.2 ps in all.
-     - ``loop`` bench. It runs at the typical corner but does not lock within its run yet, and
-       its operating point fails at the slow corner; ``lock_typical``, ``lock_corners``,
-       ``t1_t0`` and ``spur`` stand in the pending list.
+     - ``loop`` bench. In the CI run of commit fb0b816 it locked at the typical corner
+       (``t1_t0`` 6.87 ps, ``spur`` -37.1 dBc) and at the fast corner (7.96 ps, -36.3 dBc). Its
+       operating point fails at the slow corner, so ``lock_corners``, ``t1_t0`` and ``spur``
+       stand in the pending list for that corner.

@@ -89,6 +89,8 @@ def main():
             status = "stretch, printed"
         elif found is None:
             status = "not measured"
+        elif ("max" in spec and found[1] > spec["max"]) or ("min" in spec and found[1] < spec["min"]):
+            status = "not met"
         else:
             status = "met"
         lines.append(f"| {name} | `{spec['figure']}` | {limit_text(spec)} | {value} | {spec.get('unit', '')} | "

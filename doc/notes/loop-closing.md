@@ -69,7 +69,7 @@ timing cell alone left out every include whose path held the word rinft, meant f
 level `rinft.sp`; signoff's cell netlist lies in a folder of that name, so the cell was
 missing and its operating point failed in CI. Fix: the filter compares the file name.
 
-**Medium steps that settle too slowly (transistors, run guess, still open).** With the search
+**Medium steps that settle too slowly (transistors, run guess).** With the search
 after the pull-in, the DCDL stores the right period and the comparator decides right to about
 1 ps: at steady codes the interval that reaches the detector in T1 cycles, less that of T0
 cycles, is T1 - T0 + 1.2 ps, from the edge selector's own skew between the two modes and the
@@ -80,10 +80,18 @@ driven by diodes of under 1 mS. The tracker applies a decision one logic cycle a
 samples it, and the next T1 comparison comes 4.4 ns after the step, so the medium gear saw
 code 59 before it had settled and stepped once more, to 58, 24 ps past lock. The fine gear then
 walks back at 0.58 ps a decision, some 40 decisions or 800 ns, longer than the bench runs.
-Fix, attempt 1: the tracker ignores the T1 decision that follows each medium step
-(`SETTLE_DECISIONS` = 1), so the decision it acts on comes 24 ns after the step. Faster tuning
-mirrors (shorter devices on `itune` and `pdp`) would also shorten the fine gear's own lag and
-remain to be tried.
+Fix: the tracker ignores the T1 decision that follows each medium step (`SETTLE_DECISIONS` =
+1), so the decision it acts on comes 24 ns after the step. In the CI run of commit fb0b816 the
+medium gear then stopped on the right code and the loop locked at the typical corner (largest
+|T1 - T0| 6.87 ps over tracking, last 2.33 ps) and at the fast corner (7.96 and 3.29 ps).
+Faster tuning mirrors (shorter devices on `itune` and `pdp`) would also shorten the fine gear's
+own lag; they are not tried yet.
+
+**Operating point of edge_sel alone at the slow corner (transistors, still open).** At 125 C
+the hint deck that solves `edge_sel` alone fails (npn self-heating NaN in the first Newton
+steps, then gmin and source stepping fail) at some codes (band 0, medium 43, fine 47 in run
+loop5/slow and in the CI run of fb0b816), so the closed loop does not start at the slow
+corner. Not mended yet; a start from a supply ramp, as the `div` bench does, is the next try.
 
 **Behavioural ring barely injectable.** First-order B-source stages with a soft tanh swung only
 part of the rail, so a forced edge was undone by the stages behind it. The behavioural ring
