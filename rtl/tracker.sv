@@ -4,7 +4,7 @@ module tracker #(
   // about 17 ps of T1 - T0 and settles over some 10 ns (the tuning mirrors in bias), while the
   // next T1 comparison comes 4.4 ns after the step; with none ignored the medium gear steps once
   // past lock (loop bench, typical corner).
-  parameter int SETTLE_DECISIONS = 1
+  parameter int SETTLE_DECISIONS = 1     // 0 to 3
 ) (
   input  logic         clk,
   input  logic         rst_n,
