@@ -81,7 +81,7 @@ layouts and the datasheet are not built yet.
 
 In that run `divider_count` read 3 errors at the fast corner, from the bench counting a
 power-up edge of an e2 latch as a pair. The bench was mended in the next commit, and
-`signoff sim signoff/rinft.toml div --corner fast` then gave 0 errors; the table below still
+`signoff sim signoff/rinft.toml div` then gave 0 errors at all three corners; the table below still
 shows the run of fb0b816.
 
 ## Set-up and use
