@@ -323,6 +323,8 @@ def main():
     else:
         band, medium, fine, slope, start_error = find_presets(args)
     print(f"medium_step_ps = {slope:.3f}")
+    # Predicted from the open-loop run at the start codes (whole deck, injection off); the closed
+    # run injects from its first cycles, so it has no free-running window of its own.
     print(f"start_t1t0_ps = {abs(start_error):.2f}")
 
     # LOOP

@@ -4,7 +4,8 @@ The loop was closed three times: first with event models of every block around t
 then in ngspice with behavioural stand-ins, then swapping the stand-ins for transistors. The
 notes below are the failures met on the way, each with its cause and fix. Run names (full1,
 loop2/slow, var/A and so on) are working runs of `benches/loop/run.py` or of decks it wrote,
-at the typical corner unless named otherwise; their waveforms are not kept in the repository.
+at the typical corner unless named otherwise, all on the schematic netlists with no layout
+extracted; their waveforms are not kept in the repository.
 
 ## Order
 

@@ -1,5 +1,8 @@
 # Ring oscillator
 
+Figures in this note come from the `ring` bench on the schematic netlists, run while the ring
+was designed, outside CI; the row figures of the CI run are in the README's table.
+
 The ring is four differential npn13G2 CML stages on `vcc`: three `ring_stage` cells and the
 `ring_mux` last. Stage 1 takes the multiplexer output crossed, which is the one inversion of
 the ring. Each of the eight ring nodes carries a `cap_bank` and an estimated 5 fF of wire. The
