@@ -2,6 +2,7 @@
 module tic_ctrl (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic        clear,       // back to the reset state, synchronous
   input  logic        start,
   input  logic        early,       // held comparator decision, 1 when the interval is longer than the DCDL
   output logic [3:0]  coarse,
@@ -33,6 +34,16 @@ module tic_ctrl (
   // the previous edge, so arm_t1 as it stands tells what kind of cycle ended.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      start_q   <= 1'b0;
+      bit_index <= 4'd8;
+      coarse    <= 4'd0;
+      fine      <= 5'd0;
+      arm_t1    <= 1'b0;
+      t1_valid  <= 1'b0;
+      t1_early  <= 1'b0;
+      searching <= 1'b0;
+      done      <= 1'b0;
+    end else if (clear) begin
       start_q   <= 1'b0;
       bit_index <= 4'd8;
       coarse    <= 4'd0;

@@ -1,17 +1,15 @@
 // Medium and fine tail-current codes integrated from the T1 comparisons.
 module tracker #(
-  // T1 decisions ignored after each step of the medium gear. A medium step moves the ring by
-  // about 17 ps of T1 - T0 and settles over some 10 ns (the tuning mirrors in bias), while the
-  // next T1 comparison comes 4.4 ns after the step; with none ignored the medium gear steps once
-  // past lock (loop bench, typical corner).
-  parameter int SETTLE_DECISIONS = 1     // 0 to 3
+  parameter int SETTLE_DECISIONS = 0     // T1 decisions ignored after a medium step, 0 to 3
 ) (
   input  logic         clk,
   input  logic         rst_n,
   input  logic         enable,
   input  logic         t1_valid,
   input  logic         t1_early,        // 1 when T1 > T0, so the period must grow
-  input  logic         hold_acquire,    // stay in the acquisition gears
+  input  logic         hold_acquire,    // never enter the tracking gear
+  input  logic         freeze,          // ignore every decision
+  input  logic         locked,          // from the lock detector
   input  logic [6:0]   medium_preset,
   input  logic [5:0]   fine_preset,
   output logic [6:0]   medium_code,
@@ -22,22 +20,20 @@ module tracker #(
 );
 
   // GEARS
-  localparam logic [1:0] GEAR_MEDIUM = 2'd0;
-  localparam logic [1:0] GEAR_FINE   = 2'd1;   // F = 0
-  localparam logic [1:0] GEAR_TRACK  = 2'd2;   // F = 5
-  localparam logic [1:0] GEAR_CARRY  = 2'd3;   // F = 0 after a carry
+  localparam logic [1:0] GEAR_MEDIUM  = 2'd0;
+  localparam logic [1:0] GEAR_SINGLE  = 2'd1;   // F = 0
+  localparam logic [1:0] GEAR_TRACK   = 2'd2;   // F = 5
+  localparam logic [1:0] GEAR_ACQUIRE = 2'd3;   // halving fine steps
 
-  // Placeholder rule until the lock detector exists: the tracking gear is
-  // entered after this many decisions in the fine gear.
-  localparam logic [6:0] FINE_DECISIONS = 7'd64;
-
+  localparam logic [4:0] FIRST_STEP   = 5'd16;
   localparam logic [4:0] FRACTION_MID = 5'd16;
   localparam logic [5:0] FINE_MID     = 6'd32;
 
   logic [6:0] medium_state;
   logic [5:0] fine_state;
   logic [4:0] fraction;
-  logic [6:0] fine_count;
+  logic [4:0] step;
+  logic       after_carry;              // single steps until the next reversal
   logic       running;                  // presets loaded and enabled
   logic       last_up;
   logic       have_last;
@@ -46,31 +42,35 @@ module tracker #(
   logic [6:0] medium_next;
   logic [5:0] fine_next;
   logic [4:0] fraction_next;
-  logic [6:0] count_next;
+  logic [4:0] step_next;
+  logic       after_carry_next;
   logic [1:0] gear_next;
-  logic       fine_move;                // one fine unit in the direction of up
+  logic       fine_move;
+  logic [4:0] move;                     // fine units to move in the direction of up
 
   logic up;
   logic reversal;
-  logic count_full;
 
-  assign up         = t1_early;
-  assign reversal   = have_last && (up != last_up);
-  assign count_full = (fine_count == FINE_DECISIONS);
+  assign up       = t1_early;
+  assign reversal = have_last && (up != last_up);
 
   // NEXT CODE
   always_comb begin
-    medium_next   = medium_state;
-    fine_next     = fine_state;
-    fraction_next = fraction;
-    count_next    = fine_count;
-    gear_next     = gear;
-    fine_move     = 1'b0;
+    medium_next      = medium_state;
+    fine_next        = fine_state;
+    fraction_next    = fraction;
+    step_next        = step;
+    after_carry_next = after_carry;
+    gear_next        = gear;
+    fine_move        = 1'b0;
+    move             = 5'd1;
 
     case (gear)
       GEAR_MEDIUM:
         if (reversal) begin
-          gear_next = GEAR_FINE;
+          gear_next = GEAR_ACQUIRE;
+          step_next = FIRST_STEP;
+          move      = FIRST_STEP;
           fine_move = 1'b1;
         end else if (up && medium_state != 7'd127) begin
           medium_next = medium_state + 1'b1;
@@ -78,19 +78,31 @@ module tracker #(
           medium_next = medium_state - 1'b1;
         end
 
-      GEAR_FINE: begin
+      GEAR_ACQUIRE: begin
+        if (reversal)
+          step_next = step >> 1;
+        move      = step_next;
         fine_move = 1'b1;
-        if (!count_full)
-          count_next = fine_count + 1'b1;
-        if (count_next == FINE_DECISIONS && !hold_acquire) begin
+        if (step_next == 5'd1)
+          gear_next = GEAR_SINGLE;
+      end
+
+      // The reversal that ends the single steps after a carry takes no step.
+      // Stepping back would leave the code one unit behind under a drift, and
+      // the 16 decisions the fraction then needs pile up in the sign sum.
+      GEAR_SINGLE: begin
+        fine_move = !(after_carry && reversal);
+        if (reversal)
+          after_carry_next = 1'b0;
+        if (!after_carry_next && locked && !hold_acquire) begin
           gear_next     = GEAR_TRACK;
           fraction_next = FRACTION_MID;
         end
       end
 
       GEAR_TRACK:
-        if (hold_acquire) begin
-          gear_next = GEAR_FINE;
+        if (!locked || hold_acquire) begin
+          gear_next = GEAR_SINGLE;
           fine_move = 1'b1;
         end else if (up) begin
           fraction_next = fraction + 1'b1;
@@ -100,39 +112,27 @@ module tracker #(
           fine_move     = (fraction == 5'd0);
         end
 
-      GEAR_CARRY: begin
-        fine_move = 1'b1;
-        if (reversal) begin
-          gear_next     = (count_full && !hold_acquire) ? GEAR_TRACK : GEAR_FINE;
-          fraction_next = FRACTION_MID;
-        end
-      end
+      default: ;
     endcase
 
-    // Fine step, carry into medium at either end of the fine DAC
+    // Fine step, carry into medium at either end of the fine DAC. After a
+    // carry only single steps are taken until the next reversal, because a
+    // halving step from there would overshoot balance by many units.
     if (fine_move) begin
-      if (up && fine_state == 6'd63) begin
-        if (medium_state != 7'd127) begin
-          medium_next   = medium_state + 1'b1;
-          fine_next     = FINE_MID;
-          fraction_next = FRACTION_MID;
-          gear_next     = GEAR_CARRY;
+      if (up ? {1'b0, fine_state} + {2'b00, move} > 7'd63 : {1'b0, move} > fine_state) begin
+        if (up ? medium_state != 7'd127 : medium_state != 7'd0) begin
+          medium_next      = up ? medium_state + 1'b1 : medium_state - 1'b1;
+          fine_next        = FINE_MID;
+          fraction_next    = FRACTION_MID;
+          step_next        = 5'd1;
+          after_carry_next = 1'b1;
+          gear_next        = GEAR_SINGLE;
         end else begin
+          fine_next     = up ? 6'd63 : 6'd0;
           fraction_next = fraction;
         end
-      end else if (!up && fine_state == 6'd0) begin
-        if (medium_state != 7'd0) begin
-          medium_next   = medium_state - 1'b1;
-          fine_next     = FINE_MID;
-          fraction_next = FRACTION_MID;
-          gear_next     = GEAR_CARRY;
-        end else begin
-          fraction_next = fraction;
-        end
-      end else if (up) begin
-        fine_next = fine_state + 1'b1;
       end else begin
-        fine_next = fine_state - 1'b1;
+        fine_next = up ? fine_state + {1'b0, move} : fine_state - {1'b0, move};
       end
     end
   end
@@ -144,7 +144,8 @@ module tracker #(
       medium_state <= 7'd0;
       fine_state   <= 6'd0;
       fraction     <= FRACTION_MID;
-      fine_count   <= 7'd0;
+      step         <= FIRST_STEP;
+      after_carry  <= 1'b0;
       gear         <= GEAR_MEDIUM;
       last_up      <= 1'b0;
       have_last    <= 1'b0;
@@ -154,22 +155,27 @@ module tracker #(
       medium_state <= medium_preset;
       fine_state   <= fine_preset;
       fraction     <= FRACTION_MID;
-      fine_count   <= 7'd0;
+      step         <= FIRST_STEP;
+      after_carry  <= 1'b0;
       gear         <= GEAR_MEDIUM;
+      last_up      <= 1'b0;
       have_last    <= 1'b0;
       settle_count <= 2'd0;
-    end else if (t1_valid && settle_count != 2'd0) begin
-      settle_count <= settle_count - 1'b1;
-    end else if (t1_valid) begin
-      medium_state <= medium_next;
-      fine_state   <= fine_next;
-      fraction     <= fraction_next;
-      fine_count   <= count_next;
-      gear         <= gear_next;
-      last_up      <= up;
-      have_last    <= 1'b1;
-      if (gear == GEAR_MEDIUM && medium_next != medium_state)
-        settle_count <= 2'(SETTLE_DECISIONS);
+    end else if (t1_valid && !freeze) begin
+      if (settle_count != 2'd0) begin
+        settle_count <= settle_count - 1'b1;
+      end else begin
+        medium_state <= medium_next;
+        fine_state   <= fine_next;
+        fraction     <= fraction_next;
+        step         <= step_next;
+        after_carry  <= after_carry_next;
+        gear         <= gear_next;
+        last_up      <= up;
+        have_last    <= 1'b1;
+        if (medium_next != medium_state)
+          settle_count <= 2'(SETTLE_DECISIONS);
+      end
     end
   end
 

@@ -151,6 +151,7 @@ module loop_logic (
   tic_ctrl tic (
     .clk        (clk),
     .rst_n      (rst_n),
+    .clear      (1'b0),
     .start      (start),
     .early      (early),
     .coarse     (coarse),
@@ -170,6 +171,8 @@ module loop_logic (
     .t1_valid      (t1_valid),
     .t1_early      (t1_early),
     .hold_acquire  (1'b1),
+    .freeze        (1'b0),
+    .locked        (1'b0),
     .medium_preset (medium_preset[6:0]),
     .fine_preset   (fine_preset[5:0]),
     .medium_code   (medium_code),

@@ -41,8 +41,22 @@ presets() {
 }
 
 # UNIT BENCHES
-for name in tic_ctrl_tb tracker_tb; do
-  if compile "$name" "$root/tests/rtl/$name.sv" $rtl; then
+# Each bench with the modules it needs
+benches=(
+  "tic_ctrl_tb:therm tic_ctrl"
+  "tracker_tb:therm tracker"
+  "lock_det_tb:lock_det"
+  "freq_cmp_tb:freq_cmp"
+  "band_search_tb:band_search freq_cmp"
+  "ref_watch_tb:ref_watch"
+  "regs_tb:regs"
+  "rinft_ctrl_tb:therm tic_ctrl tracker lock_det freq_cmp band_search ref_watch regs sequencer rinft_ctrl"
+)
+for entry in "${benches[@]}"; do
+  name=${entry%%:*}
+  files=()
+  for module in ${entry#*:}; do files+=("$root/rtl/$module.sv"); done
+  if compile "$name" "$root/tests/rtl/$name.sv" "${files[@]}"; then
     vvp -n "$work/$name.vvp" > "$work/$name.log" 2>&1
     count "$name" "$work/$name.log" $?
   fi

@@ -9,6 +9,7 @@ module tic_ctrl_tb;
 
   logic        clk = 1'b0;
   logic        rst_n;
+  logic        clear = 1'b0;
   logic        start = 1'b0;
   logic        early = 1'b0;
   logic [3:0]  coarse;
@@ -255,6 +256,26 @@ module tic_ctrl_tb;
     @(negedge clk) start = 1'b0;
     wait (done);
     end_case("restart");
+
+    // Clear returns to the reset state and holds it, and a start after it searches again
+    begin_case();
+    search(431.0);
+    @(negedge clk) clear = 1'b1;
+    repeat (6) begin
+      @(negedge clk);
+      check({coarse, fine, arm_t1, searching, done, t1_valid} == 0, "outputs not cleared");
+    end
+    start = 1'b1;
+    @(negedge clk);
+    check({coarse, fine, searching} == 0, "start taken during clear");
+    clear = 1'b0;
+    @(posedge clk) #1;
+    check({coarse, fine} == 9'b1000_10000 && searching, "no search after clear");
+    @(negedge clk) start = 1'b0;
+    wait (done);
+    @(negedge clk);
+    check(brackets(t0, coarse, fine), "search after clear does not bracket T0");
+    end_case("clear");
 
     $display("tic_ctrl_tb: %0d passed, %0d failed", passed, failed);
     $finish;

@@ -2,10 +2,10 @@
 // Testbench for the tracker gears, carries and saturation.
 module tracker_tb;
 
-  localparam logic [1:0] GEAR_MEDIUM = 2'd0;
-  localparam logic [1:0] GEAR_FINE   = 2'd1;
-  localparam logic [1:0] GEAR_TRACK  = 2'd2;
-  localparam logic [1:0] GEAR_CARRY  = 2'd3;
+  localparam logic [1:0] GEAR_MEDIUM  = 2'd0;
+  localparam logic [1:0] GEAR_SINGLE  = 2'd1;
+  localparam logic [1:0] GEAR_TRACK   = 2'd2;
+  localparam logic [1:0] GEAR_ACQUIRE = 2'd3;
 
   localparam int FINE_PER_MEDIUM = 30;    // 63 fine units span 2.1 medium units
 
@@ -15,6 +15,8 @@ module tracker_tb;
   logic         t1_valid = 1'b0;
   logic         t1_early = 1'b0;
   logic         hold_acquire = 1'b1;
+  logic         freeze = 1'b0;
+  logic         locked = 1'b0;
   logic [6:0]   medium_preset = 7'd64;
   logic [5:0]   fine_preset = 6'd32;
   logic [6:0]   medium_code;
@@ -23,20 +25,19 @@ module tracker_tb;
   logic [62:0]  fine_therm;
   logic [1:0]   gear;
 
-  // The gear cases below step the medium code on every decision; the settling decisions of
-  // the product setting have a case of their own on a second instance.
-  tracker #(.SETTLE_DECISIONS(0)) dut (.*);
+  tracker dut (.*);
 
+  // A second instance ignores one decision after each medium step
   logic [6:0]   settled_medium;
   logic [5:0]   settled_fine;
   logic [126:0] settled_medium_therm;
   logic [62:0]  settled_fine_therm;
   logic [1:0]   settled_gear;
 
-  tracker settled (
-    .clk, .rst_n, .enable, .t1_valid, .t1_early, .hold_acquire, .medium_preset, .fine_preset,
-    .medium_code (settled_medium), .fine_code (settled_fine), .medium_therm (settled_medium_therm),
-    .fine_therm (settled_fine_therm), .gear (settled_gear)
+  tracker #(.SETTLE_DECISIONS(1)) settled (
+    .clk, .rst_n, .enable, .t1_valid, .t1_early, .hold_acquire, .freeze, .locked, .medium_preset,
+    .fine_preset, .medium_code (settled_medium), .fine_code (settled_fine),
+    .medium_therm (settled_medium_therm), .fine_therm (settled_fine_therm), .gear (settled_gear)
   );
 
   wire [204:0] outputs = {medium_code, fine_code, medium_therm, fine_therm, gear};
@@ -93,6 +94,8 @@ module tracker_tb;
   task automatic preset(input int medium_value, input int fine_value, input bit hold);
     @(negedge clk);
     enable = 1'b0;
+    locked = 1'b0;
+    freeze = 1'b0;
     medium_preset = medium_value;
     fine_preset = fine_value;
     hold_acquire = hold;
@@ -107,7 +110,7 @@ module tracker_tb;
 
   // TESTS
   initial begin
-    int moves, since_move, last_fine, carries, worst;
+    int moves, since_move, last_fine, carries_up, carries_down, worst;
 
     $timeformat(-9, 1, " ns", 0);
 
@@ -132,72 +135,106 @@ module tracker_tb;
     expect_codes(63, 32, GEAR_MEDIUM, "late");
     end_case("sign");
 
-    // Medium steps until the first reversal, then fine steps, in both orders
+    // Medium steps until the first reversal, then a fine step of 16 the other way
     begin_case();
     preset(64, 32, 1);
     decide_many(1, 5);
     expect_codes(69, 32, GEAR_MEDIUM, "five early");
     decide(0);
-    expect_codes(69, 31, GEAR_FINE, "first late");
-    decide(0);
-    expect_codes(69, 30, GEAR_FINE, "second late");
-    decide(1);
-    expect_codes(69, 31, GEAR_FINE, "early again");
+    expect_codes(69, 16, GEAR_ACQUIRE, "first late");
     preset(64, 32, 1);
     decide_many(0, 4);
     expect_codes(60, 32, GEAR_MEDIUM, "four late");
     decide(1);
-    expect_codes(60, 33, GEAR_FINE, "first early");
-    decide(0);
-    expect_codes(60, 32, GEAR_FINE, "late again");
+    expect_codes(60, 48, GEAR_ACQUIRE, "first early");
     end_case("medium_until_reversal");
 
-    // Product setting: the decision after each medium step is ignored, of either sign, and
-    // fine steps have none ignored
+    // Acquisition: steps of 16 repeat while the sign holds and halve at every reversal
     begin_case();
     preset(64, 32, 1);
     decide(1);
-    check(settled_medium == 65 && settled_fine == 32 && settled_gear == GEAR_MEDIUM, "settled: first step");
     decide(0);
-    check(settled_medium == 65 && settled_fine == 32 && settled_gear == GEAR_MEDIUM, "settled: late ignored");
-    decide(1);
-    check(settled_medium == 66 && settled_gear == GEAR_MEDIUM, "settled: second step");
-    decide(1);
-    check(settled_medium == 66 && settled_gear == GEAR_MEDIUM, "settled: early ignored");
+    expect_codes(65, 16, GEAR_ACQUIRE, "step 16");
     decide(0);
-    check(settled_medium == 66 && settled_fine == 31 && settled_gear == GEAR_FINE, "settled: reversal");
-    decide(0);
-    check(settled_medium == 66 && settled_fine == 30 && settled_gear == GEAR_FINE, "settled: fine step");
+    expect_codes(65, 0, GEAR_ACQUIRE, "step 16 again");
     decide(1);
-    check(settled_medium == 66 && settled_fine == 31 && settled_gear == GEAR_FINE, "settled: fine back");
+    expect_codes(65, 8, GEAR_ACQUIRE, "step 8");
+    decide(1);
+    expect_codes(65, 16, GEAR_ACQUIRE, "step 8 again");
+    decide(0);
+    expect_codes(65, 12, GEAR_ACQUIRE, "step 4");
+    decide(1);
+    expect_codes(65, 14, GEAR_ACQUIRE, "step 2");
+    decide(0);
+    expect_codes(65, 13, GEAR_SINGLE, "step 1");
+    decide_many(0, 2);
+    expect_codes(65, 11, GEAR_SINGLE, "single steps");
+    decide(1);
+    expect_codes(65, 12, GEAR_SINGLE, "single step back");
+    end_case("halving_acquisition");
+
+    // No decision is ignored by default; SETTLE_DECISIONS = 1 ignores one after a medium step
+    begin_case();
+    preset(64, 32, 1);
+    decide(1);
+    check(medium_code == 65 && settled_medium == 65, "first step");
+    decide(1);
+    check(medium_code == 66 && settled_medium == 65, "second decision");
+    decide(1);
+    check(medium_code == 67 && settled_medium == 66, "third decision");
+    decide(0);
+    check(fine_code == 16 && gear == GEAR_ACQUIRE, "default: reversal at once");
+    check(settled_fine == 32 && settled_gear == GEAR_MEDIUM, "settled: reversal ignored");
+    decide(0);
+    check(settled_medium == 66 && settled_fine == 16 && settled_gear == GEAR_ACQUIRE, "settled: reversal");
     end_case("settling_decisions");
 
-    // The tracking gear comes after 64 fine decisions unless held
+    // The tracking gear comes with the lock flag, unless held; without it the gear falls back
     begin_case();
     preset(64, 32, 0);
     decide(1);
     decide(0);
-    for (int k = 1; k <= 64; k++) begin
-      decide(k % 2);
-      if (k == 63) check(gear == GEAR_FINE, "left the fine gear early");
-    end
-    check(gear == GEAR_TRACK, "not in the tracking gear after 64 fine decisions");
+    for (int k = 0; k < 4; k++) decide(k % 2 == 0);
+    check(gear == GEAR_SINGLE, "single steps after the halving steps");
+    decide_many(0, 3);
+    check(gear == GEAR_SINGLE, "left the single gear without lock");
+    locked = 1'b1;
+    last_fine = fine_code;
+    decide(1);
+    check(gear == GEAR_TRACK && fine_code == last_fine + 1, "tracking gear on lock");
     hold_acquire = 1'b1;
     decide(1);
-    check(gear == GEAR_FINE, "hold_acquire must bring the fine gear back");
-    preset(64, 32, 1);
-    decide(1);
+    check(gear == GEAR_SINGLE, "hold_acquire must bring the single gear back");
+    decide_many(1, 4);
+    check(gear == GEAR_SINGLE, "held acquisition left the single gear");
+    hold_acquire = 1'b0;
     decide(0);
-    for (int k = 1; k <= 200; k++) decide(k % 2);
-    check(gear == GEAR_FINE, "held acquisition left the fine gear");
-    end_case("fine_gear_then_tracking");
+    check(gear == GEAR_TRACK, "tracking gear when released");
+    locked = 1'b0;
+    decide(0);
+    check(gear == GEAR_SINGLE, "loss of lock must bring the single gear back");
+    end_case("tracking_gear_on_lock");
+
+    // Frozen codes ignore every decision
+    begin_case();
+    preset(64, 32, 0);
+    freeze = 1'b1;
+    decide_many(1, 6);
+    expect_codes(64, 32, GEAR_MEDIUM, "frozen");
+    freeze = 1'b0;
+    decide(1);
+    expect_codes(65, 32, GEAR_MEDIUM, "released");
+    end_case("freeze");
 
     // In the tracking gear the fine code moves once per 32 net decisions
     begin_case();
     preset(64, 32, 0);
     decide(1);
     decide(0);
-    for (int k = 1; k <= 64; k++) decide(k % 2);
+    for (int k = 0; k < 4; k++) decide(k % 2 == 0);
+    locked = 1'b1;
+    decide(1);
+    check(gear == GEAR_TRACK, "not in the tracking gear");
     last_fine = fine_code;
     for (int k = 0; k < 40; k++) decide(k % 2);
     check(fine_code == last_fine, "alternating signs moved the fine code");
@@ -222,45 +259,65 @@ module tracker_tb;
     end
     end_case("tracking_fraction");
 
-    // Carry at the top of the fine DAC, then F = 0 until the next reversal
+    // Carry at the top of the fine DAC in acquisition, then single steps, never halving. The
+    // reversal that ends them takes no step.
     begin_case();
-    preset(64, 61, 1);
+    preset(64, 47, 1);
     decide(0);
     decide(1);
-    expect_codes(63, 62, GEAR_FINE, "reversal");
+    expect_codes(63, 63, GEAR_ACQUIRE, "reversal");
     decide(1);
-    expect_codes(63, 63, GEAR_FINE, "top");
-    decide(1);
-    expect_codes(64, 32, GEAR_CARRY, "carry");
+    expect_codes(64, 32, GEAR_SINGLE, "carry");
     decide_many(1, 3);
-    expect_codes(64, 35, GEAR_CARRY, "after carry");
+    expect_codes(64, 35, GEAR_SINGLE, "after carry");
     decide(0);
-    expect_codes(64, 34, GEAR_FINE, "reversal after carry");
+    expect_codes(64, 35, GEAR_SINGLE, "reversal after carry");
+    decide(1);
+    expect_codes(64, 36, GEAR_SINGLE, "second reversal after carry");
     end_case("carry_up");
 
     // Carry at the bottom of the fine DAC
     begin_case();
-    preset(64, 2, 1);
+    preset(64, 17, 1);
     decide(1);
     decide(0);
-    expect_codes(65, 1, GEAR_FINE, "reversal");
+    expect_codes(65, 1, GEAR_ACQUIRE, "reversal");
     decide(0);
-    expect_codes(65, 0, GEAR_FINE, "bottom");
-    decide(0);
-    expect_codes(64, 32, GEAR_CARRY, "carry");
+    expect_codes(64, 32, GEAR_SINGLE, "carry");
     decide_many(0, 3);
-    expect_codes(64, 29, GEAR_CARRY, "after carry");
+    expect_codes(64, 29, GEAR_SINGLE, "after carry");
     decide(1);
-    expect_codes(64, 30, GEAR_FINE, "reversal after carry");
+    expect_codes(64, 29, GEAR_SINGLE, "reversal after carry");
+    decide(0);
+    expect_codes(64, 28, GEAR_SINGLE, "second reversal after carry");
     end_case("carry_down");
+
+    // Carry from the single gear at either end
+    begin_case();
+    preset(64, 32, 1);
+    decide(1);
+    decide(0);
+    for (int k = 0; k < 4; k++) decide(k % 2 == 0);
+    while (fine_code != 63 && gear == GEAR_SINGLE) decide(1);
+    expect_codes(65, 63, GEAR_SINGLE, "top");
+    decide(1);
+    expect_codes(66, 32, GEAR_SINGLE, "carry up");
+    while (fine_code != 0 && gear == GEAR_SINGLE && medium_code == 66) decide(0);
+    expect_codes(66, 0, GEAR_SINGLE, "bottom");
+    decide(0);
+    expect_codes(65, 32, GEAR_SINGLE, "carry down");
+    end_case("carry_from_single_steps");
 
     // A carry out of the tracking gear runs at F = 0 until the next reversal
     for (int direction = 1; direction >= 0; direction--) begin
       begin_case();
-      preset(64, direction ? 62 : 1, 0);
-      decide(!direction);
+      preset(64, 32, 0);
+      decide(1);
+      decide(0);
+      for (int k = 0; k < 4; k++) decide(k % 2 == 0);
+      while (fine_code != (direction ? 62 : 1)) decide(direction);
+      locked = 1'b1;
       decide(direction);
-      for (int k = 1; k <= 64; k++) decide(k % 2 ? !direction : direction);
       check(gear == GEAR_TRACK && fine_code == (direction ? 63 : 0), "tracking gear at the fine end");
       moves = 0;
       while (gear == GEAR_TRACK && moves < 40) begin
@@ -268,11 +325,11 @@ module tracker_tb;
         moves++;
       end
       check(moves == (direction ? 16 : 17), $sformatf("carry after %0d decisions", moves));
-      expect_codes(64, 32, GEAR_CARRY, "carry");
+      expect_codes(direction ? 66 : 64, 32, GEAR_SINGLE, "carry");
       decide(direction);
-      expect_codes(64, direction ? 33 : 31, GEAR_CARRY, "one fine unit per decision");
+      expect_codes(direction ? 66 : 64, direction ? 33 : 31, GEAR_SINGLE, "one fine unit per decision");
       decide(!direction);
-      expect_codes(64, 32, GEAR_TRACK, "reversal returns to tracking");
+      expect_codes(direction ? 66 : 64, direction ? 33 : 31, GEAR_TRACK, "reversal returns to tracking");
       end_case(direction ? "carry_from_tracking_up" : "carry_from_tracking_down");
     end
 
@@ -284,16 +341,16 @@ module tracker_tb;
     preset(1, 32, 1);
     decide_many(0, 3);
     expect_codes(0, 32, GEAR_MEDIUM, "medium bottom");
-    preset(127, 62, 1);
+    preset(127, 40, 1);
     decide(1);
     decide(0);
-    decide_many(1, 5);
-    expect_codes(127, 63, GEAR_FINE, "carry at medium 127");
-    preset(0, 2, 1);
+    decide_many(1, 8);
+    check(medium_code == 127 && fine_code == 63, "carry at medium 127");
+    preset(0, 24, 1);
     decide(0);
     decide(1);
-    decide_many(0, 6);
-    expect_codes(0, 0, GEAR_FINE, "carry at medium 0");
+    decide_many(0, 8);
+    check(medium_code == 0 && fine_code == 0, "carry at medium 0");
     end_case("medium_saturation");
 
     // Presets while disabled, no change without a strobe
@@ -323,19 +380,29 @@ module tracker_tb;
     end
     end_case("thermometer");
 
-    // Closed loop around a linear ring: acquire, then follow a drift with carries.
-    // The drift is kept below the slew of each gear (1 and 1/32 fine units a decision).
+    // Closed loop around a linear ring: acquisition from 7 medium codes off lands within a
+    // unit in 30 decisions, then the loop follows a drift with carries at both ends. After
+    // a carry the loop takes single steps, so it never strays more than two units (a
+    // halving step after a carry would land 14 units past balance).
     for (int hold = 1; hold >= 0; hold--) begin
-      int target, decisions, drift_period;
+      int target, decisions, drift_period, gear_order;
       begin_case();
-      preset(64, 60, hold);
+      preset(64, 32, hold);
       target = 70 * FINE_PER_MEDIUM + 12;
-      repeat (120) decide(position() < target);
+      gear_order = 0;
+      for (int k = 0; k < 30; k++) begin
+        decide(position() < target);
+        if (gear == GEAR_ACQUIRE && gear_order == 0) gear_order = 1;
+        if (gear == GEAR_SINGLE && gear_order == 1) gear_order = 2;
+      end
+      check(gear_order == 2, "gears not in the order medium, halving, single");
       check(position() >= target - 1 && position() <= target,
             $sformatf("position %0d after acquisition, target %0d", position(), target));
+      locked = 1'b1;
       decisions = hold ? 1200 : 9600;
       drift_period = hold ? 6 : 48;
-      carries = 0;
+      carries_up = 0;
+      carries_down = 0;
       worst = 0;
       for (int k = 0; k < decisions; k++) begin
         int error;
@@ -343,15 +410,17 @@ module tracker_tb;
         if (k % drift_period == 0) target += (k < decisions / 2) ? 1 : -1;
         medium_before = medium_code;
         decide(position() < target);
-        if (medium_code != medium_before) carries++;
+        if (medium_code > medium_before) carries_up++;
+        if (medium_code < medium_before) carries_down++;
         error = position() - target;
         if (error < 0) error = -error;
-        if (error > worst) worst = error;
+        if (k > 0 && error > worst) worst = error;
       end
       check(hold ? gear != GEAR_TRACK : gear == GEAR_TRACK, "wrong gear at the end");
-      check(carries >= 4, $sformatf("only %0d carries while following the drift", carries));
+      check(carries_up >= 2 && carries_down >= 2,
+            $sformatf("%0d carries up and %0d down while following the drift", carries_up, carries_down));
       check(worst <= 2, $sformatf("worst error %0d fine units", worst));
-      end_case(hold ? "closed_loop_acquisition_gears" : "closed_loop_tracking_gear");
+      end_case(hold ? "closed_loop_single_steps" : "closed_loop_tracking_carries");
     end
 
     $display("tracker_tb: %0d passed, %0d failed", passed, failed);

@@ -1,0 +1,49 @@
+#pragma once
+
+#include <cstdint>
+#include <memory>
+
+namespace rinft {
+
+struct ControlInputs {
+    bool clk_ctl = false;
+    bool rst_n = false;
+    bool div_half = false;
+    bool early = false;
+    unsigned reg_addr = 0;
+    uint16_t reg_wdata = 0;
+    bool reg_we = false;
+};
+
+// Thermometer outputs are decoded to the count of units on.
+struct ControlOutputs {
+    bool en = false;
+    int band = 0;
+    int medium = 0;
+    int fine = 0;
+    int coarse = 0;
+    int dcdl_fine = 0;
+    bool arm_t1 = false;
+    bool inject = false;
+    bool load = true;
+    int m = 1;
+    int s = 0;
+    bool locked = false;
+    uint16_t reg_rdata = 0;
+
+    int prescaler_cycles() const { return 3 + m; }          // M
+    int count() const { return 4 * prescaler_cycles() + s; } // N = 4M + S
+};
+
+// The control logic as the loop sees it: every input change is followed by evaluate().
+class Control {
+public:
+    virtual ~Control() = default;
+    virtual void evaluate(const ControlInputs& inputs) = 0;
+    virtual const ControlOutputs& outputs() const = 0;
+};
+
+// The Verilated rinft_ctrl
+std::unique_ptr<Control> make_rinft_ctrl();
+
+}

@@ -1,0 +1,416 @@
+#include "scenarios.hpp"
+
+#include "noise.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <sstream>
+
+namespace rinft {
+
+namespace {
+
+constexpr long cold_limit_cycles = 10000;    // reference cycles allowed for a cold start
+constexpr double poll_ns = 100.0;
+constexpr double tracking_settle_ns = 20000.0;
+constexpr int tracking_fraction_bits = 5;    // F of the tracking gear
+constexpr int typical_count = 16;
+
+std::string number(double value, int decimals = 4)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, "%.*f", decimals, value);
+    return text;
+}
+
+std::string celsius(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%g", value);
+    return text;
+}
+
+void print(std::ostream& out, const std::string& name, const std::string& value)
+{
+    out << name << " = " << value << "\n";
+}
+
+void print(std::ostream& out, const std::string& name, double value, int decimals = 4)
+{
+    print(out, name, number(value, decimals));
+}
+
+// Input-referred rms at the detector: the DCDL step as quantisation, and the ring's white
+// jitter over T1 (N - 1 periods to the reference edge) and the stored T0 (one period).
+double detector_rms_ps(const Params& params, int n)
+{
+    double ring_ps = params.ring_jitter_fs_per_cycle * 1e-3;
+    return std::sqrt(params.dcdl_fine_ps * params.dcdl_fine_ps / 12 + n * ring_ps * ring_ps);
+}
+
+// T1 - T0 moves by N dF / 2^F a decision in the tracking gear.
+double tracking_bandwidth_hz(const Params& params, Loop& loop, int n, double decision_rate_hz)
+{
+    double step_ps = n * loop.ring().fine_step() / (1 << tracking_fraction_bits);
+    return bang_bang_bandwidth_hz(step_ps, detector_rms_ps(params, n), decision_rate_hz);
+}
+
+Loop locked_loop(const Params& params, const ControlFactory& control, double temperature_c, int n)
+{
+    Loop loop(params, control());
+    loop.set_temperature(temperature_c);
+    lock_from_cold(loop, n, cold_limit_cycles);
+    return loop;
+}
+
+}
+
+// REGISTERS
+
+uint16_t ctrl_word(int n, bool start, bool manual)
+{
+    return static_cast<uint16_t>(1 | ((n & 0x1f) << 1) | (start ? 1 << 6 : 0) | (manual ? 1 << 7 : 0));
+}
+
+Status::Status(uint16_t word)
+    : locked(word & 1), lock_lost(word >> 1 & 1), failed(word >> 2 & 1), reference_lost(word >> 3 & 1),
+      state(word >> 4 & 0xf), gear(word >> 8 & 3)
+{
+}
+
+double lock_from_cold(Loop& loop, int n, long limit_cycles)
+{
+    double start = loop.time_ps();
+    loop.write(reg_ctrl, ctrl_word(n, false));
+    loop.write(reg_ctrl, ctrl_word(n, true));
+
+    long polls = static_cast<long>(std::ceil(limit_cycles * loop.reference_period_ps() / (poll_ns * 1e3)));
+    for (long poll = 0; poll < polls; ++poll) {
+        loop.advance(poll_ns);
+        if (loop.locked())
+            return (loop.lock_time_ps() - start) * 1e-6;
+        Status status(loop.read(reg_status));
+        if (status.failed)
+            throw ScenarioError("calibration failed at N = " + std::to_string(n) + ", "
+                                + celsius(loop.ring().temperature()) + " C, after "
+                                + number((loop.time_ps() - start) * 1e-6, 2) + " us");
+    }
+    Status status(loop.read(reg_status));
+    throw ScenarioError("no lock at N = " + std::to_string(n) + ", " + celsius(loop.ring().temperature())
+                        + " C within " + std::to_string(limit_cycles) + " reference cycles (sequencer state "
+                        + std::to_string(status.state) + ", band " + std::to_string(loop.outputs().band)
+                        + ", medium " + std::to_string(loop.outputs().medium) + ", fine "
+                        + std::to_string(loop.outputs().fine) + ")");
+}
+
+// COLD START
+// At every temperature point of the parameter file; the worst is lock_us.
+
+void run_cold(const Params& params, const ControlFactory& control, int n, std::ostream& out)
+{
+    if (n < 14 || n > 18)
+        throw ScenarioError("cold: N must be 14 to 18, got " + std::to_string(n));
+
+    double worst = 0.0;
+    for (const TemperaturePoint& point : params.points) {
+        Loop loop(params, control());
+        loop.set_temperature(point.celsius);
+        double lock_us = lock_from_cold(loop, n, cold_limit_cycles);
+        worst = std::max(worst, lock_us);
+
+        const ControlOutputs& codes = loop.outputs();
+        print(out, "lock_us." + celsius(point.celsius), lock_us, 3);
+        print(out, "codes." + celsius(point.celsius), std::to_string(codes.band) + " " + std::to_string(codes.medium)
+                                                          + " " + std::to_string(codes.fine));
+    }
+    print(out, "lock_us", worst, 3);
+}
+
+// TRACKING BANDWIDTH
+// The DCDL code that stores T0 dithers between the two codes around it, so T1 decisions
+// alternate, and the loop does not move, while T1 lies between them. Each step of the ring
+// period therefore spans that dead zone and four fine steps more, alternately up and down,
+// and is held until the loop has settled. The error is taken against the settled value,
+// scaled by its first sample, and averaged over the steps so that the limit cycle cancels.
+// Such a step runs the sign sum past the default loss threshold, and the acquisition gears
+// would then take over, so the threshold is raised through lockcfg for this run.
+
+void run_bandwidth(const Params& params, const ControlFactory& control, std::ostream& out)
+{
+    const int n = typical_count;
+    const int steps = 16;
+    const double hold_ns = 8000.0;
+    const double settled_ns = 1000.0;
+    const double smallest_error_ps = 0.25;
+
+    Loop loop = locked_loop(params, control, 27.0, n);
+    uint16_t lock_config = loop.read(reg_lockcfg);
+    loop.write(reg_lockcfg, static_cast<uint16_t>((lock_config & 0x7f) | 127 << 7));
+    loop.advance(tracking_settle_ns);
+    double step_t1t0_ps = params.dcdl_fine_ps + 4 * n * loop.ring().fine_step();
+
+    std::vector<std::pair<double, double>> samples;   // time, T1 - T0 of compared T1 cycles
+    loop.on_cycle = [&samples](const Cycle& cycle) {
+        if (cycle.compared && cycle.arm_t1)
+            samples.emplace_back(cycle.time_ps, cycle.t1_t0_ps());
+    };
+
+    long first_decisions = loop.t1_decisions();
+    double first_time = loop.time_ps();
+    std::vector<std::vector<double>> responses;
+
+    loop.advance(hold_ns);
+    for (int index = 0; index < steps; ++index) {
+        size_t first = samples.size();
+        loop.ring().set_offset(index % 2 == 0 ? step_t1t0_ps / n : 0.0);
+        loop.advance(hold_ns);
+        if (samples.size() < first + 2)
+            throw ScenarioError("bandwidth: no T1 comparisons after step " + std::to_string(index));
+
+        double settled = 0.0;
+        int count = 0;
+        for (size_t sample = first; sample < samples.size(); ++sample)
+            if (samples[sample].first >= loop.time_ps() - settled_ns * 1e3) {
+                settled += samples[sample].second;
+                ++count;
+            }
+        settled /= count;
+
+        double initial = samples[first].second - settled;
+        if (std::fabs(initial) < smallest_error_ps)
+            continue;
+        std::vector<double> response;
+        for (size_t sample = first; sample < samples.size(); ++sample)
+            response.push_back((samples[sample].second - settled) / initial);
+        responses.push_back(response);
+    }
+    if (responses.empty())
+        throw ScenarioError("bandwidth: no step left the dead zone of the comparator");
+
+    size_t length = responses.front().size();
+    for (const auto& response : responses)
+        length = std::min(length, response.size());
+    std::vector<double> average(length, 0.0);
+    for (const auto& response : responses)
+        for (size_t sample = 0; sample < length; ++sample)
+            average[sample] += response[sample] / responses.size();
+
+    double rate_hz = (loop.t1_decisions() - first_decisions) / ((loop.time_ps() - first_time) * 1e-12);
+    double linear_hz = tracking_bandwidth_hz(params, loop, n, rate_hz);
+    double step_hz = step_bandwidth_hz(average, 1.0, 1.0 / rate_hz, 3);
+
+    print(out, "track_decision_rate_mhz", rate_hz * 1e-6, 3);
+    print(out, "track_steps_used", std::to_string(responses.size()));
+    print(out, "track_bw_linear_mhz", linear_hz * 1e-6);
+    print(out, "track_bw_step_mhz", step_hz * 1e-6);
+    print(out, "track_bw_mhz", std::max(linear_hz, step_hz) * 1e-6);
+    print(out, "track_lock_losses", std::to_string(loop.lock_losses()));
+}
+
+// TEMPERATURE RAMP
+// Lock at -40 C, then -40 to 125 C and back in 2 ms, with the logic tracking throughout.
+
+void run_ramp(const Params& params, const ControlFactory& control, std::ostream& out)
+{
+    const int n = typical_count;
+    const double cold_c = -40.0;
+    const double hot_c = 125.0;
+    const double ramp_ns = 2e6;
+    const long ramp_steps = 40000;
+    const double rest_ns = 2000.0;
+
+    Loop loop = locked_loop(params, control, cold_c, n);
+
+    double worst = 0.0;
+    int medium_low = loop.outputs().medium;
+    int medium_high = medium_low;
+    loop.on_cycle = [&](const Cycle& cycle) {
+        if (cycle.inject)
+            worst = std::max(worst, std::fabs(cycle.t1_t0_ps()));
+    };
+    long losses = loop.lock_losses();
+    long carries = loop.carries();
+
+    loop.advance(rest_ns);
+    for (long step = 1; step <= ramp_steps; ++step) {
+        double fraction = 2.0 * step / ramp_steps;
+        double rise = fraction <= 1.0 ? fraction : 2.0 - fraction;
+        loop.set_temperature(cold_c + (hot_c - cold_c) * rise);
+        loop.advance(ramp_ns / ramp_steps);
+        medium_low = std::min(medium_low, loop.outputs().medium);
+        medium_high = std::max(medium_high, loop.outputs().medium);
+    }
+    loop.advance(rest_ns);
+
+    print(out, "ramp_t1t0_ps", worst);
+    print(out, "ramp_lock_losses", std::to_string(loop.lock_losses() - losses));
+    print(out, "ramp_carries", std::to_string(loop.carries() - carries));
+    print(out, "ramp_medium_range", std::to_string(medium_low) + " " + std::to_string(medium_high));
+    print(out, "ramp_locked_at_end", std::to_string(loop.locked() ? 1 : 0));
+}
+
+// RANDOM JITTER ESTIMATE
+// The model's edges carry no noise, so random jitter is estimated from the phase-noise
+// parameters through the injection and tracking transfers, and stays an estimate. The
+// bang-bang limit cycle and the DAC dither are deterministic and are added to it in power.
+// At a steady temperature the codes of the noiseless loop stand still, so the limit cycle
+// is recorded while the die warms at the rate of the temperature ramp, which makes the
+// tracker step its codes.
+
+void run_jitter(const Params& params, const ControlFactory& control, std::ostream& out)
+{
+    const int n = typical_count;
+    const size_t cycles = 32768;
+    const double start_c = 27.0;
+    const double warming_c_per_ns = 165.0 / 1e6;
+
+    Loop loop = locked_loop(params, control, start_c, n);
+    loop.advance(tracking_settle_ns);
+
+    std::vector<double> deviation;
+    loop.on_cycle = [&deviation](const Cycle& cycle) { deviation.push_back(cycle.deviation_ps); };
+    long first_decisions = loop.t1_decisions();
+    long first_losses = loop.lock_losses();
+    double first_time = loop.time_ps();
+    double reference_s = loop.reference_period_ps() * 1e-12;
+    long polls = static_cast<long>(2 * cycles * loop.reference_period_ps() / (poll_ns * 1e3));
+    for (long poll = 0; poll < polls && deviation.size() < cycles; ++poll) {
+        loop.set_temperature(start_c + warming_c_per_ns * (loop.time_ps() - first_time) * 1e-3);
+        loop.advance(poll_ns);
+    }
+    if (deviation.size() < cycles)
+        throw ScenarioError("jitter: only " + std::to_string(deviation.size()) + " count cycles in "
+                            + std::to_string(2 * cycles) + " reference cycles");
+
+    double rate_hz = (loop.t1_decisions() - first_decisions) / ((loop.time_ps() - first_time) * 1e-12);
+    double bandwidth_hz = tracking_bandwidth_hz(params, loop, n, rate_hz);
+    double reference_hz = 1.0 / reference_s;
+    double carrier_hz = n * reference_hz;
+
+    PhaseNoise free_ring = free_ring_noise(carrier_hz, params.ring_jitter_fs_per_cycle * 1e-3,
+                                           params.ring_flicker_corner_hz);
+    PhaseNoise ring = [&](double f) {
+        return free_ring(f) * injection_ring_gain(f, reference_hz) * tracking_ring_gain(f, bandwidth_hz);
+    };
+    double floor = from_dbc(params.reference_floor_dbc);
+    PhaseNoise reference = [&](double f) { return floor * injection_reference_gain(f, reference_hz); };
+
+    double ring_ps = integrated_jitter_ps(ring, carrier_hz);
+    double reference_ps = integrated_jitter_ps(reference, carrier_hz);
+    // A period error e shifts the cycle's edges by (N - 1) e / 2 on average; one fine step
+    // of quantisation leaves e uniform over the step.
+    double dac_ps = (n - 1) / 2.0 * loop.ring().fine_step() / std::sqrt(12.0);
+    double bangbang_ps = band_jitter_ps(deviation, reference_s);
+    double total_ps = std::sqrt(ring_ps * ring_ps + reference_ps * reference_ps + dac_ps * dac_ps
+                                + bangbang_ps * bangbang_ps);
+
+    print(out, "jitter_ps", total_ps);
+    print(out, "jitter_ring_ps", ring_ps);
+    print(out, "jitter_reference_ps", reference_ps);
+    print(out, "jitter_dac_ps", dac_ps);
+    print(out, "jitter_bangbang_ps", bangbang_ps);
+    print(out, "jitter_track_bw_mhz", bandwidth_hz * 1e-6);
+    print(out, "jitter_record_c", celsius(start_c) + " " + number(loop.ring().temperature(), 1));
+    print(out, "jitter_lock_losses", std::to_string(loop.lock_losses() - first_losses));
+    print(out, "jitter_is_estimate", "1");
+}
+
+// REPLAY
+// Starts from the given codes in manual mode, with the ring period offset so that the
+// start's T1 - T0 is the one given, and lists T1 - T0 of every count cycle.
+
+void run_replay(const Params& params, const ControlFactory& control, const std::string& path, std::ostream& out)
+{
+    KeyFile file(path);
+    int n = file.integer("n", 14, 18);
+    int band = file.integer("band", 0, bands - 1);
+    int medium = file.integer("medium", 0, 127);
+    int fine = file.integer("fine", 0, 63);
+    double start_t1t0_ps = file.number("t1t0_ps");
+    double temperature_c = file.number("temperature_c");
+    long cycles = file.integer("reference_cycles", 1, 1000000);
+    file.finish();
+
+    Loop loop(params, control());
+    loop.set_temperature(temperature_c);
+    // Injected, T1 = Tref - (N - 1) T - extra, so T1 - T0 = Tref - N T - extra.
+    double target_ps = (loop.reference_period_ps() - start_t1t0_ps - params.injection_extra_ps) / n;
+    double offset_ps = target_ps - loop.ring().period_at(band, medium, fine);
+    loop.ring().set_offset(offset_ps);
+
+    loop.write(reg_ctrl, ctrl_word(n, false, true));
+    loop.write(reg_band, static_cast<uint16_t>(band | medium << 8));
+    loop.write(reg_fine, static_cast<uint16_t>(fine));
+    print(out, "replay_offset_ps", offset_ps);
+    double start = loop.time_ps();
+    long listed = 0;
+    loop.on_cycle = [&](const Cycle& cycle) {
+        if (listed >= cycles)
+            return;
+        print(out, "t1t0." + std::to_string(listed),
+              number((cycle.time_ps - start) * 1e-3, 3) + " " + number(cycle.t1_t0_ps()) + " "
+                  + (cycle.compared ? "1" : "0") + " " + std::to_string(loop.outputs().medium) + " "
+                  + std::to_string(loop.outputs().fine));
+        ++listed;
+    };
+    loop.write(reg_ctrl, ctrl_word(n, true, true));
+
+    long polls = static_cast<long>(std::ceil((cycles + cold_limit_cycles) * loop.reference_period_ps() / (poll_ns * 1e3)));
+    for (long poll = 0; poll < polls && listed < cycles; ++poll)
+        loop.advance(poll_ns);
+    if (listed < cycles)
+        throw ScenarioError("replay: only " + std::to_string(listed) + " of " + std::to_string(cycles)
+                            + " count cycles within the limit");
+    if (loop.outputs().band != band)
+        throw ScenarioError("replay: the loop ran in band " + std::to_string(loop.outputs().band) + ", not in band "
+                            + std::to_string(band) + " as given");
+    print(out, "replay_cycles", std::to_string(listed));
+}
+
+// COMMAND LINE
+
+int run_command(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err,
+                const ControlFactory& control)
+{
+    const std::string usage = "usage: rinft_model PARAMS cold N | bandwidth | ramp | jitter | replay FILE";
+    try {
+        if (arguments.size() < 2)
+            throw ScenarioError(usage);
+        Params params = read_params(arguments[0]);
+        const std::string& scenario = arguments[1];
+        auto argument_count = [&](size_t count) {
+            if (arguments.size() != 2 + count)
+                throw ScenarioError(scenario + ": " + usage);
+        };
+
+        if (scenario == "cold") {
+            argument_count(1);
+            int n = static_cast<int>(parse_number(arguments[2], "cold: N"));
+            if (std::to_string(n) != arguments[2])
+                throw ScenarioError("cold: N must be a whole number, got '" + arguments[2] + "'");
+            run_cold(params, control, n, out);
+        } else if (scenario == "bandwidth") {
+            argument_count(0);
+            run_bandwidth(params, control, out);
+        } else if (scenario == "ramp") {
+            argument_count(0);
+            run_ramp(params, control, out);
+        } else if (scenario == "jitter") {
+            argument_count(0);
+            run_jitter(params, control, out);
+        } else if (scenario == "replay") {
+            argument_count(1);
+            run_replay(params, control, arguments[2], out);
+        } else {
+            throw ScenarioError("unknown scenario '" + scenario + "'; " + usage);
+        }
+    } catch (const std::exception& error) {
+        out.flush();
+        err << "rinft_model: " << error.what() << "\n";
+        return 1;
+    }
+    return 0;
+}
+
+}

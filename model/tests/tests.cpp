@@ -1,0 +1,480 @@
+#include "loop.hpp"
+#include "noise.hpp"
+#include "params.hpp"
+#include "rinft_model.h"
+#include "scenarios.hpp"
+
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <random>
+#include <sstream>
+
+using namespace rinft;
+
+namespace {
+
+int passed = 0;
+int failed = 0;
+std::filesystem::path cases;
+std::filesystem::path scratch;
+
+// CHECKS
+
+void check(const std::string& name, bool good, const std::string& detail = "")
+{
+    if (good) {
+        ++passed;
+        std::cout << "PASS " << name << "\n";
+    } else {
+        ++failed;
+        std::cout << "FAIL " << name << (detail.empty() ? "" : ": " + detail) << "\n";
+    }
+}
+
+void near(const std::string& name, double value, double expected, double tolerance)
+{
+    std::ostringstream detail;
+    detail.precision(12);
+    detail << "got " << value << ", expected " << expected << " within " << tolerance;
+    check(name, std::fabs(value - expected) <= tolerance, detail.str());
+}
+
+bool contains(const std::string& text, const std::string& part)
+{
+    return text.find(part) != std::string::npos;
+}
+
+std::string sample_path()
+{
+    return (cases / "typical.params").string();
+}
+
+std::string read_text(const std::string& path)
+{
+    std::ifstream file(path);
+    std::stringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+// A copy of the sample with one line replaced (or dropped when replacement is empty)
+std::string edited_sample(const std::string& name, const std::string& line_start, const std::string& replacement)
+{
+    std::istringstream sample(read_text(sample_path()));
+    std::string path = (scratch / name).string();
+    std::ofstream file(path);
+    for (std::string line; std::getline(sample, line);) {
+        if (line.rfind(line_start, 0) == 0) {
+            if (!replacement.empty())
+                file << replacement << "\n";
+        } else {
+            file << line << "\n";
+        }
+    }
+    return path;
+}
+
+std::string error_of_params(const std::string& path)
+{
+    try {
+        read_params(path);
+    } catch (const InputError& error) {
+        return error.what();
+    }
+    return "";
+}
+
+// FIXED LOGIC
+// Holds its outputs and records the held decision at every clk_ctl rise.
+class FixedControl : public Control {
+public:
+    explicit FixedControl(const ControlOutputs& outputs, std::vector<int>* decisions = nullptr)
+        : outputs_(outputs), decisions_(decisions)
+    {
+    }
+
+    void evaluate(const ControlInputs& inputs) override
+    {
+        if (inputs.clk_ctl && !clock_) {
+            ++clock_rises;
+            if (decisions_)
+                decisions_->push_back(inputs.early ? 1 : 0);
+        }
+        if (inputs.div_half && !divider_)
+            ++divider_rises;
+        clock_ = inputs.clk_ctl;
+        divider_ = inputs.div_half;
+    }
+
+    const ControlOutputs& outputs() const override { return outputs_; }
+
+    long clock_rises = 0;
+    long divider_rises = 0;
+
+private:
+    ControlOutputs outputs_;
+    std::vector<int>* decisions_;
+    bool clock_ = false;
+    bool divider_ = false;
+};
+
+ControlOutputs running_outputs(int band, int medium, int fine, bool inject)
+{
+    ControlOutputs outputs;
+    outputs.en = true;
+    outputs.band = band;
+    outputs.medium = medium;
+    outputs.fine = fine;
+    outputs.m = 1;   // N = 16
+    outputs.s = 0;
+    outputs.load = false;
+    outputs.inject = inject;
+    return outputs;
+}
+
+// PARAMETERS
+
+void test_params()
+{
+    Params params = read_params(sample_path());
+    near("sample period of band 3 at 27 C", params.at(27).period_ps[3], 317.3, 1e-12);
+    near("midway between -40 and 27 C", params.at(-6.5).period_ps[3], (311.6 + 317.3) / 2, 1e-9);
+    near("midway between 27 and 125 C, medium step", params.at(76).medium_step_ps, (1.10 + 1.17) / 2, 1e-12);
+    near("beyond 125 C the last segment goes on", params.at(223).fine_step_ps, 0.041 + (0.041 - 0.038), 1e-12);
+
+    std::string error = error_of_params((scratch / "absent.params").string());
+    check("missing file fails naming it", contains(error, "absent.params") && contains(error, "cannot open"), error);
+
+    error = error_of_params(edited_sample("no_key.params", "dcdl_fine_ps", ""));
+    check("missing key fails naming it", contains(error, "missing key 'dcdl_fine_ps'"), error);
+
+    error = error_of_params(edited_sample("no_temperature_key.params", "fine_step_ps.125", ""));
+    check("missing temperature key fails naming it", contains(error, "missing key 'fine_step_ps.125'"), error);
+
+    error = error_of_params(edited_sample("extra_key.params", "corner", "corner = tt\ndcdl_middle_ps = 4"));
+    check("unknown key fails naming it", contains(error, "unknown key 'dcdl_middle_ps'"), error);
+
+    error = error_of_params(edited_sample("garbled.params", "injection_extra_ps", "injection_extra_ps = 1.3x"));
+    check("garbled number fails naming key and word",
+          contains(error, "key 'injection_extra_ps'") && contains(error, "not a number: '1.3x'"), error);
+
+    error = error_of_params(edited_sample("short.params", "period_ps.27", "period_ps.27 = 276.8 290.3 303.8"));
+    check("seven bands short fails naming the key", contains(error, "key 'period_ps.27'") && contains(error, "8 values"),
+          error);
+}
+
+// RING AND INJECTION
+
+void test_free_ring()
+{
+    Params params = read_params(sample_path());
+    for (double celsius : {27.0, 0.0}) {
+        Loop loop(params, std::make_unique<FixedControl>(running_outputs(3, 64, 32, false)));
+        loop.set_temperature(celsius);
+        std::vector<Cycle> cycles;
+        loop.on_cycle = [&cycles](const Cycle& cycle) { cycles.push_back(cycle); };
+        loop.advance(200.0);
+
+        double expected = params.at(celsius).period_ps[3];
+        std::string label = " at " + std::to_string(static_cast<int>(celsius)) + " C";
+        check("free ring closes count cycles" + label, cycles.size() >= 20, std::to_string(cycles.size()));
+        if (cycles.size() < 20)
+            continue;
+        near("free ring period is the parameter period" + label, cycles.back().t1_ps, expected, 1e-9);
+        near("free ring T1 - T0 is zero" + label, cycles.back().t1_t0_ps(), 0.0, 1e-9);
+        near("count cycle is N periods" + label, cycles.back().time_ps - cycles[cycles.size() - 2].time_ps,
+             16 * expected, 1e-6);
+    }
+
+    // A code step settles with the tail time constant
+    Ring ring(params);
+    ring.set_codes(0.0, 3, 64, 32);
+    ring.period(10000.0);
+    ring.set_codes(10000.0, 3, 65, 32);
+    double settled = params.at(27).medium_step_ps;
+    near("medium step after one time constant", ring.period(10000.0 + params.medium_settle_ns * 1e3) - 317.3,
+         settled * (1 - std::exp(-1.0)), 1e-9);
+}
+
+// Far from balance the reference edge stays outside the select pulse, and e(N) lands on the
+// pulse end when the reference is still low (ring fast) or on its start when it is already
+// high (ring slow).
+double pull_of_cycles(const Params& params, double start_t1t0_ps, std::vector<Cycle>& cycles)
+{
+    Loop loop(params, std::make_unique<FixedControl>(running_outputs(3, 64, 32, true)));
+    double period = (params.reference_ps - start_t1t0_ps) / 16;
+    loop.ring().set_offset(period - 317.3);
+    loop.on_cycle = [&cycles](const Cycle& cycle) { cycles.push_back(cycle); };
+    loop.advance(2000.0);
+    return period;
+}
+
+void test_injection()
+{
+    Params params = read_params(sample_path());
+    std::vector<Cycle> cycles;
+    pull_of_cycles(params, 8.0, cycles);
+    check("near balance the reference edge becomes e(N)", cycles.size() > 10 && cycles.back().injected);
+    if (!cycles.empty())
+        near("injected T1 - T0 is Tref - N T less the extra", cycles.back().t1_t0_ps(), 8.0 - params.injection_extra_ps,
+             1e-6);
+
+    for (double start : {100.0, -100.0}) {
+        cycles.clear();
+        double period = pull_of_cycles(params, start, cycles);
+        bool outside = cycles.size() > 10;
+        double worst = 0.0;
+        // The ring gains about 23 ps a cycle on the pulse, so only the first cycles stay outside.
+        for (size_t index = 2; index < 10 && index < cycles.size(); ++index) {
+            outside = outside && !cycles[index].injected;
+            worst = std::max(worst, std::fabs(cycles[index].t1_ps - period - (start > 0 ? 1 : -1) * period / 4));
+        }
+        std::string label = start > 0 ? " (ring fast)" : " (ring slow)";
+        check("far from balance the reference stays outside" + label, outside);
+        near("e(N) moves by T/4 towards the reference" + label, worst, 0.0, 1e-6);
+    }
+}
+
+// At lock the halved prescaler output rises M/2 times a reference cycle, so freq_cmp counts
+// W M in W logic cycles. Without the reference clk_ctl stops and div_half keeps running.
+void test_clocks()
+{
+    Params params = read_params(sample_path());
+    auto control = std::make_unique<FixedControl>(running_outputs(3, 64, 32, false));
+    FixedControl& logic = *control;
+    Loop loop(params, std::move(control));
+    loop.ring().set_offset(params.reference_ps / 16 - 317.3);
+    loop.advance(100.0);
+
+    long divider = logic.divider_rises;
+    long clock = logic.clock_rises;
+    loop.advance(1280.0);
+    near("div_half rises W M times in W logic cycles", logic.divider_rises - divider, 128 * 4, 1);
+    near("clk_ctl rises once in two reference periods", logic.clock_rises - clock, 128, 1);
+
+    loop.set_reference(false, params.reference_ps);
+    loop.advance(10.0);
+    divider = logic.divider_rises;
+    clock = logic.clock_rises;
+    loop.advance(1000.0);
+    check("without the reference clk_ctl stops", logic.clock_rises == clock);
+    near("without the reference div_half runs on", logic.divider_rises - divider, 400, 1);
+
+    loop.set_reference(true, params.reference_ps);
+    clock = logic.clock_rises;
+    loop.advance(100.0);
+    near("clk_ctl runs again with the reference", logic.clock_rises - clock, 10, 1);
+}
+
+void test_comparator()
+{
+    Params params = read_params(sample_path());
+    double start_t1t0 = 8.0;
+    double period = (params.reference_ps - start_t1t0) / 16;
+    double t1 = period + start_t1t0 - params.injection_extra_ps;
+    double t0 = period + params.injection_extra_ps;   // after the forced edge
+
+    // DCDL = 20 + 8 x 35 + fine x 2.9 = 300 + 2.9 fine
+    auto decide = [&](bool arm_t1, int fine) {
+        std::vector<int> decisions;
+        ControlOutputs outputs = running_outputs(3, 64, 32, true);
+        outputs.arm_t1 = arm_t1;
+        outputs.coarse = 8;
+        outputs.dcdl_fine = fine;
+        Loop loop(params, std::make_unique<FixedControl>(outputs, &decisions));
+        loop.ring().set_offset(period - 317.3);
+        loop.advance(3000.0);
+        return decisions.empty() ? -1 : decisions.back();
+    };
+
+    int below_t1 = static_cast<int>(std::floor((t1 - params.comparator_offset_ps - 300) / 2.9));
+    check("T1 longer than the DCDL is early", decide(true, below_t1) == 1);
+    check("T1 shorter than the DCDL is late", decide(true, below_t1 + 1) == 0);
+    int below_t0 = static_cast<int>(std::floor((t0 - 300) / 2.9));
+    check("T0 longer than the DCDL is early", decide(false, below_t0) == 1);
+    check("T0 shorter than the DCDL is late", decide(false, below_t0 + 1) == 0);
+}
+
+// NOISE AND BANDWIDTH
+
+void test_noise()
+{
+    double carrier = 3.2e9;
+    double flat = integrated_jitter_ps([](double) { return 1e-10; }, carrier);
+    near("flat -100 dBc/Hz integrates to its jitter", flat,
+         std::sqrt(2 * 1e-10 * (40e6 - 1e4)) / (2 * pi * carrier) * 1e12, 1e-6 * flat);
+
+    // L = L0 (f1 / f)^2 integrates to L0 f1^2 (1/a - 1/b)
+    double slope = integrated_jitter_ps([](double f) { return 1e-9 * (1e6 / f) * (1e6 / f); }, carrier);
+    near("-20 dB/decade profile integrates to its jitter", slope,
+         std::sqrt(2 * 1e-9 * 1e12 * (1 / 1e4 - 1 / 40e6)) / (2 * pi * carrier) * 1e12, 1e-5 * slope);
+
+    near("from_dbc", from_dbc(-150), 1e-15, 1e-24);
+
+    // 100 fs a cycle at 3.2 GHz is about -95 dBc/Hz at 1 MHz
+    PhaseNoise ring = free_ring_noise(carrier, 0.1, 0.0);
+    near("white ring noise at 1 MHz", 10 * std::log10(ring(1e6)), 10 * std::log10(std::pow(carrier, 3) * 1e-26 / 1e12),
+         1e-9);
+
+    double reference = 200e6;
+    near("injection highpass at low offset", injection_ring_gain(1e5, reference), std::pow(pi * 1e5 / reference, 2),
+         1e-3 * std::pow(pi * 1e5 / reference, 2));
+    near("injection passes the ring at the reference rate", injection_ring_gain(reference, reference), 1.0, 1e-9);
+    near("injection lowpass for the reference", injection_reference_gain(1e3, reference), 1.0, 1e-6);
+    near("tracking halves the ring at its bandwidth", tracking_ring_gain(5e5, 5e5), 0.5, 1e-12);
+
+    // A sine of amplitude A has rms A / sqrt(2) in band and none outside it
+    std::vector<double> inside, outside;
+    double sample = 5e-9;
+    for (int index = 0; index < 32768; ++index) {
+        inside.push_back(0.3 * std::sin(2 * pi * 1e6 * index * sample));
+        outside.push_back(0.3 * std::sin(2 * pi * 60e6 * index * sample));
+    }
+    near("band jitter of an in-band sine", band_jitter_ps(inside, sample), 0.3 / std::sqrt(2.0), 0.01);
+    near("band jitter of a sine above 40 MHz", band_jitter_ps(outside, sample), 0.0, 0.01);
+
+    std::vector<double> drift;
+    for (int index = 0; index < 32768; ++index)
+        drift.push_back(2.0 + 1e-4 * index);
+    near("a steady drift is no jitter", band_jitter_ps(drift, sample), 0.0, 1e-9);
+}
+
+void test_bandwidth()
+{
+    // Linearised gain sqrt(2/pi)/sigma with a step of 0.02 ps at 50 MHz
+    double expected = -std::log(1 - 0.02 * std::sqrt(2 / pi)) * 50e6 / (2 * pi);
+    near("linearised bang-bang bandwidth", bang_bang_bandwidth_hz(0.02, 1.0, 50e6), expected, 1e-6 * expected);
+
+    // Exponential of tau = 1 us sampled every 20 ns
+    std::vector<double> decay;
+    for (int index = 0; index < 500; ++index)
+        decay.push_back(std::exp(-index * 20e-9 / 1e-6));
+    near("step bandwidth of an exponential", step_bandwidth_hz(decay, 1.0, 20e-9, 3), 1 / (2 * pi * 1e-6),
+         0.02 / (2 * pi * 1e-6));
+
+    // A sign loop with Gaussian noise of 1 ps and 0.02 ps steps, from a 0.3 ps step, averaged
+    std::mt19937 generator(7);
+    std::normal_distribution<double> noise(0.0, 1.0);
+    const int runs = 2000;
+    const int length = 600;
+    std::vector<double> mean(length, 0.0);
+    for (int run = 0; run < runs; ++run) {
+        double error = 0.3;
+        for (int index = 0; index < length; ++index) {
+            mean[index] += error / runs;
+            error -= 0.02 * (error + noise(generator) > 0 ? 1 : -1);
+        }
+    }
+    double simulated = step_bandwidth_hz(mean, 0.3, 1 / 50e6, 5);
+    near("bang-bang loop of known gain has its bandwidth", simulated, expected, 0.15 * expected);
+}
+
+// COMMAND LINE AND C INTERFACE
+
+struct Output {
+    int status;
+    std::string out;
+    std::string err;
+};
+
+Output run_tool(const std::vector<std::string>& arguments)
+{
+    std::ostringstream out, err;
+    int status = run_command(arguments, out, err);
+    return {status, out.str(), err.str()};
+}
+
+void test_command()
+{
+    Output output = run_tool({(scratch / "absent.params").string(), "cold", "16"});
+    check("command fails on a missing file", output.status != 0 && contains(output.err, "absent.params"), output.err);
+
+    output = run_tool({edited_sample("garbled_cmd.params", "dcdl_fine_ps", "dcdl_fine_ps = three"), "ramp"});
+    check("command fails on a garbled number", output.status != 0 && contains(output.err, "dcdl_fine_ps"), output.err);
+
+    output = run_tool({sample_path(), "warm", "16"});
+    check("command fails on an unknown scenario", output.status != 0 && contains(output.err, "warm"), output.err);
+
+    output = run_tool({sample_path(), "cold", "19"});
+    check("cold fails for N outside 14 to 18", output.status != 0 && contains(output.err, "14 to 18"), output.err);
+
+    output = run_tool({sample_path(), "cold", "16"});
+    check("cold 16 on the sample prints lock_us", output.status == 0 && contains(output.out, "\nlock_us = "),
+          output.out + output.err);
+
+    std::string fast = edited_sample("bands_too_fast.params", "period_ps.", "");
+    {
+        std::ofstream file(fast, std::ios::app);
+        file << "period_ps.-40 = 150 152 154 156 158 160 162 164\n"
+             << "period_ps.27 = 150 152 154 156 158 160 162 164\n"
+             << "period_ps.125 = 150 152 154 156 158 160 162 164\n";
+    }
+    output = run_tool({fast, "cold", "16"});
+    check("bands missing the target fail the calibration",
+          output.status != 0 && contains(output.err, "calibration failed"), output.out + output.err);
+
+    std::string replay = (scratch / "replay.txt").string();
+    {
+        std::ofstream file(replay);
+        file << "n = 16\nband = 3\nmedium = 58\nfine = 24\nt1t0_ps = 8\ntemperature_c = 27\nreference_cycles = 40\n";
+    }
+    output = run_tool({sample_path(), "replay", replay});
+    check("replay lists its cycles", output.status == 0 && contains(output.out, "t1t0.39 = ")
+                                          && contains(output.out, "replay_cycles = 40"),
+          output.err);
+
+    std::ofstream(replay, std::ios::app) << "seed = 3\n";
+    output = run_tool({sample_path(), "replay", replay});
+    check("replay fails on an unknown key", output.status != 0 && contains(output.err, "unknown key 'seed'"),
+          output.err);
+}
+
+void test_c_interface()
+{
+    char error[256];
+    rinft_model* model = rinft_model_open((scratch / "absent.params").c_str(), error, sizeof error);
+    check("open fails on a missing file", model == nullptr && contains(error, "absent.params"), error);
+
+    model = rinft_model_open(sample_path().c_str(), error, sizeof error);
+    check("open reads the sample", model != nullptr, error);
+    if (model == nullptr)
+        return;
+
+    rinft_model_write(model, reg_ctrl, ctrl_word(16, false));
+    check("ctrl reads back enable and N", (rinft_model_read(model, reg_ctrl) & 0x3f) == (1 | 16 << 1));
+    double before = rinft_model_time_ns(model);
+    rinft_model_advance(model, 100.0);
+    near("advance moves the time", rinft_model_time_ns(model) - before, 100.0, 1e-6);
+    check("not locked before start", rinft_model_locked(model) == 0);
+    rinft_model_close(model);
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    if (argc < 2) {
+        std::cerr << "usage: model_tests CASES [SCRATCH]\n";
+        return 2;
+    }
+    cases = argv[1];
+    scratch = argc > 2 ? std::filesystem::path(argv[2]) : std::filesystem::temp_directory_path();
+    scratch /= "model_cases";
+    std::filesystem::create_directories(scratch);
+
+    test_params();
+    test_free_ring();
+    test_injection();
+    test_clocks();
+    test_comparator();
+    test_noise();
+    test_bandwidth();
+    test_command();
+    test_c_interface();
+
+    std::filesystem::remove_all(scratch);
+    std::cout << passed << " passed, " << failed << " failed\n";
+    return failed == 0 ? 0 : 1;
+}

@@ -1,0 +1,157 @@
+# Loop model
+
+The model is an event-driven simulator in C++17 around the Verilated `rinft_ctrl`. It keeps
+the ring, the divider, the multiplexer and the comparator as equations on edge times in ps,
+and runs the logic exactly as synthesised from `rtl/*.sv`. Cold start, the temperature ramp,
+the tracking bandwidth and the jitter estimate of the specification's model rows come from it,
+and the logic bench closes its loops around it through the C interface.
+
+## Blocks as modelled
+
+**Ring.** The free period is
+
+    T = P(band, temp) + (medium - 64) dM(temp) + (fine - 32) dF(temp)
+
+with P, dM and dF interpolated linearly in temperature between the points of the parameter
+file, and continued along the end segments outside them. The medium and fine codes are the
+counts of units on in `medium_therm` and `fine_therm`. After a code change the tail currents
+follow exponentially with `medium_settle_ns` and `fine_settle_ns`, so the period at each edge
+is taken from the codes that the currents have reached. The ring runs only while `en` is high.
+
+**Divider.** N = 4M + S with M = 3 + `m` and S = `s`. While `load` is high the counter is held
+and the prescaler keeps dividing by four. When `load` falls, the count restarts on the first
+ring edge after the next reference rise, which becomes e0. The prescaler makes its S cycles
+of five first and then its cycles of four, and `div_half` toggles once a prescaler cycle, so
+freq_cmp sees W M rising edges in W logic cycles at lock.
+
+**Injection.** With `inject` high, the select pulse is T/2 wide and centred on the free e(N).
+A reference rise inside it becomes e(N), and the period after it is longer by
+`injection_extra_ps`. Outside it the multiplexer passes the reference level while the pulse
+lasts, so e(N) lands on the pulse start when the reference is already high and on its end when
+the reference is still low, which pulls the ring in by T/4 a reference cycle. T0 in the printed
+T1 - T0 is the free period at e(N), and T1 is e(N) - e(N-1) as injected, so an injected ring at
+balance reads T1 - T0 = Tref - N T - `injection_extra_ps`.
+
+**Comparator.** The DCDL delay is `dcdl_offset_ps` + coarse `dcdl_coarse_ps` + fine units
+`dcdl_fine_ps`. With `arm_t1` low the interval is e(N) to e(N+1), with it high e(N-1) to
+e(N), and `early` is set when the interval is longer than the DCDL. Block sharing cancels the
+common offsets, so only the residual trip point is applied: a T1 interval is reduced by
+`comparator_offset_ps`, which makes the comparator trip at T1 - T0 = `comparator_offset_ps`
+against the stored period.
+
+**Clocks and timing.** `clk_ctl` toggles 200 ps after every reference rise. Only the count cycle
+closed on the mid-cycle reference rise (the one on which `clk_ctl` falls) is compared. Its
+decision is held at the next reference fall, the arbiter is then cleared, and the logic
+samples `early` at its next rising edge. `rinft_model_set_reference(model, 0, ...)` stops the
+reference low, so `clk_ctl` stops while the ring and `div_half` keep running.
+
+## Command line
+
+`build/model/rinft_model PARAMS SCENARIO [ARG]` prints `name = value` lines and exits 1 with a
+message on stderr on any error, including a cold start that does not lock.
+
+| scenario | what runs | main figures |
+|---|---|---|
+| `cold N` | enable and N, then start, through the registers, at every temperature point of the file; fails after 10000 reference cycles without lock | `lock_us` (worst, from the enable write to the lock pin), `lock_us.T` and `codes.T` a temperature |
+| `bandwidth` | N = 16 at 27 C, locked and settled for 20 us, then 16 steps of the ring period | `track_bw_linear_mhz`, `track_bw_step_mhz`, `track_bw_mhz` (the larger) |
+| `ramp` | N = 16, locked at -40 C, then -40 to 125 C and back in 2 ms | `ramp_t1t0_ps` (largest \|T1 - T0\| of every injected cycle after lock), `ramp_lock_losses`, `ramp_carries` |
+| `jitter` | N = 16 at 27 C, 32768 reference cycles recorded while the die warms at the ramp rate | `jitter_ps`, `jitter_ring_ps`, `jitter_reference_ps`, `jitter_dac_ps`, `jitter_bangbang_ps`, `jitter_is_estimate = 1` |
+| `replay FILE` | manual start from given codes and T1 - T0 | `t1t0.K = TIME_NS T1T0_PS COMPARED MEDIUM FINE` for every count cycle |
+
+A carry is counted from the codes: medium moves by one while fine leaves 0 or 63 for 32.
+
+The linearised bandwidth takes the detector gain sqrt(2/pi)/sigma, with sigma from one DCDL
+step of quantisation and the ring's white jitter over N periods, and one decision moving
+T1 - T0 by N dF / 32 at F = 5. Its pole is -ln(1 - gain step) fd / 2 pi, with fd the T1
+decision rate counted in the run. For the step response we note that the DCDL code storing T0
+dithers between the two codes around it, so T1 decisions alternate and the loop stands still
+anywhere within one DCDL step. Each step therefore spans one DCDL step and four fine steps,
+the loss threshold is raised through `lockcfg` so that the tracking gear holds, and the error
+against the settled value is averaged over the 16 steps. The bandwidth is 1/(2 pi tau), tau
+being the time to 1/e.
+
+### Jitter estimate
+
+The model's edges carry no noise, and the jitter of a noiseless run is never random jitter.
+The random part is an estimate from the parameter file:
+
+- The free ring has L(f) = f0^3 sigma^2 / f^2 (1 + fc / f), with sigma = `ring_jitter_fs_per_cycle`
+  and fc = `ring_flicker_corner_hz`.
+- Replacing one edge a reference cycle passes the ring through 1 - e^(-j pi f / fr) sinc(f / fr)
+  (highpass) and the reference through sinc(f / fr) (lowpass). `reference_floor_dbc` is taken
+  at the output frequency.
+- The tracking loop removes the ring's noise below its linearised bandwidth, f^2 / (f^2 + fbw^2).
+- Both are integrated from 10 kHz to 40 MHz at f0 = N / Tref.
+
+The deterministic parts are added in power. The DAC dither is one fine step of quantisation,
+which moves a cycle's edges by (N - 1)/2 dF / sqrt(12) on average. The bang-bang dither is the
+in-band part of the mean edge deviation from the reference grid, one sample a reference cycle,
+after removing its mean and slope. At a steady temperature the noiseless loop does not move its
+codes, so this record is taken while the die warms at 165 C/ms from 27 C.
+
+## Parameter file
+
+One `key = value [value ...]` a line, `#` comments. Every key is required and may appear once.
+A missing file, a missing, repeated or unknown key, a wrong count of values and an unparsable
+number each fail with a message naming the file, line and key. The temperature keys carry the
+point as written in `temps_c` (`period_ps.-40`).
+
+| key | meaning |
+|---|---|
+| `corner` | corner name |
+| `reference_ps` | reference period |
+| `temps_c` | temperature points, rising |
+| `period_ps.T` | free period of bands 0 to 7 at medium 64, fine 32 |
+| `medium_step_ps.T`, `fine_step_ps.T` | period change for one medium and one fine code |
+| `medium_settle_ns`, `fine_settle_ns` | time constants of the tail currents after a step |
+| `dcdl_fine_ps`, `dcdl_coarse_ps`, `dcdl_offset_ps` | DCDL steps, and its delay at code 0 less the matched path |
+| `comparator_offset_ps` | residual T1 - T0 at the trip point after cancellation |
+| `injection_extra_ps` | lengthening of the period after the forced edge |
+| `ring_jitter_fs_per_cycle`, `ring_flicker_corner_hz` | white period jitter of the free ring and its 1/f corner |
+| `reference_floor_dbc` | reference phase-noise floor at the output frequency, dBc/Hz |
+
+Every band must keep a positive period at medium 0 and fine 0.
+
+The replay file uses the same syntax with the keys `n`, `band`, `medium`, `fine`, `t1t0_ps`,
+`temperature_c` and `reference_cycles`, all required. The model offsets its ring period so
+that the injected T1 - T0 at the given codes is `t1t0_ps`, sets manual mode, writes the codes
+to 0x2 and 0x3, and starts.
+
+## C interface
+
+`rinft_model.h` declares the interface. `rinft_model_open` reads the parameter file, applies a
+power-on reset of 20 ns and then runs 50 ns more, so the logic's reset synchroniser has
+released before the first write. A write is one `clk_ctl` cycle. Without a reference there is
+no such cycle, and the write is dropped after four reference periods. A C program links
+`build/model/librinft_model.a` with `-lstdc++ -lm -pthread`, because the library holds the
+Verilated logic and the Verilator runtime.
+
+## Build and tests
+
+`make model` Verilates `rtl/*.sv` with `verilator --cc` (top `rinft_ctrl`, -O2) into
+`build/model/verilated` and builds `librinft_model.a`, `rinft_model` and `model_tests`. `make
+test` runs `model_tests`, which prints a `PASS` or `FAIL` line a check and `N passed, M
+failed`. The known answers are a free ring at its parameter period, e(N) moving by exactly
+T/4 out of the window and landing on the reference inside it, the comparator's sign on both
+sides of the DCDL delay for T0 and T1, flat and -20 dB/decade phase-noise profiles against
+their closed forms, a sign loop of known gain in Gaussian noise against its linearised
+bandwidth, parameter files with a missing, unknown or garbled key, and a file whose bands all
+miss the target, which must fail the calibration.
+
+## Figures on the sample parameters
+
+`tests/cases/model/typical.params` is a test input written by hand from the ring and
+loop-closing notes and the README's results table, not a measurement. On it, with `rtl/*.sv` as of 21:14 UTC, the command line gave:
+
+| scenario | figure |
+|---|---|
+| `cold 14` to `cold 18` | `lock_us` 9.54, 9.52, 9.46, 10.74, 10.78 |
+| `bandwidth` | linearised 0.131 MHz, step 0.083 MHz, `track_bw_mhz` 0.131 |
+| `ramp` | `ramp_t1t0_ps` 5.05, `ramp_carries` 23, `ramp_lock_losses` 11 |
+| `jitter` | `jitter_ps` 0.243 (ring 0.129, reference 0.014, DAC 0.084, bang-bang 0.188) |
+
+Every scenario takes under 1.5 s of CPU. The ramp's lock losses come at carries, where the
+default loss threshold of 40 on the 64-decision sign sum is passed. Near an end of the fine
+DAC the tracking gear (F = 5) needs up to 32 one-sided decisions before the carry, and the
+loop first has to leave the dead zone of one DCDL step, so the sum runs up while the codes
+stand still. The threshold is the reset value of the logic's `lockcfg` register.
