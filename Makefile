@@ -21,9 +21,16 @@ meas:
 logic:
 	benches/loop/build_logic.sh $(abspath $(BUILD))/logic
 
+# LOOP MODEL AROUND THE VERILATED LOGIC
+.PHONY: model
+model:
+	$(MAKE) -C model BUILD=$(abspath $(BUILD))/model
+
 # UNIT TESTS
 test: meas
 	$(MAKE) -C meas test BUILD=$(abspath $(BUILD))/meas
+	$(MAKE) -C model test BUILD=$(abspath $(BUILD))/model
+	python3 benches/model/test_measure.py
 	tests/rtl/run.sh
 	benches/behavioural/run.sh $(abspath $(BUILD))/behavioural
 
@@ -36,15 +43,54 @@ CORNER ?= tt
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# LOGIC RESET TEST AND SYNTHESIS CHECK
+.PHONY: reset logic-synth
+reset:
+	SIGNOFF_DIR=$(abspath $(BUILD))/reset benches/reset/run.sh
+
+logic-synth:
+	tests/rtl/synth_check.sh
+
+# LOGIC BENCH IN THE LOOP MODEL
+.PHONY: logic-bench
+logic-bench:
+	benches/logic/run.sh $(abspath $(BUILD))/logic-bench
+
 # BEHAVIOURAL CLOSED LOOP
 loop-behavioural:
 	benches/behavioural/run.sh $(abspath $(BUILD))/behavioural
 
 # CLOSED LOOP AT THE TYPICAL CORNER WITH ITS PLOT
-LOOP_TT := $(BUILD)/signoff/rinft.sim.loop/spec/loop/tt
+# The form that CI judges, run alone so that rows not built yet cannot fail it. Debian's
+# python3-matplotlib draws the plot, so the plot needs /usr/bin/python3.
+LOOP_TT := $(abspath $(BUILD))/lock/tt
 lock:
-	signoff sim $(CONFIG) loop --corner tt
-	python3 doc/plot_lock.py $(LOOP_TT)/build/meas/rinft_meas $(LOOP_TT)/closed/loop_wave.txt doc/lock_tt.png
+	mkdir -p $(LOOP_TT)
+	set -o pipefail; python3 benches/loop/first_loop.py --corner tt --dir $(LOOP_TT) | tee $(LOOP_TT)/figures.txt
+	$(LOOP_TT)/build/meas/rinft_meas t1t0 --wave $(LOOP_TT)/closed/loop_wave.txt --n 16 --columns medium,fine > $(LOOP_TT)/closed/t1t0.txt
+	/usr/bin/python3 doc/plot_lock.py $(LOOP_TT)/closed/t1t0.txt doc/lock_tt.png --title "loop bench, typical corner (make lock)"
+	@grep -q '^locked = 1' $(LOOP_TT)/figures.txt || { echo "lock: the loop did not lock" >&2; exit 1; }
+
+# WHOLE TRANSISTOR LOOP WITH RINFT_CTRL FROM A SUPPLY RAMP
+# About 800 ns at the typical corner, two hours of CPU; its runs are recorded in doc/notes.
+.PHONY: lock-ctrl lock-corners loop-two-run
+lock-ctrl:
+	mkdir -p $(abspath $(BUILD))/lock-ctrl/$(CORNER)
+	python3 benches/loop/run.py --corner $(CORNER) --dir $(abspath $(BUILD))/lock-ctrl/$(CORNER)
+
+lock-corners:
+	$(MAKE) lock-ctrl CORNER=slow
+	$(MAKE) lock-ctrl CORNER=fast
+
+# TWO-RUN FORM: MODEL SETTLING RUN, THEN TRANSISTORS FROM T1 - T0 = +8 PS
+loop-two-run:
+	mkdir -p $(abspath $(BUILD))/two-run/$(CORNER)
+	python3 benches/loop/two_run.py --corner $(CORNER) --dir $(abspath $(BUILD))/two-run/$(CORNER)
+
+# MODEL BENCH MEASUREMENT TESTS
+.PHONY: model-bench-test
+model-bench-test:
+	python3 benches/model/test_measure.py
 
 clean:
 	rm -rf $(BUILD)

@@ -11,6 +11,9 @@ vcc vcc 0 {vcc}
 vcc_ring vcc_ring 0 {vcc}
 vdd vdd 0 {vdd}
 vlatch latch 0 {vcc-0.9}
+* The DACs take vdd as vdd_dac, because ngspice renames a node that shares its name with a
+* parameter on an instance line as long as theirs.
+vdac vdd vdd_dac 0
 
 * RING
 xring ref_p ref_n sel_p sel_n out_p out_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n tap4_p
@@ -25,11 +28,11 @@ xmedium m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 m16 m17 m18 m19 m2
 + m47 m48 m49 m50 m51 m52 m53 m54 m55 m56 m57 m58 m59 m60 m61 m62 m63 m64 m65 m66 m67 m68 m69
 + m70 m71 m72 m73 m74 m75 m76 m77 m78 m79 m80 m81 m82 m83 m84 m85 m86 m87 m88 m89 m90 m91 m92
 + m93 m94 m95 m96 m97 m98 m99 m100 m101 m102 m103 m104 m105 m106 m107 m108 m109 m110 m111 m112
-+ m113 m114 m115 m116 m117 m118 m119 m120 m121 m122 m123 m124 m125 m126 itune ib0 vdd 0
++ m113 m114 m115 m116 m117 m118 m119 m120 m121 m122 m123 m124 m125 m126 itune ib0 vdd_dac 0
 + dac_medium
 xfine f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24
 + f25 f26 f27 f28 f29 f30 f31 f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47
-+ f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62 itune ib1 vdd 0 dac_fine
++ f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62 itune ib1 vdd_dac 0 dac_fine
 
 * UNUSED BIAS OUTPUTS
 * Each resistor holds its output near the 0.6 V of the diode it feeds in the loop.

@@ -24,7 +24,7 @@ LOGIC_PORTS = (
 # Supplies are vcc_rail and vdd_rail here, not vcc and vdd: ngspice 45 renames a node that
 # shares its name with a .param (signoff defines vcc and vdd) on an instance line of more
 # than about 90 nodes, and the DAC and DCDL lines are that long.
-TOP_PORTS = ["ref_in", "clk_p", "clk_n", "clk_ctl", "early"] + LOGIC_PORTS + ["vcc_rail", "vdd_rail", "vss"]
+TOP_PORTS = ["ref_in", "clk_p", "clk_n", "clk_ctl", "early", "div_half"] + LOGIC_PORTS + ["vcc_rail", "vdd_rail", "vss"]
 
 # Instance name, cell, nodes
 BLOCKS = [

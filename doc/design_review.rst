@@ -66,9 +66,8 @@ is missed; *risk* means a row can be missed at some corner, temperature or contr
      - misses ``lock_time``, ramp rows
      - The bank nearest the target at mid-code is kept; the medium DAC spans at least 25% of
        the period with 127 units and budgets 4.5% of drift.
-     - ``ring`` bench (medium span and band overlap). The model cases (target near a
-       neighbouring band, cold start at 125 C, the temperature ramp) are not built yet; the
-       model stands in the pending list.
+     - ``ring`` bench (medium span and band overlap); the model bench's cold starts at every N
+       and at -40, 27 and 125 C, and its temperature ramp.
    * - R6
      - Carries raised loss of lock and overshot; a fine span of exactly two medium steps left
        no margin.
@@ -77,8 +76,8 @@ is missed; *risk* means a row can be missed at some corner, temperature or contr
        next sign reversal, and loss of lock only when both DACs sit at one end or the sign sum
        passes a threshold above the ramp's bias.
      - ``tracker`` unit tests (carries at both ends, restart at 32, F = 0 until the next
-       reversal); ``ring`` bench ``fine_span``. The ramp rows and the lock detector are not
-       built yet.
+       reversal); ``ring`` bench ``fine_span``; ``lock_det_tb``; the model bench's ramp rows
+       and the logic bench's ``temperature_ramp`` and ``lock_loss_dac_end`` cases.
    * - R7
      - The transistor loop did not fit in CI at the planned cost per time step.
      - blocks CI
@@ -98,7 +97,8 @@ is missed; *risk* means a row can be missed at some corner, temperature or contr
      - A lost reference left the lock flag set while select pulses kept forcing the output.
      - risk
      - ``ref_watch``, clocked by the halved divider output, drops ``inject`` and the lock flag.
-     - Not built yet: ``ref_watch`` and its logic and model cases are in the pending list.
+     - ``ref_watch_tb`` (outage seen within four quiet div_half cycles, no false flag from 4.0
+       to 1.6 ns) and the logic bench's ``reference_return`` case in the model.
    * - R10
      - Single-level tails at 2.625 V could put more than BVCEO (1.6 V) across an npn.
      - risk
@@ -112,8 +112,9 @@ is missed; *risk* means a row can be missed at some corner, temperature or contr
      - ``bias`` keeps its core and the outputs of ``refrx`` and the reference converter on
        whenever the supplies are present; ``en`` gates only the other tails. The reference
        halver is CMOS and always powered.
-     - Built into ``bias``. The bench of a disable followed by an enable comes with the
-       register block; it stands in the pending list.
+     - Built into ``bias``. The logic bench's ``enable_restart`` case clears ``enable`` and sets
+       it again through the registers with ``clk_ctl`` running, and the loop relocks in the
+       model.
    * - C2
      - After a reference outage the loop restarted at phase alignment without a frequency
        search, slipped past half a reference period and could set ``locked`` falsely.
@@ -121,8 +122,9 @@ is missed; *risk* means a row can be missed at some corner, temperature or contr
      - When the reference returns, restart at the medium search with injection off and the
        bank frozen, and enable injection only once the count error is below a quarter period
        a reference cycle.
-     - Not built yet: the rule belongs to the sequencer and ``ref_watch``; the case stands in
-       the pending list for the logic bench.
+     - Logic bench ``reference_return``: an outage from -40 C that returns at 125 C restarts at
+       the medium search with the bank kept, injects only with the count within 2 of 64 M, and
+       relocks (7.4 us in the model).
    * - C3
      - The ten-cycle fallback run started in lock and could only show a correction of 2 ps,
        so it would pass ``t1_t0`` and ``spur`` with an injection offset of 12 ps.
@@ -136,3 +138,83 @@ is missed; *risk* means a row can be missed at some corner, temperature or contr
        (``t1_t0`` 6.87 ps, ``spur`` -37.1 dBc) and at the fast corner (7.96 ps, -36.3 dBc). Its
        operating point fails at the slow corner, so ``lock_corners``, ``t1_t0`` and ``spur``
        stand in the pending list for that corner.
+   * - R11
+     - The loop was judged while still slewing: at the typical corner T1 - T0 walked from +7
+       toward +2 ps through the 16 judged cycles, so ``t1_t0`` measured the slew.
+     - misses ``t1_t0``
+     - ``rinft_ctrl`` acquires in fine steps of 16 that halve at every reversal, and the new form
+       of the loop bench (``benches/loop/run.py``, ``rinft_ctrl`` in d_cosim) runs until the
+       fine gear dithers and judges only the dither (``rinft_meas loop --gate``).
+     - ``tracker_tb`` (halving gears). The new form has not locked yet: its typical run reached
+       acquisition at 518 ns and was stopped at 712 ns (doc/notes/loop-closing.md). CI still
+       judges the first form, whose window is fixed; ``t1_t0`` stays pending.
+   * - R12, R18
+     - The slow corner never started: the operating point of ``edge_sel`` failed at 125 C.
+     - blocks ``lock_corners``
+     - The failure comes only with the clock inputs exactly balanced, the ring's symmetric DC
+       point that the hint deck solved, and not from a device (doc/notes/edge_sel.md). The new
+       form starts from a supply ramp with no hints and no held logic outputs.
+     - Hand runs: ``edge_sel`` from a supply ramp at the slow corner, and the new form at the
+       slow corner (run s1, 260 ns, through phase alignment to the pull-in). The form that CI
+       runs still uses hints and fails at the slow corner; ``lock_corners`` stays pending.
+   * - R13
+     - A medium step settled in 37.5 ns and a 32-code jump in 77.8 ns, because the tuning mirror
+       gates were driven by diodes under 1 mS.
+     - risk
+     - Steered DAC units that always run, a faster ``itune`` line and a fixed ``idp`` less a
+       copy of ``icc`` were tried: one medium step 1.0 to 1.5 ns and a 32-code jump 7.5 ns at
+       the typical corner (doc/notes/bias.md). That design is not in the product yet, because
+       it was not run at the slow and fast corners or in the loop. ``rinft_ctrl`` ignores no
+       decision; the first form keeps its own tracker, which ignores one.
+     - Not covered yet; ``tuning_settle`` stands in the pending list.
+   * - R14
+     - CI took 76 to 101 of its 120 minutes.
+     - blocks CI
+     - The locked rows list the loop first, so its runs start at once.
+     - The CI time of each landing, in the closing note.
+   * - R15
+     - Power stood at 56.8 mW against the plan's 45.7 mW, with no breakdown.
+     - risk
+     - Not done yet.
+     - ``power_breakdown`` stands in the pending list.
+   * - R16
+     - The lock plot was drawn by a hand-written PNG encoder with a bitmap font.
+     - style
+     - ``doc/plot_lock.py`` draws with matplotlib (Debian's ``python3-matplotlib``, which CI
+       installs).
+     - ``make lock`` and the lock plot in the README.
+   * - R17
+     - The whole typical loop does not fit the 30 minutes a corner.
+     - blocks CI if it grows
+     - With ``rinft_ctrl``'s sequence the whole typical run is about 800 ns, 120 to 130 CPU
+       minutes, over the bench's limit. The two-run form (``benches/loop/two_run.py``) is built
+       for every corner.
+     - Not covered yet: no transistor run of the two-run form reached its acquisition
+       (doc/notes/two-run.md). CI keeps the first form at the typical corner, 59 to 78 CPU
+       minutes.
+   * - R19
+     - An interpolated balance code passes ``t1_t0`` by construction.
+     - misses ``t1_t0``, ``spur``
+     - The two-run form's transistor run starts at T1 - T0 = +8 ps and walks to the
+       transistors' own trip point; no code is interpolated.
+     - Built, not yet run to its dither; ``two_run_form`` stands in the pending list.
+   * - R20
+     - Halving steps after a carry overshoot balance by up to 14 fine units.
+     - misses ``ramp_t1_t0``
+     - After a carry the tracker takes single steps until the next reversal, and that reversal
+       takes no step.
+     - ``tracker_tb`` (a tracker that halves after a carry fails it at 14 units), the logic
+       bench's ``temperature_ramp`` and the logic fault ``tracker_carry_acquire``.
+   * - R21
+     - Phase alignment cannot move the free ring's phase, so the first pulse needs a pull-in.
+     - risk
+     - ``rinft_ctrl`` holds the DCDL search and T1 decisions for 16 logic cycles of pull-in. A
+       counter that takes ``load`` on a reference edge was tried and is not in the product yet.
+     - The logic bench's cold starts at N = 14 to 18 in the model. The first pulse's distance in
+       the ``div`` bench is not built yet (``phase_alignment`` in the pending list).
+   * - R22
+     - ``make lock`` ran 55 minutes with no word of progress and exited before its plot.
+     - blocks the first command
+     - ``make lock`` runs the loop bench alone, not under signoff, draws its plot and fails only
+       when the loop does not lock. Progress lines come from the new form only.
+     - Not run from a fresh clone this time; its loop is the one CI runs at the typical corner.

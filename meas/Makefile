@@ -2,7 +2,7 @@ BUILD ?= ../build/meas
 CXX ?= g++
 CXXFLAGS ?= -O2 -Wall -Wextra -pedantic
 
-LIBRARY = wave period cycles select decision spur loop command
+LIBRARY = wave period cycles select decision spur loop agree command
 OBJECTS = $(LIBRARY:%=$(BUILD)/%.o)
 HEADERS = meas.hpp wave.hpp
 

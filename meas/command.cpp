@@ -3,6 +3,7 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <fstream>
 #include <map>
 #include <set>
 
@@ -10,8 +11,10 @@ namespace {
 
 const char* usage =
     "usage: rinft_meas period --wave FILE --signal NAME [--from T] [--to T] [--vth V]\n"
-    "       rinft_meas loop --wave FILE --n N --window K [--vth V] [--from T]\n"
-    "       rinft_meas t1t0 --wave FILE --n N [--vth V] [--from T]\n"
+    "       rinft_meas loop --wave FILE --n N --window K [--vth V] [--from T] [--gate COLUMN]\n"
+    "       rinft_meas t1t0 --wave FILE --n N [--vth V] [--from T] [--columns NAME,NAME]\n"
+    "       rinft_meas agree --transistor LISTING --model REPLAY --start T\n"
+    "With --gate, every compared cycle after COLUMN first rises is judged, at least K of them.\n"
     "Times are in seconds and may end in f, p, n or u (200n).\n";
 
 struct UsageError : InputError {
@@ -92,6 +95,22 @@ int print(const Report& report, std::ostream& out, std::ostream& err)
     return report.incomplete ? 1 : 0;
 }
 
+std::vector<std::string> names(const std::string& list)
+{
+    std::vector<std::string> found;
+    std::size_t start = 0;
+    while (true) {
+        std::size_t comma = list.find(',', start);
+        std::string name = list.substr(start, comma == std::string::npos ? std::string::npos : comma - start);
+        if (name.empty())
+            throw UsageError("--columns has an empty name: '" + list + "'");
+        found.push_back(name);
+        if (comma == std::string::npos)
+            return found;
+        start = comma + 1;
+    }
+}
+
 LoopOptions loop_options(const Options& options, bool with_window)
 {
     LoopOptions loop;
@@ -122,18 +141,40 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
         }
 
         if (command == "loop") {
-            Options options(arguments, {"wave", "n", "window", "vth", "from"});
+            Options options(arguments, {"wave", "n", "window", "vth", "from", "gate"});
             LoopOptions loop = loop_options(options, true);
+            if (options.has("gate"))
+                loop.gate = options.text("gate");
             Wave wave = read_wave(options.text("wave"));
             return print(loop_command(wave, loop), out, err);
         }
 
         if (command == "t1t0") {
-            Options options(arguments, {"wave", "n", "vth", "from"});
+            Options options(arguments, {"wave", "n", "vth", "from", "columns"});
             LoopOptions loop = loop_options(options, false);
+            if (options.has("columns"))
+                loop.columns = names(options.text("columns"));
             Wave wave = read_wave(options.text("wave"));
             t1t0_listing(wave, loop, out);
             return 0;
+        }
+
+        if (command == "agree") {
+            Options options(arguments, {"transistor", "model", "start"});
+            if (!options.has("start"))
+                throw UsageError("option --start is required");
+            double start_ns = options.number("start", 0) * 1e9;
+            std::string transistor_path = options.text("transistor");
+            std::string model_path = options.text("model");
+            std::ifstream transistor_file(transistor_path);
+            if (!transistor_file)
+                throw InputError("cannot open " + transistor_path);
+            std::ifstream model_file(model_path);
+            if (!model_file)
+                throw InputError("cannot open " + model_path);
+            std::vector<CodeCycle> transistor = parse_transistor_listing(transistor_file, transistor_path, start_ns);
+            std::vector<CodeCycle> model = parse_model_replay(model_file, model_path);
+            return print(agree_command(transistor, model), out, err);
         }
 
         throw UsageError("unknown command '" + command + "'");

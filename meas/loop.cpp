@@ -88,44 +88,79 @@ Report loop_command(const Wave& wave, const LoopOptions& options)
             compared_cycles.push_back(&cycle);
     }
 
-    // Lock over the last compared cycles
+    // Judged cycles: the last window compared ones, or with a gate every one after it rises
     std::string unlocked;
+    std::vector<const ReferenceCycle*> judged;
+    std::vector<ReferenceCycle> span;
+    if (!options.gate.empty()) {
+        const std::vector<double> opened = rising_times(wave.crossings(wave.column(options.gate), options.vth));
+        if (opened.empty()) {
+            unlocked = options.gate + " never rises";
+        } else {
+            for (const ReferenceCycle* cycle : compared_cycles)
+                if (cycle->opening_reference >= opened.front())
+                    judged.push_back(cycle);
+            for (const ReferenceCycle& cycle : cycles)
+                if (cycle.opening_reference >= opened.front())
+                    span.push_back(cycle);
+            if (judged.size() < window)
+                unlocked = "only " + std::to_string(judged.size()) + " compared reference cycles after "
+                           + options.gate + " rises, " + std::to_string(window) + " needed";
+        }
+    } else {
+        if (compared_cycles.size() < window)
+            unlocked = "only " + std::to_string(compared_cycles.size()) + " compared reference cycles, "
+                       + std::to_string(window) + " needed";
+        else
+            judged.assign(compared_cycles.end() - window, compared_cycles.end());
+        if (cycles.size() >= window)
+            span.assign(cycles.end() - window, cycles.end());
+    }
+
+    // Lock over the judged cycles
     std::optional<double> worst;
     const std::vector<Pulse> pulses = high_pulses(wave.crossings(sel, 0));
-    if (compared_cycles.size() < window) {
-        unlocked = "only " + std::to_string(compared_cycles.size()) + " compared reference cycles, "
-                   + std::to_string(window) + " needed";
-        report.missing("t1t0_ps, t1t0_last_ps, select_margin_ps", unlocked);
+    if (!unlocked.empty()) {
+        report.missing("t1t0_ps, t1t0_last_ps, t1t0_mean_ps, t1t0_pp_ps, select_margin_ps", unlocked);
     } else {
-        std::vector<const ReferenceCycle*> last(compared_cycles.end() - window, compared_cycles.end());
         int wrong = 0;
-        for (const ReferenceCycle* cycle : last) {
+        double sum = 0, lowest = HUGE_VAL, highest = -HUGE_VAL;
+        int right = 0;
+        for (const ReferenceCycle* cycle : judged) {
             if (cycle->count != options.n) {
                 ++wrong;
                 continue;
             }
-            double error = std::fabs(cycle->t1 - cycle->t0);
+            double signed_error = cycle->t1 - cycle->t0;
+            double error = std::fabs(signed_error);
             worst = worst ? std::max(*worst, error) : error;
+            sum += signed_error;
+            lowest = std::min(lowest, signed_error);
+            highest = std::max(highest, signed_error);
+            ++right;
         }
 
-        if (worst)
+        if (worst) {
             report.add("t1t0_ps", *worst * 1e12);
-        else
-            report.missing("t1t0_ps", "no compared cycle with the right count");
-        if (last.back()->count == options.n)
-            report.add("t1t0_last_ps", (last.back()->t1 - last.back()->t0) * 1e12);
+            report.add("t1t0_mean_ps", sum / right * 1e12);
+            report.add("t1t0_pp_ps", (highest - lowest) * 1e12);
+        } else {
+            report.missing("t1t0_ps, t1t0_mean_ps, t1t0_pp_ps", "no compared cycle with the right count");
+        }
+        if (judged.back()->count == options.n)
+            report.add("t1t0_last_ps", (judged.back()->t1 - judged.back()->t0) * 1e12);
         else
             report.missing("t1t0_last_ps", "the last compared cycle has a count error");
 
         if (wrong > 0)
-            unlocked = std::to_string(wrong) + " of the last " + std::to_string(window)
-                       + " compared cycles have a count error";
+            unlocked = std::to_string(wrong) + " of the " + std::to_string(judged.size())
+                       + " judged compared cycles have a count error";
         else if (*worst > lock_limit)
             unlocked = "largest |T1 - T0| is " + picoseconds(*worst);
 
         try {
             double margin = HUGE_VAL;
-            for (const ReferenceCycle* cycle : last)
+            for (const ReferenceCycle* cycle : judged)
                 margin = std::min(margin, cover_margin(pulse_for(pulses, cycle->reference), cycle->reference));
             report.add("select_margin_ps", margin * 1e12);
         } catch (const MeasureError& error) {
@@ -137,18 +172,19 @@ Report loop_command(const Wave& wave, const LoopOptions& options)
     if (!unlocked.empty())
         report.messages.push_back("not locked: " + unlocked);
     report.add("compared", static_cast<double>(compared_cycles.size()), 0);
+    report.add("judged", static_cast<double>(judged.size()), 0);
     report.add("count_errors", count_errors, 0);
 
-    // Period, select pulse and spur over the last reference cycles
-    if (cycles.size() < window) {
+    // Period, select pulse and spur over the judged span of reference cycles
+    if (span.size() < std::max<std::size_t>(window, 2)) {
         report.missing("period_ps, select_width_periods, select_end_margin_ps, spur_dbc",
-                       "only " + std::to_string(cycles.size()) + " reference cycles, "
-                       + std::to_string(window) + " needed");
-    } else if (cycles.back().last == cycles[cycles.size() - window].first) {
+                       "only " + std::to_string(span.size()) + " reference cycles judged, "
+                       + std::to_string(std::max<std::size_t>(window, 2)) + " needed");
+    } else if (span.back().last == span.front().first) {
         report.missing("period_ps, select_width_periods, select_end_margin_ps, spur_dbc",
-                       "no output edge in the last " + std::to_string(window) + " reference cycles");
+                       "no output edge in the last " + std::to_string(span.size()) + " reference cycles");
     } else {
-        std::vector<ReferenceCycle> last(cycles.end() - window, cycles.end());
+        const std::vector<ReferenceCycle>& last = span;
         std::size_t first_edge = last.front().first;
         std::size_t last_edge = last.back().last;
         double period = (out_rising[last_edge] - out_rising[first_edge]) / (last_edge - first_edge);
@@ -173,7 +209,7 @@ Report loop_command(const Wave& wave, const LoopOptions& options)
         for (const Pulse& high : high_pulses(wave.crossings(out, 0)))
             if (high.start >= out_rising[first_edge] && high.start < out_rising[last_edge])
                 highs.push_back(high);
-        double fref = window / (last.back().reference - last.front().opening_reference);
+        double fref = last.size() / (last.back().reference - last.front().opening_reference);
         try {
             report.add("spur_dbc", spur_dbc(highs, options.n * fref, fref));
         } catch (const MeasureError& error) {
@@ -216,15 +252,28 @@ void t1t0_listing(const Wave& wave, const LoopOptions& options, std::ostream& ou
     if (!problem.empty())
         throw MeasureError(problem);
 
-    out << "# time_ns count t1t0_ps compared\n";
+    std::vector<const std::vector<double>*> extra;
+    for (const std::string& name : options.columns)
+        extra.push_back(&wave.column(name));
+
+    out << "# time_ns count t1t0_ps compared";
+    for (const std::string& name : options.columns)
+        out << " " << name;
+    out << "\n";
+
     for (const ReferenceCycle& cycle : data.cycles) {
         char line[96];
         if (cycle.count == options.n)
-            std::snprintf(line, sizeof line, "%.4f %d %.4f %d\n", cycle.reference * 1e9, cycle.count,
+            std::snprintf(line, sizeof line, "%.4f %d %.4f %d", cycle.reference * 1e9, cycle.count,
                           (cycle.t1 - cycle.t0) * 1e12, cycle.compared ? 1 : 0);
         else
-            std::snprintf(line, sizeof line, "%.4f %d nan %d\n", cycle.reference * 1e9, cycle.count,
+            std::snprintf(line, sizeof line, "%.4f %d nan %d", cycle.reference * 1e9, cycle.count,
                           cycle.compared ? 1 : 0);
         out << line;
+        for (const std::vector<double>* column : extra) {
+            std::snprintf(line, sizeof line, " %.4f", wave.value_at(*column, cycle.reference));
+            out << line;
+        }
+        out << "\n";
     }
 }

@@ -83,11 +83,25 @@ struct LoopOptions {
     int window = 0;
     double vth = 0.6;
     double from = 0;
+    std::string gate;                    // judge every cycle after this column first rises
+    std::vector<std::string> columns;    // listed at each reference edge by t1t0_listing
 };
 
 Report period_command(const Wave& wave, const std::string& signal, double from, double to,
                       double threshold);
 Report loop_command(const Wave& wave, const LoopOptions& options);
 void t1t0_listing(const Wave& wave, const LoopOptions& options, std::ostream& out);
+
+// MODEL AGREEMENT
+struct CodeCycle {
+    double time_ns;     // from the start write
+    double t1t0_ps;     // nan when the count was wrong
+    int medium;
+    int fine;
+};
+
+std::vector<CodeCycle> parse_transistor_listing(std::istream& in, const std::string& source, double start_ns);
+std::vector<CodeCycle> parse_model_replay(std::istream& in, const std::string& source);
+Report agree_command(const std::vector<CodeCycle>& transistor, const std::vector<CodeCycle>& model);
 
 int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err);

@@ -3,6 +3,7 @@ CXX ?= g++
 CXXFLAGS ?= -O2 -Wall -Wextra -pedantic
 VERILATOR ?= verilator
 RTL ?= $(wildcard ../rtl/*.sv)
+VERILATOR_CONFIG = rinft_ctrl.vlt
 CASES ?= ../tests/cases/model
 
 VERILATOR_ROOT := $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
@@ -19,10 +20,11 @@ all: $(BUILD)/librinft_model.a $(BUILD)/rinft_model $(BUILD)/model_tests
 
 # VERILATED LOGIC
 # -O2 comes after Verilator's own optimisation flags, so it is the one used.
-$(VERILATED)/Vrinft_ctrl__ALL.a: $(RTL) | $(BUILD)
+# The configuration file opens the variables that the walk deposits into.
+$(VERILATED)/Vrinft_ctrl__ALL.a: $(RTL) $(VERILATOR_CONFIG) | $(BUILD)
 	rm -rf $(VERILATED)
 	$(VERILATOR) --cc --build -j 1 --no-timing -Wno-fatal --top-module rinft_ctrl -Mdir $(VERILATED) \
-		-CFLAGS -O2 $(RTL)
+		-CFLAGS -O2 $(VERILATOR_CONFIG) $(RTL)
 
 $(BUILD)/rinft_ctrl.o: rinft_ctrl.cpp control.hpp $(VERILATED)/Vrinft_ctrl__ALL.a
 	$(CXX) -std=c++17 $(CXXFLAGS) $(INCLUDES) -c -o $@ $<

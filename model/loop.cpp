@@ -124,6 +124,8 @@ void Loop::clock_edge()
     if (clock_level_)
         ++clock_rises_;
     evaluate();
+    if (clock_level_ && on_clock)
+        on_clock();
 }
 
 bool Loop::reference_high_at(double time_ps) const
@@ -147,6 +149,12 @@ double Loop::reference_rise_from(double time_ps) const
 }
 
 // LOGIC
+
+void Loop::deposit(const std::function<void(Control&)>& change)
+{
+    change(*control_);
+    evaluate();
+}
 
 void Loop::evaluate()
 {

@@ -51,6 +51,10 @@ public:
     double lock_time_ps() const { return lock_time_ps_; }   // last rise of the lock pin
 
     std::function<void(const Cycle&)> on_cycle;
+    std::function<void()> on_clock;    // after every clk_ctl rise, once the logic has settled
+
+    // Writes logic state between clock edges and settles the logic on it
+    void deposit(const std::function<void(Control&)>& change);
 
     static constexpr double never = std::numeric_limits<double>::infinity();
     static constexpr double halver_delay_ps = 200.0;   // reference edge to clk_ctl

@@ -1,6 +1,7 @@
 #include "control.hpp"
 
 #include "Vrinft_ctrl.h"
+#include "Vrinft_ctrl___024root.h"
 #include "verilated.h"
 
 #include <bitset>
@@ -28,7 +29,14 @@ class VerilatedControl : public Control {
 public:
     VerilatedControl() : context_(new VerilatedContext), logic_(new Vrinft_ctrl(context_.get(), "rinft_ctrl")) {}
 
-    ~VerilatedControl() override { logic_->final(); }
+    // The model's named scopes unregister from the thread's current context, which is the
+    // context made last and may already be gone, so ours is made current first.
+    ~VerilatedControl() override
+    {
+        Verilated::threadContextp(context_.get());
+        logic_->final();
+        logic_.reset();
+    }
 
     void evaluate(const ControlInputs& inputs) override
     {
@@ -54,11 +62,46 @@ public:
         outputs_.s = logic_->s;
         outputs_.locked = logic_->locked;
         outputs_.reg_rdata = logic_->reg_rdata;
+        outputs_.state = logic_->rootp->rinft_ctrl__DOT__control__DOT__state;
+    }
+
+    // Names as Verilator flattens them, opened by rinft_ctrl.vlt
+    void deposit_timer(int value) override
+    {
+        logic_->rootp->rinft_ctrl__DOT__control__DOT__timer = static_cast<uint8_t>(value);
+    }
+
+    // The sequencer enters the acquisition with the comparator past its search, on a
+    // calibration cycle, and the tracker running from the given codes.
+    void deposit_acquisition(const AcquisitionPreload& preload) override
+    {
+        auto* root = logic_->rootp;
+        root->rinft_ctrl__DOT__control__DOT__state = acquisition_state;
+
+        root->rinft_ctrl__DOT__comparator__DOT__start_q = 1;
+        root->rinft_ctrl__DOT__comparator__DOT__searching = 0;
+        root->rinft_ctrl__DOT__comparator__DOT__done = 1;
+        root->rinft_ctrl__DOT__comparator__DOT__coarse = static_cast<uint8_t>(preload.coarse & 0xf);
+        root->rinft_ctrl__DOT__comparator__DOT__fine = static_cast<uint8_t>(preload.dcdl_fine & 0x1f);
+        root->rinft_ctrl__DOT__comparator__DOT__arm_t1 = 0;
+
+        root->rinft_ctrl__DOT__track__DOT__running = 1;
+        root->rinft_ctrl__DOT__track__DOT__medium_state = static_cast<uint8_t>(preload.medium & 0x7f);
+        root->rinft_ctrl__DOT__track__DOT__fine_state = static_cast<uint8_t>(preload.fine & 0x3f);
+        root->rinft_ctrl__DOT__track__DOT__gear = static_cast<uint8_t>(preload.gear & 0x3);
+        root->rinft_ctrl__DOT__track__DOT__step = static_cast<uint8_t>(preload.step & 0x1f);
+        root->rinft_ctrl__DOT__track__DOT__fraction = fraction_mid;
+        root->rinft_ctrl__DOT__track__DOT__after_carry = 0;
+        root->rinft_ctrl__DOT__track__DOT__have_last = 0;
+        root->rinft_ctrl__DOT__track__DOT__settle_count = 0;
     }
 
     const ControlOutputs& outputs() const override { return outputs_; }
 
 private:
+    static constexpr uint8_t acquisition_state = 7;
+    static constexpr uint8_t fraction_mid = 16;
+
     std::unique_ptr<VerilatedContext> context_;
     std::unique_ptr<Vrinft_ctrl> logic_;
     ControlOutputs outputs_;

@@ -17,6 +17,12 @@ constexpr double tracking_settle_ns = 20000.0;
 constexpr int tracking_fraction_bits = 5;    // F of the tracking gear
 constexpr int typical_count = 16;
 
+// ctrl fields and sequencer states beyond ctrl_word
+constexpr int ctrl_gear_override_shift = 8;
+constexpr uint16_t ctrl_short_window = 1 << 10;
+constexpr int state_pull_in = 5;
+constexpr int state_dcdl = 6;
+
 std::string number(double value, int decimals = 4)
 {
     char text[64];
@@ -123,6 +129,7 @@ void run_cold(const Params& params, const ControlFactory& control, int n, std::o
         print(out, "lock_us." + celsius(point.celsius), lock_us, 3);
         print(out, "codes." + celsius(point.celsius), std::to_string(codes.band) + " " + std::to_string(codes.medium)
                                                           + " " + std::to_string(codes.fine));
+        print(out, "dcdl." + celsius(point.celsius), std::to_string(codes.coarse) + " " + std::to_string(codes.dcdl_fine));
     }
     print(out, "lock_us", worst, 3);
 }
@@ -320,52 +327,165 @@ void run_jitter(const Params& params, const ControlFactory& control, std::ostrea
 // Starts from the given codes in manual mode, with the ring period offset so that the
 // start's T1 - T0 is the one given, and lists T1 - T0 of every count cycle.
 
+namespace {
+
+struct ReplayStart {
+    int n;
+    int band;
+    int medium;
+    int fine;
+    double t1t0_ps;
+    double temperature_c;
+    long cycles;
+};
+
+ReplayStart read_start(KeyFile& file)
+{
+    ReplayStart start;
+    start.n = file.integer("n", 14, 18);
+    start.band = file.integer("band", 0, bands - 1);
+    start.medium = file.integer("medium", 0, 127);
+    start.fine = file.integer("fine", 0, 63);
+    start.t1t0_ps = file.number("t1t0_ps");
+    start.temperature_c = file.number("temperature_c");
+    start.cycles = file.integer("reference_cycles", 1, 1000000);
+    return start;
+}
+
+// Injected, T1 = Tref - (N - 1) T - extra, so T1 - T0 = Tref - N T - extra.
+double offset_ring(Loop& loop, const ReplayStart& start)
+{
+    loop.set_temperature(start.temperature_c);
+    double target_ps = (loop.reference_period_ps() - start.t1t0_ps - loop.params().injection_extra_ps) / start.n;
+    double offset_ps = target_ps - loop.ring().period_at(start.band, start.medium, start.fine);
+    loop.ring().set_offset(offset_ps);
+    return offset_ps;
+}
+
+// ctrl with manual set first, so that the code registers take the writes
+void write_codes(Loop& loop, const ReplayStart& start, uint16_t ctrl)
+{
+    loop.write(reg_ctrl, ctrl);
+    loop.write(reg_band, static_cast<uint16_t>(start.band | start.medium << 8));
+    loop.write(reg_fine, static_cast<uint16_t>(start.fine));
+}
+
+void print_cycle(std::ostream& out, long index, double from_ps, const Cycle& cycle, const ControlOutputs& codes)
+{
+    print(out, "t1t0." + std::to_string(index),
+          number((cycle.time_ps - from_ps) * 1e-3, 3) + " " + number(cycle.t1_t0_ps()) + " "
+              + (cycle.compared ? "1" : "0") + " " + std::to_string(codes.medium) + " " + std::to_string(codes.fine));
+}
+
+long replay_polls(const Loop& loop, long cycles)
+{
+    return static_cast<long>(std::ceil((cycles + cold_limit_cycles) * loop.reference_period_ps() / (poll_ns * 1e3)));
+}
+
+void check_band(const std::string& scenario, const Loop& loop, const ReplayStart& start)
+{
+    if (loop.outputs().band != start.band)
+        throw ScenarioError(scenario + ": the loop ran in band " + std::to_string(loop.outputs().band)
+                            + ", not in band " + std::to_string(start.band) + " as given");
+}
+
+}
+
 void run_replay(const Params& params, const ControlFactory& control, const std::string& path, std::ostream& out)
 {
     KeyFile file(path);
-    int n = file.integer("n", 14, 18);
-    int band = file.integer("band", 0, bands - 1);
-    int medium = file.integer("medium", 0, 127);
-    int fine = file.integer("fine", 0, 63);
-    double start_t1t0_ps = file.number("t1t0_ps");
-    double temperature_c = file.number("temperature_c");
-    long cycles = file.integer("reference_cycles", 1, 1000000);
+    ReplayStart start = read_start(file);
     file.finish();
 
     Loop loop(params, control());
-    loop.set_temperature(temperature_c);
-    // Injected, T1 = Tref - (N - 1) T - extra, so T1 - T0 = Tref - N T - extra.
-    double target_ps = (loop.reference_period_ps() - start_t1t0_ps - params.injection_extra_ps) / n;
-    double offset_ps = target_ps - loop.ring().period_at(band, medium, fine);
-    loop.ring().set_offset(offset_ps);
-
-    loop.write(reg_ctrl, ctrl_word(n, false, true));
-    loop.write(reg_band, static_cast<uint16_t>(band | medium << 8));
-    loop.write(reg_fine, static_cast<uint16_t>(fine));
+    double offset_ps = offset_ring(loop, start);
+    write_codes(loop, start, ctrl_word(start.n, false, true));
     print(out, "replay_offset_ps", offset_ps);
-    double start = loop.time_ps();
+
+    double from_ps = loop.time_ps();
     long listed = 0;
     loop.on_cycle = [&](const Cycle& cycle) {
-        if (listed >= cycles)
-            return;
-        print(out, "t1t0." + std::to_string(listed),
-              number((cycle.time_ps - start) * 1e-3, 3) + " " + number(cycle.t1_t0_ps()) + " "
-                  + (cycle.compared ? "1" : "0") + " " + std::to_string(loop.outputs().medium) + " "
-                  + std::to_string(loop.outputs().fine));
-        ++listed;
+        if (listed < start.cycles)
+            print_cycle(out, listed++, from_ps, cycle, loop.outputs());
     };
-    loop.write(reg_ctrl, ctrl_word(n, true, true));
+    loop.write(reg_ctrl, ctrl_word(start.n, true, true));
 
-    long polls = static_cast<long>(std::ceil((cycles + cold_limit_cycles) * loop.reference_period_ps() / (poll_ns * 1e3)));
-    for (long poll = 0; poll < polls && listed < cycles; ++poll)
+    long polls = replay_polls(loop, start.cycles);
+    for (long poll = 0; poll < polls && listed < start.cycles; ++poll)
         loop.advance(poll_ns);
-    if (listed < cycles)
-        throw ScenarioError("replay: only " + std::to_string(listed) + " of " + std::to_string(cycles)
+    if (listed < start.cycles)
+        throw ScenarioError("replay: only " + std::to_string(listed) + " of " + std::to_string(start.cycles)
                             + " count cycles within the limit");
-    if (loop.outputs().band != band)
-        throw ScenarioError("replay: the loop ran in band " + std::to_string(loop.outputs().band) + ", not in band "
-                            + std::to_string(band) + " as given");
+    check_band("replay", loop, start);
     print(out, "replay_cycles", std::to_string(listed));
+}
+
+// WALK
+// A replay that skips the DCDL search and the medium gear, as a short transistor run does.
+// The manual start runs bias settle and phase alignment as the product does. The pull-in
+// timer is cut to its given length on the first cycle of the pull-in, and on the first
+// cycle of the DCDL search the acquisition is deposited in its place. The first cycle after
+// the deposit then calibrates the DCDL, and the first T1 decision comes on the cycle after.
+
+void run_walk(const Params& params, const ControlFactory& control, const std::string& path, std::ostream& out)
+{
+    KeyFile file(path);
+    ReplayStart start = read_start(file);
+    AcquisitionPreload preload;
+    preload.medium = start.medium;
+    preload.fine = start.fine;
+    preload.coarse = file.integer("coarse", 0, 15);
+    preload.dcdl_fine = file.integer("dcdl_fine", 0, 31);
+    preload.gear = file.integer("gear", 1, 3);
+    if (preload.gear == 2)
+        throw InputError(file.where("gear") + ": expected 1 (single steps) or 3 (halving steps), got 2");
+    preload.step = file.integer("step", 1, 16);
+    int pull_in_cycles = file.integer("pull_in_cycles", 1, 16);
+    int gear_override = file.integer("gear_override", 0, 2);
+    file.finish();
+
+    Loop loop(params, control());
+    double offset_ps = offset_ring(loop, start);
+    auto ctrl = static_cast<uint16_t>(ctrl_word(start.n, false, true) | gear_override << ctrl_gear_override_shift
+                                      | ctrl_short_window);
+    write_codes(loop, start, ctrl);
+    print(out, "walk_offset_ps", offset_ps);
+
+    double start_ps = loop.time_ps();
+    bool pull_in_cut = false;
+    bool deposited = false;
+    double deposit_ps = 0.0;
+    loop.on_clock = [&] {
+        int state = loop.outputs().state;
+        if (!pull_in_cut && state == state_pull_in) {
+            loop.deposit([&](Control& logic) { logic.deposit_timer(pull_in_cycles - 1); });
+            pull_in_cut = true;
+        } else if (pull_in_cut && !deposited && state == state_dcdl) {
+            loop.deposit([&](Control& logic) { logic.deposit_acquisition(preload); });
+            deposited = true;
+            deposit_ps = loop.time_ps();
+            print(out, "walk_start_ns", number((deposit_ps - start_ps) * 1e-3, 3));
+        }
+    };
+
+    long listed = 0;
+    loop.on_cycle = [&](const Cycle& cycle) {
+        if (deposited && listed < start.cycles)
+            print_cycle(out, listed++, deposit_ps, cycle, loop.outputs());
+    };
+    loop.write(reg_ctrl, static_cast<uint16_t>(ctrl | ctrl_word(start.n, true, true)));
+
+    long polls = replay_polls(loop, start.cycles);
+    for (long poll = 0; poll < polls && listed < start.cycles; ++poll)
+        loop.advance(poll_ns);
+    if (!deposited)
+        throw ScenarioError("walk: the sequencer never reached the DCDL search (state "
+                            + std::to_string(loop.outputs().state) + ")");
+    if (listed < start.cycles)
+        throw ScenarioError("walk: only " + std::to_string(listed) + " of " + std::to_string(start.cycles)
+                            + " count cycles within the limit");
+    check_band("walk", loop, start);
+    print(out, "walk_cycles", std::to_string(listed));
 }
 
 // COMMAND LINE
@@ -373,7 +493,7 @@ void run_replay(const Params& params, const ControlFactory& control, const std::
 int run_command(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err,
                 const ControlFactory& control)
 {
-    const std::string usage = "usage: rinft_model PARAMS cold N | bandwidth | ramp | jitter | replay FILE";
+    const std::string usage = "usage: rinft_model PARAMS cold N | bandwidth | ramp | jitter | replay FILE | walk FILE";
     try {
         if (arguments.size() < 2)
             throw ScenarioError(usage);
@@ -402,6 +522,9 @@ int run_command(const std::vector<std::string>& arguments, std::ostream& out, st
         } else if (scenario == "replay") {
             argument_count(1);
             run_replay(params, control, arguments[2], out);
+        } else if (scenario == "walk") {
+            argument_count(1);
+            run_walk(params, control, arguments[2], out);
         } else {
             throw ScenarioError("unknown scenario '" + scenario + "'; " + usage);
         }

@@ -21,7 +21,7 @@ iverilog -g2012 -s loop_logic -o "$build/loop_logic.vvp" \
   "$root/benches/loop/loop_logic.sv" \
   "$root/rtl/therm.sv" \
   "$root/rtl/tic_ctrl.sv" \
-  "$root/rtl/tracker.sv"
+  "$root/benches/loop/first_tracker.sv"
 
 # DECK FRAGMENT
 # Clock insertion (adc_bridge) and clock-to-output (d_cosim delay) of 0.2 ns

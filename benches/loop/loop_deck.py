@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""Writes the closed-loop deck of RINFT: the top level, the logic in d_cosim and the stimulus."""
+"""Writes the closed-loop deck of RINFT: supply ramp, the top level, rinft_ctrl in d_cosim and the stimulus."""
 
 import argparse
 import pathlib
-import re
+import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "circuits"))
+import rinft_top  # noqa: E402
 
 CELLS = ["bias", "dac_medium", "dac_fine", "ring_stage", "ring_mux", "cap_bank", "refrx",
          "cml2cmos", "cmos2cml", "div2", "presc45", "counter", "edge_sel", "dcdl", "bbpd",
@@ -17,15 +19,9 @@ CORNER_LIBS = {
     "fast": ("mos_ff", "hbt_bcs", "res_bcs", "cap_bcs", -40, 1.26, 2.625),
 }
 
-# Logic net for each rinft port of the logic interface
-def logic_nets():
-    nets = ["band0", "band1", "band2"]
-    nets += [f"medium_therm{index}" for index in range(127)]
-    nets += [f"fine_therm{index}" for index in range(63)]
-    nets += [f"coarse{index}" for index in range(4)]
-    nets += [f"dcdl_fine{index}" for index in range(31)]
-    nets += ["arm_t1", "inject", "load", "m", "s0", "s1", "s2", "en"]
-    return nets
+# Wrapper outputs that are not top-level ports, saved for the monitor and the figures
+MONITOR_NETS = ["locked", "gear0", "gear1", "state0", "state1", "state2", "state3",
+                "dither", "finish", "abort"]
 
 
 def card(words, width=96):
@@ -51,44 +47,6 @@ def reference_points(stop_ns, period_ps=5000.0, edge_ps=50.0, high=0.8):
     return " ".join(f"{time:.1f}p {value:g}" for time, value in points)
 
 
-def start_values(args):
-    """Logic outputs during reset: presets on the DAC and band codes, the counter held."""
-    values = {net: 0 for net in logic_nets()}
-    medium, fine = args.start["medium"], args.start["fine"]
-    for index in range(127):
-        values[f"medium_therm{index}"] = int(index < medium)
-    for index in range(63):
-        values[f"fine_therm{index}"] = int(index < fine)
-    for bit in range(3):
-        values[f"band{bit}"] = (args.start["band"] >> bit) & 1
-        values[f"s{bit}"] = (args.start["s"] >> bit) & 1
-    values.update({"m": args.start["m"], "load": 1, "en": 1})
-    return values
-
-
-def logic_lines(args):
-    """The logic in d_cosim. Until the hold time the analog side sees the reset values.
-
-    ngspice solves the operating point before d_cosim has evaluated the logic, so without
-    this the bias and DACs would start from all-zero codes and take some 100 ns to settle.
-    """
-    text = pathlib.Path(args.logic).read_text()
-    if not args.start:
-        return [text]
-    nets = set(logic_nets())
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("aloop_logic_output"):
-            head, inputs, outputs, tail = re.match(r"(\S+ )(\[[^]]*\]) (\[[^]]*\])(.*)", line).groups()
-            outputs = " ".join(f"{word}_logic" if word in nets else word for word in outputs.split())
-            line = f"{head}{inputs} {outputs}{tail}"
-        lines.append(line)
-    lines.append("* RESET VALUES UNTIL THE LOGIC RUNS")
-    for net, value in start_values(args).items():
-        lines.append(f"bhold_{net} {net} 0 v=time < {args.hold_ns}n ? {value}*{{vdd}} : v({net}_logic)")
-    return lines
-
-
 def header_lines(args):
     if args.header:
         return [f".include {args.header}"]
@@ -101,12 +59,12 @@ def header_lines(args):
 def cell_lines(args):
     if args.netlist:
         return [f".include {args.netlist}"]
-    behavioural = set(args.behavioural.split(",")) if args.behavioural else set()
-    lines = []
-    for cell in CELLS:
-        folder = ROOT / "circuits" / ("behavioural" if cell in behavioural else "")
-        lines.append(f".include {folder / (cell + '.sp')}")
-    return lines
+    return [f".include {ROOT / 'circuits' / (cell + '.sp')}" for cell in CELLS]
+
+
+def top_instance():
+    rails = {"vss": "0"}
+    return card(["xtop"] + [rails.get(port, port) for port in rinft_top.TOP_PORTS] + ["rinft"])
 
 
 def npn_devices(files, top="rinft", prefix="xtop"):
@@ -146,79 +104,130 @@ def npn_devices(files, top="rinft", prefix="xtop"):
     return found
 
 
+def thermometer_sum(prefix, units):
+    return "(" + "+".join(f"v({prefix}{index})" for index in range(units)) + ")/vdd_level"
+
+
+def wave_lines():
+    """Vectors of the waveform file, and the file itself."""
+    lines = []
+    lines.append("let vdd_level = vecmax(v(vdd_rail))")
+    lines.append("let out = v(xtop.out_p) - v(xtop.out_n)")
+    lines.append("let ref = v(xtop.ref_p) - v(xtop.ref_n)")
+    lines.append("let sel = v(xtop.sel_p) - v(xtop.sel_n)")
+    lines.append("let ringin = v(xtop.xring.n3_p) - v(xtop.xring.n3_n)")
+    lines.append("let clk = v(clk_ctl)")
+    lines.append("let early = v(early)")
+    lines.append("let arm = v(arm)")
+    lines.append("let dither = v(dither)")
+    lines.append("let finish = v(finish)")
+    lines.append("let abort = v(abort)")
+    lines.append("let locked = v(locked)")
+    lines.append("let gear = (v(gear0) + 2*v(gear1))/vdd_level")
+    lines.append("let state = (v(state0) + 2*v(state1) + 4*v(state2) + 8*v(state3))/vdd_level")
+    lines.append("let band = (v(band0) + 2*v(band1) + 4*v(band2))/vdd_level")
+    lines.append("let medium = " + thermometer_sum("med", rinft_top.MEDIUM_UNITS))
+    lines.append("let fine = " + thermometer_sum("fin", rinft_top.FINE_UNITS))
+    lines.append("let dcdl = (32*(v(dc0)+2*v(dc1)+4*v(dc2)+8*v(dc3))+"
+                + "+".join(f"v(df{index})" for index in range(rinft_top.DCDL_FINE_UNITS)) + ")/vdd_level")
+    lines.append("let e1 = v(xtop.e1_cmos)")
+    lines.append("let e2 = v(xtop.e2_cmos)")
+    lines.append("let vcc_current = -i(vvcc)")
+    lines.append("let vdd_current = -i(vvdd)")
+    lines.append("set wr_singlescale")
+    lines.append("set wr_vecnames")
+    lines.append("wrdata loop_wave.txt out ref sel ringin clk early arm medium fine dcdl band gear state"
+                " dither finish abort locked vcc_current vdd_current e1 e2")
+    return lines
+
+
 def deck(args):
     text = ["RINFT closed loop"]
     text += header_lines(args)
     text += cell_lines(args)
-    text.append(f".include {args.ring_level}")
+    text.append(f".include {ROOT / 'circuits' / 'ring.sp'}")
     text.append(f".include {ROOT / 'circuits' / 'rinft.sp'}")
-    text += logic_lines(args)
+    text.append(pathlib.Path(args.logic).read_text().rstrip())
     text.append("")
-    text.append("* SUPPLIES")
-    text.append("vvcc vcc_rail 0 {vcc}")
-    text.append("vvdd vdd_rail 0 {vdd}")
+    text.append("* SUPPLY RAMP FROM ZERO")
+    text.append(f"vvcc vcc_rail 0 pwl(0 0 {args.ramp_ns}n {{vcc}})")
+    text.append(f"vvdd vdd_rail 0 pwl(0 0 {args.ramp_ns}n {{vdd}})")
     text.append("")
     text.append("* REFERENCE THROUGH 50 OHM, STARTING AT ITS MEAN LEVEL")
     text.append(card(["vref", "ref_source", "0", "pwl(" + reference_points(args.stop_ns) + ")"]))
     text.append("rref ref_source ref_in 50")
     text.append("")
-    text.append("* LOGIC RESET")
+    text.append("* POWER-ON RESET")
     text.append(f"vrst rst_n 0 pwl(0 0 {args.reset_ns}n 0 {args.reset_ns + 0.05}n {{vdd}})")
     text.append("")
     text.append("* OUTPUT LOAD OF THE SERIALIZER CLOCK INPUT")
     text.append("cload_p clk_p 0 50f")
     text.append("cload_n clk_n 0 50f")
     text.append("")
-    text.append(card(["xtop", "ref_in", "clk_p", "clk_n", "clk_ctl", "early"] + logic_nets()
-                     + ["vcc_rail", "vdd_rail", "0", "rinft"]))
+    text.append(top_instance())
     text.append("")
-    text += args.hints
-    text.append("* RING START")
-    text.append("* A balanced ring is a steady state of a noiseless simulation, so one stage starts unbalanced.")
-    text += args.kick
+    text.append("* CHECKPOINTS, EVERY 100 NS FROM 200 NS")
+    text.append("vcheckpoint checkpoint 0 pulse(0 1 200n 5p 5p 20p 100n)")
     text.append("")
-    text.append(f".tran {args.step_ps}p {args.stop_ns}n 0 {args.step_ps}p")
+    text.append(f".tran {args.step_ps}p {args.stop_ns}n 0 {args.step_ps}p uic")
     text.append(".control")
     text.append("save v(vcc_rail) v(vdd_rail) v(xtop.out_p) v(xtop.out_n) v(xtop.ref_p) v(xtop.ref_n) v(xtop.sel_p) v(xtop.sel_n)")
-    text.append("+ v(xtop.xring.n3_p) v(xtop.xring.n3_n) v(clk_ctl) v(early) v(arm_t1) v(searching) v(done)")
-    text.append("+ v(gear0) v(gear1) i(vvcc) i(vvdd) v(xtop.e1_cmos) v(xtop.e2_cmos) v(load) v(inject)")
-    text.append(card(["save"] + [f"v({net})" for net in logic_nets() if net.startswith(("medium_", "fine_", "coarse", "dcdl_"))]))
+    text.append("+ v(xtop.xring.n3_p) v(xtop.xring.n3_n) v(clk_ctl) v(early) v(arm) v(div_half)")
+    text.append("+ i(vvcc) i(vvdd) v(xtop.e1_cmos) v(xtop.e2_cmos) v(load) v(inject) v(en) v(xtop.itune)")
+    text.append(card(["save"] + [f"v({net})" for net in MONITOR_NETS + ["checkpoint"]]))
+    text.append(card(["save"] + [f"v({net})" for net in rinft_top.LOGIC_PORTS
+                                 if net.startswith(("med", "fin", "dc", "df", "band"))]))
     for device in args.npn:
         text.append(f"save @{device}[vbe] @{device}[vbc]")
+    text.append("* The wrapper ends the run once the fine gear has dithered long enough, or as soon as")
+    text.append("* the loop cannot lock; the stop time is only the limit.")
+    text.append("stop when v(finish) > 0.6")
+    text.append("stop when v(abort) > 0.6")
+    text.append("stop when v(checkpoint) > 0.5")
     text.append("run")
-    text.append("let out = v(xtop.out_p) - v(xtop.out_n)")
-    text.append("let ref = v(xtop.ref_p) - v(xtop.ref_n)")
-    text.append("let sel = v(xtop.sel_p) - v(xtop.sel_n)")
-    text.append("let ringin = v(xtop.xring.n3_p) - v(xtop.xring.n3_n)")
-    text.append("let clk = v(clk_ctl)")
-    text.append("let early = v(early)")
-    text.append("let arm = v(arm_t1)")
-    text.append("let searching = v(searching)")
-    text.append("let e1 = v(xtop.e1_cmos)")
-    text.append("let e2 = v(xtop.e2_cmos)")
-    text.append("let medium = (" + "+".join(f"v(medium_therm{index})" for index in range(127)) + ")/v(vdd_rail)")
-    text.append("let fine = (" + "+".join(f"v(fine_therm{index})" for index in range(63)) + ")/v(vdd_rail)")
-    text.append("let dcdl = (32*(v(coarse0)+2*v(coarse1)+4*v(coarse2)+8*v(coarse3))+" + "+".join(f"v(dcdl_fine{index})" for index in range(31)) + ")/v(vdd_rail)")
-    text.append("let vcc_current = -i(vvcc)")
-    text.append("let vdd_current = -i(vvdd)")
-    text.append("set wr_singlescale")
-    text.append("set wr_vecnames")
-    text.append("wrdata loop_wave.txt out ref sel ringin clk early arm searching medium fine dcdl vcc_current vdd_current e1 e2")
-    if args.power_from_ns is not None:
-        text.append(f"meas tran vcc_amps avg i(vvcc) from={args.power_from_ns}n to={args.stop_ns}n")
-        text.append(f"meas tran vdd_amps avg i(vvdd) from={args.power_from_ns}n to={args.stop_ns}n")
-        text.append("let vcc_volts = v(vcc_rail)")
-        text.append("let vdd_volts = v(vdd_rail)")
-        text.append("let power_mw = -1000*(vcc_amps*vcc_volts[0] + vdd_amps*vdd_volts[0])")
+    text.append("* Long runs write the waveform every 100 ns as well, so a run cut short leaves its record.")
+    text.append("let last = length(time) - 1")
+    text.append("let written = 0")
+    text.append("* Only a checkpoint resumes: after an error the record ends where the run stopped.")
+    text.append("while v(checkpoint)[last] > 0.5 and v(finish)[last] < 0.6 and v(abort)[last] < 0.6")
+    text.append("  if time[last] > written + 50e-9")
+    text += ["  " + line for line in wave_lines()]
+    text.append("    let written = time[last]")
+    text.append('    echo "checkpoint $&written"')
+    text.append("  end")
+    text.append("  resume")
+    text.append("  let last = length(time) - 1")
+    text.append("end")
+    text += wave_lines()
+    text.append("let end_time = vecmax(time)")
+    text.append('echo "end_ns = $&end_time"')
+    if args.power_window_ns:
+        text.append(f"let power_from = end_time - {args.power_window_ns}e-9")
+        text.append("meas tran vcc_amps avg i(vvcc) from=$&power_from to=$&end_time")
+        text.append("meas tran vdd_amps avg i(vvdd) from=$&power_from to=$&end_time")
+        text.append("let power_mw = -1000*(vcc_amps*v(vcc_rail)[length(time)-1] + vdd_amps*v(vdd_rail)[length(time)-1])")
         text.append('echo "power_mw = $&power_mw"')
     if args.npn:
+        # Running, over the same window as the power, and over the whole run with the ramp and
+        # the idle state, when en holds the gated tails off.
+        window = "power_from" if args.power_window_ns else "0"
         text.append("let vce_max_v = 0")
+        text.append("let vce_start_max_v = 0")
         for device in args.npn:
-            text.append(f"let vce_one = vecmax(@{device}[vbe] - @{device}[vbc])")
+            text.append(f"let vce_all = @{device}[vbe] - @{device}[vbc]")
+            text.append(f"let vce_one = vecmax(vce_all * (time ge {window}))")
             text.append("if vce_one > vce_max_v")
             text.append("  let vce_max_v = vce_one")
             text.append("end")
+            text.append("let vce_one = vecmax(vce_all)")
+            text.append("if vce_one > vce_start_max_v")
+            text.append("  let vce_start_max_v = vce_one")
+            text.append("end")
+            text.append("if vce_one > 1.6")
+            text.append(f'  echo "vce_over {device} $&vce_one"')
+            text.append("end")
         text.append('echo "vce_max_v = $&vce_max_v"')
+        text.append('echo "vce_start_max_v = $&vce_start_max_v"')
     text.append("rusage all")
     text.append(".endc")
     text.append(".end")
@@ -230,18 +239,14 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--header", help="signoff's corner header to include")
     parser.add_argument("--netlist", help="signoff's cell netlist to include")
-    parser.add_argument("--behavioural", default="", help="cells taken from circuits/behavioural")
-    parser.add_argument("--ring-level", default=str(ROOT / "circuits" / "ring.sp"))
-    parser.add_argument("--logic", required=True, help="loop_logic.inc from build_logic.sh")
+    parser.add_argument("--logic", required=True, help="loop_ctrl.inc from build_ctrl.sh")
     parser.add_argument("--stop-ns", type=float, default=400.0)
-    parser.add_argument("--step-ps", type=float, default=6.25)
+    parser.add_argument("--step-ps", type=float, default=12.5)
+    parser.add_argument("--ramp-ns", type=float, default=2.0)
     parser.add_argument("--reset-ns", type=float, default=4.0)
+    parser.add_argument("--power-window-ns", type=float, default=0.0)
     parser.add_argument("--npn", action="append", default=[], help="an npn whose VCE is watched")
-    parser.add_argument("--kick", action="append", default=[],
-                        help="an .ic line that starts the ring; may be given more than once")
-    parser.add_argument("--power-from-ns", type=float)
     parser.add_argument("--out", required=True)
-    parser.set_defaults(start=None, hold_ns=1.0, hints=[])
     args = parser.parse_args()
     pathlib.Path(args.out).write_text(deck(args))
 

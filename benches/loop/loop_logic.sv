@@ -164,15 +164,13 @@ module loop_logic (
     .done       (tic_done)
   );
 
-  tracker track (
+  first_tracker track (
     .clk           (clk),
     .rst_n         (rst_n),
     .enable        (track_enable),
     .t1_valid      (t1_valid),
     .t1_early      (t1_early),
     .hold_acquire  (1'b1),
-    .freeze        (1'b0),
-    .locked        (1'b0),
     .medium_preset (medium_preset[6:0]),
     .fine_preset   (fine_preset[5:0]),
     .medium_code   (medium_code),

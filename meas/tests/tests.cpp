@@ -165,6 +165,14 @@ Output run_tool(const std::vector<std::string>& arguments)
     return {status, out.str(), err.str()};
 }
 
+void add_column(Wave& wave, const std::string& name, const std::function<double(double)>& value)
+{
+    wave.names.push_back(name);
+    wave.columns.emplace_back();
+    for (double t : wave.time)
+        wave.columns.back().push_back(value(t));
+}
+
 // LOOP SCENARIO
 //
 // Reference edges r(0) .. r(last) every tref. The cycle ending at r(i) holds count(i)
@@ -327,7 +335,51 @@ void test_t1t0()
         near_figure("largest |T1 - T0| is 7 ps" + label, report, "t1t0_ps", 7, 0.01);
         near_figure("last T1 - T0" + label, report, "t1t0_last_ps", large_first ? 3 : -7, 0.01);
         near_figure("locked at 7 ps" + label, report, "locked", 1, 0);
+        near_figure("mean of the window" + label, report, "t1t0_mean_ps", -1, 0.01);
+        near_figure("peak-to-peak of the window" + label, report, "t1t0_pp_ps", 10, 0.01);
     }
+
+    // Judged from a gate: the slew before it is left out, every compared cycle after it counts
+    Scenario gated;
+    for (int i = 1; i <= gated.last; ++i)
+        gated.offset[i] = i < 12 ? 20 * ps - i * ps : (i % 4 == 1 ? 2 * ps : -1 * ps);
+    Wave gated_wave = gated.wave();
+    double gate_time = gated.reference(11) + 1 * ns;
+    add_column(gated_wave, "dither", [&](double t) { return t < gate_time ? 0.0 : 1.2; });
+    LoopOptions gate_options;
+    gate_options.n = 16;
+    gate_options.window = 4;
+    gate_options.gate = "dither";
+    Report gated_report = loop_command(gated_wave, gate_options);
+    near_figure("gate: cycles after it are judged", gated_report, "judged", 5, 0);
+    near_figure("gate: largest |T1 - T0| after it", gated_report, "t1t0_ps", 2, 0.01);
+    near_figure("gate: mean after it", gated_report, "t1t0_mean_ps", (3 * 2 - 2 * 1) / 5.0, 0.01);
+    near_figure("gate: peak-to-peak after it", gated_report, "t1t0_pp_ps", 3, 0.01);
+    near_figure("gate: locked", gated_report, "locked", 1, 0);
+    near_figure("gate: spur over the cycles after it", gated_report, "period_ps", 312.5, 0.05);
+
+    gate_options.window = 6;
+    gated_report = loop_command(gated_wave, gate_options);
+    near_figure("gate: too few cycles after it is not locked", gated_report, "locked", 0, 0);
+    check("gate: too few cycles say why", contains(all_messages(gated_report), "only 5 compared"),
+          all_messages(gated_report));
+
+    Wave closed_wave = gated.wave();
+    add_column(closed_wave, "dither", [](double) { return 0.0; });
+    gate_options.window = 4;
+    gated_report = loop_command(closed_wave, gate_options);
+    near_figure("gate that never rises is not locked", gated_report, "locked", 0, 0);
+    check("gate that never rises says so", contains(all_messages(gated_report), "dither never rises"),
+          all_messages(gated_report));
+    check("gate that never rises leaves t1t0_ps out", !figure(gated_report, "t1t0_ps"));
+
+    bool refused = false;
+    try {
+        loop_command(gated.wave(), gate_options);
+    } catch (const InputError&) {
+        refused = true;
+    }
+    check("missing gate column is refused", refused);
 
     // Lock limit and window
     Scenario over;
@@ -385,6 +437,25 @@ void test_t1t0()
     check("listing has one line per cycle", std::count(listing.begin(), listing.end(), '\n') == 1 + 21,
           listing);
     check("listing ends with the last cycle", contains(listing, "107.0000 16 -4.0000 1\n"), listing);
+
+    Wave coded = listed.wave();
+    add_column(coded, "fine", [&](double t) { return t < listed.reference(20) + 1 * ns ? 31.0 : 32.0; });
+    options.columns = {"fine"};
+    text.str("");
+    t1t0_listing(coded, options, text);
+    listing = text.str();
+    check("listing names the extra column", contains(listing, "compared fine\n"), listing);
+    check("listing gives the code at each reference edge",
+          contains(listing, "97.0000 16 0.0000 1 31.0000\n") && contains(listing, "107.0000 16 -4.0000 1 32.0000\n"),
+          listing);
+    options.columns = {"medium"};
+    refused = false;
+    try {
+        t1t0_listing(coded, options, text);
+    } catch (const InputError&) {
+        refused = true;
+    }
+    check("listing of a missing column is refused", refused);
 }
 
 // SELECT PULSE
@@ -629,6 +700,107 @@ void test_errors()
     output = run_tool({"t1t0", "--wave", path, "--n", "16"});
     check("t1t0 listing from a file", output.status == 0 && contains(output.out, "107.0000 16 0.0000 1\n"),
           output.out + output.err);
+    output = run_tool({"t1t0", "--wave", path, "--n", "16", "--columns", "clk,"});
+    check("empty column name is a usage error", output.status == 2 && contains(output.err, "empty name"), output.err);
+    output = run_tool({"t1t0", "--wave", path, "--n", "16", "--columns", "clk,code"});
+    check("listing of a missing column fails with status 2", output.status == 2 && contains(output.err, "'code'"),
+          output.err);
+    output = run_tool({"loop", "--wave", path, "--n", "16", "--window", "4", "--gate", "dither"});
+    check("missing gate column fails with status 2", output.status == 2 && contains(output.err, "'dither'"),
+          output.err);
+}
+
+
+
+// MODEL AGREEMENT
+
+// Fine codes of an acquisition: steps of 16, 8, 4, 2 and 1 units, the last one back, so the
+// first reversal at single steps falls on cycle lead + 10.
+std::vector<int> acquisition_codes(int lead)
+{
+    std::vector<int> codes(lead, 32);
+    for (int code : {16, 24, 20, 22, 21, 22, 21})
+        codes.insert(codes.end(), 2, code);
+    return codes;
+}
+
+std::string transistor_listing(const std::vector<int>& codes, double start_ns, double t1t0_ps)
+{
+    std::ostringstream text;
+    text << "# time_ns count t1t0_ps compared medium fine state\n";
+    text << (start_ns - 5) << " 16 50.0 1 60 32 0\n";
+    for (std::size_t k = 0; k < codes.size(); ++k)
+        text << start_ns + 5.0 * k << " 16 " << (k == 3 ? std::string("nan") : std::to_string(t1t0_ps)) << " "
+             << k % 2 << " 60 " << codes[k] << " 7\n";
+    return text.str();
+}
+
+std::string model_replay(const std::vector<int>& codes, double t1t0_ps)
+{
+    std::ostringstream text;
+    text << "replay_offset_ps = 1.5\n";
+    for (std::size_t k = 0; k < codes.size(); ++k)
+        text << "t1t0." << k << " = " << 5.0 * k << " " << t1t0_ps << " " << k % 2 << " 60 " << codes[k] << "\n";
+    text << "replay_cycles = " << codes.size() << "\n";
+    return text.str();
+}
+
+void test_agree()
+{
+    std::istringstream transistor_text(transistor_listing(acquisition_codes(10), 100, 10));
+    std::istringstream model_text(model_replay(acquisition_codes(12), 7));
+    std::vector<CodeCycle> transistor = parse_transistor_listing(transistor_text, "listing", 100);
+    std::vector<CodeCycle> model = parse_model_replay(model_text, "replay");
+    check("listing keeps the cycles from the start write", transistor.size() == 24 && transistor[0].time_ns == 0,
+          std::to_string(transistor.size()));
+    Report report = agree_command(transistor, model);
+    near_figure("transistor dither from the start write", report, "transistor_dither_ns", 100, 1e-9);
+    near_figure("model dither two cycles later", report, "model_dither_ns", 110, 1e-9);
+    near_figure("error in the time to the dither", report, "model_error_pct", 10, 1e-9);
+    near_figure("rms difference of T1 - T0", report, "model_rms_diff_ps", 3, 1e-6);
+
+    std::istringstream early_text(model_replay(acquisition_codes(6), 10));
+    report = agree_command(transistor, parse_model_replay(early_text, "replay"));
+    near_figure("an early model is as far off as a late one", report, "model_error_pct", 20, 1e-9);
+
+    std::istringstream flat_text(model_replay(std::vector<int>(30, 32), 10));
+    report = agree_command(transistor, parse_model_replay(flat_text, "replay"));
+    check("a model that never dithers gives no figure", !figure(report, "model_error_pct") && report.incomplete,
+          all_messages(report));
+
+    auto refused = [](const std::string& text, bool listing) {
+        std::istringstream in(text);
+        try {
+            if (listing)
+                parse_transistor_listing(in, "case", 0);
+            else
+                parse_model_replay(in, "case");
+        } catch (const InputError& error) {
+            return std::string(error.what());
+        }
+        return std::string();
+    };
+    check("model line out of order is refused",
+          contains(refused("t1t0.0 = 0 1 1 60 32\nt1t0.2 = 5 1 1 60 32\n", false), "case:2:"));
+    check("garbled model line is refused", contains(refused("t1t0.0 = 0 1x 1 60 32\n", false), "case:1:"));
+    check("short model line is refused", contains(refused("t1t0.0 = 0 1 1 60\n", false), "case:1:"));
+    check("replay without cycles is refused", contains(refused("replay_cycles = 0\n", false), "no t1t0"));
+    check("listing without a fine column is refused",
+          contains(refused("# time_ns count t1t0_ps compared medium\n1 16 0 1 60\n", true), "'fine'"));
+    check("listing without a header is refused", contains(refused("1 16 0 1 60 32\n", true), "header"));
+
+    Output output = run_tool({"agree", "--transistor", write_text(transistor_listing(acquisition_codes(10), 100, 10),
+                                                                  "listing.txt"),
+                              "--model", write_text(model_replay(acquisition_codes(12), 7), "replay.txt"),
+                              "--start", "100n"});
+    check("agree from files", output.status == 0 && contains(output.out, "model_error_pct = 10.00\n"),
+          output.out + output.err);
+    output = run_tool({"agree", "--transistor", "listing.txt", "--model", "replay.txt"});
+    check("agree without --start is a usage error", output.status == 2 && contains(output.err, "--start"), output.err);
+    output = run_tool({"agree", "--transistor", (scratch / "absent.txt").string(), "--model",
+                       (scratch / "replay.txt").string(), "--start", "0"});
+    check("agree with a missing listing fails with status 2", output.status == 2 && contains(output.err, "absent.txt"),
+          output.err);
 }
 
 }
@@ -645,6 +817,7 @@ int main(int argc, char** argv)
     test_decision();
     test_spur();
     test_errors();
+    test_agree();
 
     std::filesystem::remove_all(scratch);
     std::cout << passed << " passed, " << failed << " failed\n";

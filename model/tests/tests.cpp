@@ -8,6 +8,7 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <map>
 #include <random>
 #include <sstream>
 
@@ -386,6 +387,43 @@ Output run_tool(const std::vector<std::string>& arguments)
     return {status, out.str(), err.str()};
 }
 
+std::map<std::string, std::vector<double>> printed(const std::string& text)
+{
+    std::map<std::string, std::vector<double>> figures;
+    std::istringstream lines(text);
+    for (std::string line; std::getline(lines, line);) {
+        std::istringstream words(line);
+        std::string name, equals;
+        words >> name >> equals;
+        if (equals != "=")
+            continue;
+        for (double value; words >> value;)
+            figures[name].push_back(value);
+    }
+    return figures;
+}
+
+// At lock the DCDL holds one of the two codes around the stored T0, which is the period
+// after the forced edge, so its delay is within one fine step of it.
+void check_cold_dcdl(const std::string& text)
+{
+    Params params = read_params(sample_path());
+    auto figures = printed(text);
+    std::vector<double> codes = figures["codes.27"];
+    std::vector<double> dcdl = figures["dcdl.27"];
+    check("cold prints dcdl.T a temperature point", figures.count("dcdl.-40") && figures.count("dcdl.125")
+                                                        && dcdl.size() == 2 && codes.size() == 3, text);
+    if (dcdl.size() != 2 || codes.size() != 3)
+        return;
+    check("dcdl.T is a coarse and a fine code", dcdl[0] >= 0 && dcdl[0] <= 15 && dcdl[1] >= 0 && dcdl[1] <= 31);
+
+    Ring ring(params);
+    ring.set_temperature(27.0);
+    double t0 = ring.period_at(static_cast<int>(codes[0]), codes[1], codes[2]) + params.injection_extra_ps;
+    double delay = params.dcdl_offset_ps + dcdl[0] * params.dcdl_coarse_ps + dcdl[1] * params.dcdl_fine_ps;
+    near("DCDL delay at lock against the stored T0", delay, t0, params.dcdl_fine_ps);
+}
+
 void test_command()
 {
     Output output = run_tool({(scratch / "absent.params").string(), "cold", "16"});
@@ -403,6 +441,7 @@ void test_command()
     output = run_tool({sample_path(), "cold", "16"});
     check("cold 16 on the sample prints lock_us", output.status == 0 && contains(output.out, "\nlock_us = "),
           output.out + output.err);
+    check_cold_dcdl(output.out);
 
     std::string fast = edited_sample("bands_too_fast.params", "period_ps.", "");
     {
@@ -428,6 +467,183 @@ void test_command()
     std::ofstream(replay, std::ios::app) << "seed = 3\n";
     output = run_tool({sample_path(), "replay", replay});
     check("replay fails on an unknown key", output.status != 0 && contains(output.err, "unknown key 'seed'"),
+          output.err);
+}
+
+// WALK
+// T1 less the comparator's residual offset meets the stored T0, the period after the forced
+// edge, at T1 - T0 = comparator_offset_ps + injection_extra_ps. That is the balance the walk
+// must reach. The DCDL is preloaded with the code just below the stored T0 at coarse 8.
+
+struct WalkCycle {
+    double time_ns;
+    double t1t0_ps;
+    int medium;
+    int fine;
+};
+
+struct Walk {
+    Output output;
+    double start_ns = -1.0;
+    std::vector<WalkCycle> cycles;
+};
+
+double walk_balance_ps(const Params& params)
+{
+    return params.comparator_offset_ps + params.injection_extra_ps;
+}
+
+std::map<std::string, std::string> walk_keys(double t1t0_ps, int gear, int step)
+{
+    Params params = read_params(sample_path());
+    double period = (params.reference_ps - t1t0_ps - params.injection_extra_ps) / 16;
+    double t0 = period + params.injection_extra_ps;
+    int coarse = 8;
+    int fine = static_cast<int>(std::floor((t0 - params.dcdl_offset_ps - coarse * params.dcdl_coarse_ps)
+                                           / params.dcdl_fine_ps));
+    std::ostringstream t1t0;
+    t1t0 << t1t0_ps;
+    return {{"n", "16"}, {"band", "3"}, {"medium", "60"}, {"fine", "20"}, {"t1t0_ps", t1t0.str()},
+            {"temperature_c", "27"}, {"reference_cycles", "80"}, {"coarse", std::to_string(coarse)},
+            {"dcdl_fine", std::to_string(fine)}, {"gear", std::to_string(gear)}, {"step", std::to_string(step)},
+            {"pull_in_cycles", "5"}, {"gear_override", "1"}};
+}
+
+Walk run_walk_file(const std::string& name, const std::map<std::string, std::string>& keys)
+{
+    std::string path = (scratch / name).string();
+    {
+        std::ofstream file(path);
+        for (const auto& [key, value] : keys)
+            file << key << " = " << value << "\n";
+    }
+    Walk walk;
+    walk.output = run_tool({sample_path(), "walk", path});
+    auto figures = printed(walk.output.out);
+    if (figures["walk_start_ns"].size() == 1)
+        walk.start_ns = figures["walk_start_ns"][0];
+    for (size_t index = 0; figures.count("t1t0." + std::to_string(index)); ++index) {
+        const std::vector<double>& row = figures["t1t0." + std::to_string(index)];
+        if (row.size() == 5)
+            walk.cycles.push_back({row[0], row[1], static_cast<int>(row[3]), static_cast<int>(row[4])});
+    }
+    return walk;
+}
+
+// Fine moves as (time of the first cycle with the new code, change, T1 - T0 of the cycle before)
+struct Move {
+    double time_ns;
+    int change;
+    double before_ps;
+};
+
+std::vector<Move> fine_moves(const Walk& walk)
+{
+    std::vector<Move> moves;
+    for (size_t index = 1; index < walk.cycles.size(); ++index)
+        if (walk.cycles[index].fine != walk.cycles[index - 1].fine)
+            moves.push_back({walk.cycles[index].time_ns, walk.cycles[index].fine - walk.cycles[index - 1].fine,
+                             walk.cycles[index - 1].t1t0_ps});
+    return moves;
+}
+
+void test_walk()
+{
+    Params params = read_params(sample_path());
+    double balance = walk_balance_ps(params);
+
+    // The deposit reaches the ports at once
+    Loop loop(params, make_rinft_ctrl());
+    AcquisitionPreload preload{5, 9, 70, 41, 3, 4};
+    loop.deposit([&](Control& logic) { logic.deposit_acquisition(preload); });
+    const ControlOutputs& outputs = loop.outputs();
+    check("deposited acquisition reaches the ports",
+          outputs.state == 7 && outputs.coarse == 5 && outputs.dcdl_fine == 9 && outputs.medium == 70
+              && outputs.fine == 41 && !outputs.arm_t1 && Status(loop.read(reg_status)).gear == 3,
+          "state " + std::to_string(outputs.state) + " DCDL " + std::to_string(outputs.coarse) + " "
+              + std::to_string(outputs.dcdl_fine) + " codes " + std::to_string(outputs.medium) + " "
+              + std::to_string(outputs.fine));
+
+    // dcdl.T is read from the ports; register 0x3 holds the same pair
+    Loop locked(params, make_rinft_ctrl());
+    lock_from_cold(locked, 16, 10000);
+    uint16_t fine_register = locked.read(reg_fine);
+    check("DCDL code of the ports is register 0x3 [14:6]",
+          (fine_register >> 11 & 0xf) == locked.outputs().coarse && (fine_register >> 6 & 0x1f) == locked.outputs().dcdl_fine,
+          "register " + std::to_string(fine_register));
+
+    bool refused = false;
+    try {
+        FixedControl fixed(running_outputs(3, 64, 32, false));
+        fixed.deposit_timer(3);
+    } catch (const std::logic_error&) {
+        refused = true;
+    }
+    check("a logic without deposits refuses them", refused);
+
+    // From balance, single steps reverse on the first two decisions. The first decision lands
+    // three logic cycles (30 ns) after the deposit: a calibration cycle, the T1 cycle, then the
+    // tracker's step.
+    Walk walk = run_walk_file("walk_balance.txt", walk_keys(balance, 1, 1));
+    std::vector<Move> moves = fine_moves(walk);
+    check("walk from balance lists its cycles", walk.output.status == 0 && walk.cycles.size() == 80
+                                                    && contains(walk.output.out, "walk_cycles = 80"),
+          walk.output.err);
+    if (!walk.cycles.empty())
+        near("walk starts at the given T1 - T0", walk.cycles.front().t1t0_ps, balance, 0.01);
+    check("walk from balance dithers at once",
+          moves.size() >= 2 && std::abs(moves[0].change) == 1 && moves[1].change == -moves[0].change,
+          moves.empty() ? "no move" : "first moves " + std::to_string(moves[0].change));
+    if (!moves.empty())
+        near("first decision three logic cycles after the deposit", moves[0].time_ns, 32.5, 2.5);
+
+    // From +8 ps the halving gear steps up by 4 and converges on balance. A step against the
+    // sign of T1 - T0 is allowed only within one DCDL step of balance.
+    walk = run_walk_file("walk_plus8.txt", walk_keys(8.0, 3, 4));
+    moves = fine_moves(walk);
+    check("walk from +8 ps lists its cycles", walk.output.status == 0 && walk.cycles.size() == 80, walk.output.err);
+    if (walk.cycles.empty() || moves.size() < 4)
+        check("walk from +8 ps moves", false, std::to_string(moves.size()) + " moves");
+    else {
+        near("walk from +8 ps starts at +8 ps", walk.cycles.front().t1t0_ps, 8.0, 0.01);
+        check("walk from +8 ps steps up by 4 first", moves[0].change == 4 && moves[1].change == 4,
+              std::to_string(moves[0].change) + " " + std::to_string(moves[1].change));
+        int wrong = 0;
+        for (const Move& move : moves)
+            if (std::fabs(move.before_ps - balance) > params.dcdl_fine_ps && (move.change > 0) != (move.before_ps > balance))
+                ++wrong;
+        check("walk from +8 ps steps the right way", wrong == 0, std::to_string(wrong) + " wrong-signed");
+        near("walk from +8 ps ends at balance", walk.cycles.back().t1t0_ps, balance, params.dcdl_fine_ps);
+        check("walk from +8 ps ends in a single-step dither",
+              std::abs(moves.back().change) == 1 && moves[moves.size() - 2].change == -moves.back().change);
+        check("walk stays on the medium code", walk.cycles.back().medium == 60);
+    }
+
+    // The pull-in is cut to its given length: five more cycles of two reference periods
+    auto longer = walk_keys(8.0, 3, 4);
+    longer["pull_in_cycles"] = "10";
+    Walk late = run_walk_file("walk_pull_in.txt", longer);
+    near("pull-in of 10 cycles deposits 50 ns later than of 5", late.start_ns - walk.start_ns, 50.0, 1e-6);
+
+    // Missing and out-of-range keys
+    auto keys = walk_keys(8.0, 3, 4);
+    keys.erase("gear_override");
+    Output output = run_walk_file("walk_missing.txt", keys).output;
+    check("walk fails on a missing key", output.status != 0 && contains(output.err, "missing key 'gear_override'"),
+          output.err);
+
+    keys = walk_keys(8.0, 3, 4);
+    keys["dcdl_fine"] = "32";
+    output = run_walk_file("walk_range.txt", keys).output;
+    check("walk fails on dcdl_fine out of range", output.status != 0 && contains(output.err, "key 'dcdl_fine'")
+                                                      && contains(output.err, "0 to 31"),
+          output.err);
+
+    keys = walk_keys(8.0, 3, 4);
+    keys["gear"] = "2";
+    output = run_walk_file("walk_gear.txt", keys).output;
+    check("walk fails on the tracking gear", output.status != 0 && contains(output.err, "key 'gear'")
+                                                 && contains(output.err, "1 (single steps) or 3"),
           output.err);
 }
 
@@ -472,6 +688,7 @@ int main(int argc, char** argv)
     test_noise();
     test_bandwidth();
     test_command();
+    test_walk();
     test_c_interface();
 
     std::filesystem::remove_all(scratch);

@@ -5,7 +5,7 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 
-rtl="$root/rtl/therm.sv $root/rtl/tic_ctrl.sv $root/rtl/tracker.sv"
+first_loop="$root/rtl/therm.sv $root/rtl/tic_ctrl.sv $root/benches/loop/first_tracker.sv"
 passed=0
 failed=0
 
@@ -64,7 +64,7 @@ done
 
 # LOOP LOGIC WRAPPER
 # The testbench takes the preset values again as plusargs to check what the wrapper read.
-if compile loop_logic_tb "$root/tests/rtl/loop_logic_tb.sv" "$root/benches/loop/loop_logic.sv" $rtl; then
+if compile loop_logic_tb "$root/tests/rtl/loop_logic_tb.sv" "$root/benches/loop/loop_logic.sv" $first_loop; then
   index=0
   for setting in "5 64 32 1 2 3 0 2" "2 10 60 0 4 0 4 0"; do
     set -- $setting

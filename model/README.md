@@ -52,11 +52,17 @@ message on stderr on any error, including a cold start that does not lock.
 
 | scenario | what runs | main figures |
 |---|---|---|
-| `cold N` | enable and N, then start, through the registers, at every temperature point of the file; fails after 10000 reference cycles without lock | `lock_us` (worst, from the enable write to the lock pin), `lock_us.T` and `codes.T` a temperature |
+| `cold N` | enable and N, then start, through the registers, at every temperature point of the file; fails after 10000 reference cycles without lock | `lock_us` (worst, from the enable write to the lock pin), `lock_us.T`, `codes.T` and `dcdl.T` a temperature |
 | `bandwidth` | N = 16 at 27 C, locked and settled for 20 us, then 16 steps of the ring period | `track_bw_linear_mhz`, `track_bw_step_mhz`, `track_bw_mhz` (the larger) |
 | `ramp` | N = 16, locked at -40 C, then -40 to 125 C and back in 2 ms | `ramp_t1t0_ps` (largest \|T1 - T0\| of every injected cycle after lock), `ramp_lock_losses`, `ramp_carries` |
 | `jitter` | N = 16 at 27 C, 32768 reference cycles recorded while the die warms at the ramp rate | `jitter_ps`, `jitter_ring_ps`, `jitter_reference_ps`, `jitter_dac_ps`, `jitter_bangbang_ps`, `jitter_is_estimate = 1` |
 | `replay FILE` | manual start from given codes and T1 - T0 | `t1t0.K = TIME_NS T1T0_PS COMPARED MEDIUM FINE` for every count cycle |
+| `walk FILE` | as `replay`, but the DCDL search and the medium gear are skipped by a preloaded acquisition | `walk_start_ns`, then the `t1t0.K` lines from the preload |
+
+`codes.T = BAND MEDIUM FINE` and `dcdl.T = COARSE FINE` are the codes in use at temperature
+point T on the first 100 ns poll after the lock pin has risen. The DCDL pair is the one in
+register 0x3 (coarse in [14:11], fine 0 to 31 in [10:6]). At lock it is one of the two codes
+around the stored T0.
 
 A carry is counted from the codes: medium moves by one while fine leaves 0 or 63 for 32.
 
@@ -117,6 +123,48 @@ The replay file uses the same syntax with the keys `n`, `band`, `medium`, `fine`
 that the injected T1 - T0 at the given codes is `t1t0_ps`, sets manual mode, writes the codes
 to 0x2 and 0x3, and starts.
 
+## Walk from a preloaded state
+
+The walk is the model's half of the short transistor run of the loop bench, which starts near
+lock with the logic preloaded. It begins as a replay. ctrl is written with enable, N, manual,
+the gear override and the short lock window (bit 10), then 0x2 and 0x3 with the codes, then
+ctrl again with start. Bias settle and phase alignment run with the product's counts. Two
+deposits follow, each made right after the clock edge that entered the state:
+
+| state entered | deposit |
+|---|---|
+| 5, pull-in | sequencer `timer` = `pull_in_cycles` - 1 |
+| 6, DCDL search | sequencer `state` = 7; tic_ctrl `start_q` = 1, `searching` = 0, `done` = 1, `coarse`, `fine` = `dcdl_fine`, `arm_t1` = 0; tracker `running` = 1, `medium_state`, `fine_state`, `gear`, `step`, `fraction` = 16, `after_carry` = 0, `have_last` = 0, `settle_count` = 0 |
+
+The first cycle after the second deposit therefore calibrates the DCDL, and the first T1
+decision is taken on the cycle after it, so the codes first move three logic cycles (30 ns)
+after the deposit.
+
+The walk file holds every replay key and these, all required:
+
+| key | range | meaning |
+|---|---|---|
+| `coarse` | 0 to 15 | DCDL coarse code |
+| `dcdl_fine` | 0 to 31 | DCDL fine code |
+| `gear` | 1 or 3 | tracker gear (1 single steps, 3 halving acquisition) |
+| `step` | 1 to 16 | tracker step, used in gear 3 |
+| `pull_in_cycles` | 1 to 16 | pull-in length in logic cycles |
+| `gear_override` | 0 to 2 | ctrl[9:8] written with the start |
+
+It prints `walk_offset_ps = X` (the ring's period offset, as `replay_offset_ps`), then
+`walk_start_ns = X` (the deposit, from the start write), then
+`t1t0.K = TIME_NS T1T0_PS COMPARED MEDIUM FINE` for every count cycle closed after the deposit,
+with K from 0 and TIME_NS from the deposit, and last `walk_cycles = K`. A walk whose sequencer
+never reaches the DCDL search fails, as does one that ends in another band.
+
+The deposits write the RTL's own flops. `rinft_ctrl.vlt` is a Verilator configuration file
+that opens exactly these variables (`public_flat_rw`), so `rtl/*.sv` carries no pragma for
+them. The instances are `control` (sequencer), `comparator` (tic_ctrl) and `track` (tracker).
+
+For the model's comparator, balance lies at T1 - T0 = `comparator_offset_ps` +
+`injection_extra_ps`, because T1 less the residual offset meets the stored T0, which is the
+period after the forced edge.
+
 ## C interface
 
 `rinft_model.h` declares the interface. `rinft_model_open` reads the parameter file, applies a
@@ -128,30 +176,40 @@ Verilated logic and the Verilator runtime.
 
 ## Build and tests
 
-`make model` Verilates `rtl/*.sv` with `verilator --cc` (top `rinft_ctrl`, -O2) into
-`build/model/verilated` and builds `librinft_model.a`, `rinft_model` and `model_tests`. `make
-test` runs `model_tests`, which prints a `PASS` or `FAIL` line a check and `N passed, M
-failed`. The known answers are a free ring at its parameter period, e(N) moving by exactly
+`make model` Verilates `rtl/*.sv` with `verilator --cc` (top `rinft_ctrl`, -O2, with
+`rinft_ctrl.vlt`) into `build/model/verilated` and builds `librinft_model.a`, `rinft_model` and
+`model_tests`. `make test` runs `model_tests`, which prints a `PASS` or `FAIL` line a check and
+`N passed, M failed`. The known answers are a free ring at its parameter period, e(N) moving by exactly
 T/4 out of the window and landing on the reference inside it, the comparator's sign on both
 sides of the DCDL delay for T0 and T1, flat and -20 dB/decade phase-noise profiles against
 their closed forms, a sign loop of known gain in Gaussian noise against its linearised
 bandwidth, parameter files with a missing, unknown or garbled key, and a file whose bands all
-miss the target, which must fail the calibration.
+miss the target, which must fail the calibration. For the DCDL code of `cold`, its delay must
+lie within one fine step of the stored T0 at the printed codes, and the ports must agree with
+register 0x3. For the walk, a deposit must
+reach the ports at once, a walk at balance must reverse on its first two single steps, 30 to
+35 ns after the deposit, and a walk from +8 ps must start with two steps of +4, never step
+against the sign of T1 - T0 outside one DCDL step of balance, and end in a single-step
+dither there. Five more pull-in cycles must move the deposit by 50 ns, and a walk file with a
+missing key, `dcdl_fine` = 32 or `gear` = 2 must fail naming the key.
 
 ## Figures on the sample parameters
 
 `tests/cases/model/typical.params` is a test input written by hand from the ring and
-loop-closing notes and the README's results table, not a measurement. On it, with `rtl/*.sv` as of 21:14 UTC, the command line gave:
+loop-closing notes and the README's results table, not a measurement. On it, with `rtl/*.sv` as of 22:10 UTC, the command line gave:
 
 | scenario | figure |
 |---|---|
 | `cold 14` to `cold 18` | `lock_us` 9.54, 9.52, 9.46, 10.74, 10.78 |
 | `bandwidth` | linearised 0.131 MHz, step 0.083 MHz, `track_bw_mhz` 0.131 |
-| `ramp` | `ramp_t1t0_ps` 5.05, `ramp_carries` 23, `ramp_lock_losses` 11 |
+| `ramp` | `ramp_t1t0_ps` 5.05, `ramp_carries` 23, `ramp_lock_losses` 0 |
 | `jitter` | `jitter_ps` 0.243 (ring 0.129, reference 0.014, DAC 0.084, bang-bang 0.188) |
 
-Every scenario takes under 1.5 s of CPU. The ramp's lock losses come at carries, where the
-default loss threshold of 40 on the 64-decision sign sum is passed. Near an end of the fine
-DAC the tracking gear (F = 5) needs up to 32 one-sided decisions before the carry, and the
-loop first has to leave the dead zone of one DCDL step, so the sum runs up while the codes
-stand still. The threshold is the reset value of the logic's `lockcfg` register.
+The ramp keeps lock through all its carries at the reset value of `lockcfg` (loss threshold
+40 on the 64-decision sign sum).
+
+Because the walk's variables are open for writing, Verilator evaluates the logic that depends
+on them at every input change, and not only after a clock edge. On the sample the ramp takes
+3.3 s of CPU, every other scenario under 0.4 s, and the logic bench 13 s. That is two to two
+and a half times the time without the configuration file, measured side by side on a loaded
+machine.

@@ -57,3 +57,14 @@ capture a glitch. All four now come from flops, one logic cycle after the state.
 - An automatic function that returned a 253-bit mask miscounted in the reset testbench. The
   count there is now a task, and the testbench checks it against a known answer (three x and
   two z bits) before the reset test.
+
+## Outage limit of the logic bench
+
+The logic bench's `reference_return` case first allowed four div_half cycles from the last
+reference edge to the drop of `inject` and the lock pin. The watch counts its four quiet
+cycles only once the last `clk_ctl` edge has crossed the two-flop synchroniser, so the drop
+came 16.5 ns after that edge at N = 18 (about 6.6 cycles) and the case failed. No
+synchronised detector can do better, because at the fastest bands `clk_ctl` edges arrive
+only 2.5 div_half cycles apart and a shorter count would flag a running reference. The case
+now allows the four quiet cycles plus three for the synchroniser and edge detect, and
+passes.

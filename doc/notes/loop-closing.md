@@ -118,3 +118,91 @@ default start drive an npn through self-heating to NaN, and gmin and source step
 fail. Fix: the bench first solves the deck with behavioural timing cells, then each timing cell
 alone with its inputs at the values found, and passes both as hints to the whole deck. See
 "Operating point of the whole deck" above for why the hints became `.ic`.
+
+## Supply-ramp start with rinft_ctrl
+
+The new form of the loop bench runs the product logic (`make lock-ctrl`). It has not locked
+yet, so CI still runs the first form. `benches/loop/loop_ctrl.sv` wraps `rinft_ctrl` for
+d_cosim, writes its registers from `writes.txt` in the run folder and watches the run, and
+`benches/loop/run.py` starts the whole deck from a supply ramp with `uic` (both supplies from
+0 V over 2 ns, power-on reset released at 25 ns). The logic outputs reach the blocks' own CMOS
+inputs through the dac_bridges, with no held values and no operating-point hints. The loop
+starts in manual mode from preset codes:
+
+| cycle after reset | address | data | meaning |
+|---|---|---|---|
+| 3 | 0x0 | 0x00a1 | enable, N = 16, manual |
+| 4 | 0x2 | band, medium | preset codes |
+| 5 | 0x3 | fine | preset code |
+| 6 | 0x0 | 0x00e1 | as above, with start |
+
+The sequencer then runs bias settle, phase alignment, pull-in, the DCDL search and
+acquisition. The wrapper ends the run (`stop when` in the deck) ten logic cycles after the
+first reversal of the fine code at single steps, and aborts it as soon as the loop cannot
+lock: sequencer state failed or reference lost, no `div_half` edge in a logic cycle once the
+ring should run, the medium code ten codes from its preset, or no dither within 100 logic
+cycles. The figures are taken over the cycles after the first single-step reversal
+(`rinft_meas loop --gate dither`), and the start error is the mean T1 - T0 of the cycles of
+the DCDL search, when injection has pulled the phase in and the codes are still the presets.
+The first form with hints (`first_loop.py`, `first_deck.py`, and `loop_logic.sv` with its own
+copy of the first loop's tracker, which ignores one decision after a medium step) stays the
+bench that CI runs. The counter with the retimed load was taken out again, so the first form's
+behavioural counter still matches the transistor one.
+
+The model replays the same start (`rinft_model PARAMS replay FILE`, from the parameter file of
+the model bench's own block runs, which run beside the closed loop). `model_error_pct` is the
+error of the model's time from the start write to the first reversal at single fine steps,
+relative to the transistors' time (`rinft_meas agree`); the rms difference of T1 - T0 cycle by
+cycle over that time is printed beside it. Under `make lock`, without signoff's corner files,
+the block runs cannot be made and the comparison is left out.
+
+The whole run costs about 4 s of CPU a simulated ns before `en` rises, while only the bias,
+the reference path and the logic run, and 10 to 12 s a ns after (runs a1 and s1, with the
+machine fully loaded). The model, with the parameter file of its own tests
+(`tests/cases/model/typical.params`), puts the first single-step reversal about 585 ns after the
+start write with the product's counts (bias settle 8, phase alignment 4, pull-in 16 logic
+cycles, then a DCDL search of 10) and a 30 ps start, so a whole typical run is about 800 ns
+and 120 to 130 minutes of CPU.
+
+Failures met on the way:
+
+- **The compiled logic did not load (bench).** ngspice lowercases the path given in d_cosim's
+  `sim_args`, so a run folder with a capital letter left d_cosim without its logic. ngspice
+  only warned (mismatched input and output counts) and ran on with every logic output
+  undefined. Fix: the deck names `loop_ctrl.vvp` relative to its working folder, which holds a
+  copy, and `run.py` kills the run on either warning.
+- **Logic clock glitches during the ramp (transistors, short runs at tt and slow).** Before
+  the reference receiver is biased, `clk_ctl` toggles every 1.3 to 3 ns from the halver
+  starting up; it is a clean 100 MHz from about 20 ns at both corners. Fix: the power-on
+  reset is held until 25 ns.
+- **`medium` is a SystemVerilog keyword (bench).** It names a charge strength, so the
+  wrapper calls its decoded codes `medium_code` and `fine_code`.
+- **A run that ngspice stops was resumed (bench, run c1).** The deck writes its waveform at
+  checkpoints every 100 ns and resumes after each. When ngspice gave up on a time step, the
+  loop resumed too, and ngspice started the transient again from zero with the logic already
+  spent. Fix: only a stop at a checkpoint resumes, and `run.py` prints ngspice's own reason.
+- **Output buffer npn to NaN when `en` rises (transistors, tt, run c1).** With the bias and
+  medium DAC as they stood at 21:48 and 22:00 UTC, the gated tails switching on at the start of
+  bias settle sent an npn of `outbuf` (`xq4`) through self-heating to NaN at 119.9 ns, and the
+  run stopped with the time step too small. With the bias of 21:20 UTC the same deck passed
+  that instant at tt (run a1) and at the slow corner (run s1). Passed to the bias design.
+
+Runs of this form, all hand runs of `benches/loop/run.py` on the schematic netlists, N = 16
+(none reached the dither in the time there was):
+
+| run | corner | circuits | presets | simulated | CPU | what it showed |
+|---|---|---|---|---|---|---|
+| s1 | slow | bias of 21:20 UTC | 0, 45, 32 | 260 ns | 2015 s | ramp start with no hints; `en` at 120 ns, ring by 125 ns, period settled to 315.5 ps by 185 ns; power 55.8 mW at the end |
+| a1 | tt | bias of 21:20 UTC | 3, 60, 32 | 712 ns when stopped | 6549 s | bias settle at 128 ns, alignment 208 ns, pull-in 248 ns, DCDL search 408 ns, acquisition 518 ns; medium 60 to 57 and reversal; fine 32, 48, then a carry to medium 58, fine 32 (628 ns), then single steps down to 28 at 707 ns with no reversal yet |
+| c1 | tt | bias of 21:48, medium DAC of 22:00 UTC | 4, 56, 32 | 120 ns | not kept | NaN in `outbuf` when `en` rose (above) |
+| a3 | tt | bias of 22:26 UTC, counter with the retimed load | 4, 64, 32 | 221 ns when stopped | 2307 s | `en` rose without a NaN; the ring ran at 240 ps, then 266 ps at 200 ns, still rising 0.2 ps a ns after 80 ns of bias settle, so these presets start far from lock |
+
+**Carry out of the first halving step (logic, run a1).** The medium gear reversed at 57, the
+acquisition gear stepped the fine code from 32 to 48 and then, with no reversal, to 64, which
+carried into medium 58 with fine 32. After a carry the tracker takes single steps until the
+next reversal, about 0.5 ps of T1 - T0 and 20 ns a decision, so the acquisition can need some
+15 more decisions. Not changed here; a halving step that would leave the fine range could stop
+at the end of it instead.
+
+**Phase alignment not checked yet.** The counter's load retimed on the reference came in
+after run a1 started. Run a3 has it, but did not reach the pull-in before it had to stop.

@@ -1,0 +1,111 @@
+# Bias and tuning DACs
+
+The tuning path below is a redesign for settling within 3 ns (design review R13). It was run
+at the typical corner only, and it is not in the product yet: `circuits/bias.sp`,
+`circuits/dac_medium.sp` and `circuits/dac_fine.sp` are still the first cut, whose tune bench
+figures are the "before" column below. It goes in once the tune and ring benches pass at the
+slow and fast corners and the loop has run on it.
+
+Figures in this note come from the `tune` bench (`signoff sim signoff/rinft.toml tune`) and
+from hand runs named below, on the schematic netlists, outside CI.
+
+The PTAT core, its start-up and the always-on outputs are unchanged: an npn pair of 1 and 8
+emitters across a 1.17 kohm `rppd`, with a two-high pMOS mirror on `vcc`, gives 48 uA a
+branch at 27 C, and `emit` carries that current to every nMOS feed. Everything below the core
+runs on `vdd`.
+
+## Tuning path
+
+The two DACs sink their current from `itune`. The bias turns it into the eight tuning
+currents of the ring, four `icc` and four `idp`, with `icc + idp` = 150 uA per stage.
+
+| node | devices | current | what it sets |
+|---|---|---|---|
+| `itune` | `xpit`, 4 units of 6/0.5 | 4 x `icc` (30 to 260 uA) | gate line of `icc` |
+| `icc1..4` | one unit each, series switch | 7.5 uA + medium + fine | cross-coupled tails |
+| `sink` | `xpsink` 2 units into `xnsink` | 2 x `icc` | gate line of the `idp` sinks |
+| `pfix` | 150 uA diode, 10/0.5 x 4 | 150 uA | fixed part of `idp` |
+| `idp1..4` | `pfix` copy, cascode on `pcas`, switch, less one `sink` unit | 150 uA - `icc` | input-pair tails |
+
+- A DAC unit carries 1.79 uA, four times the unit of a 1:1 mirror, so the `itune` diode can
+  be four of the eight units on its line. The line then settles in about 0.3 ns at mid-code.
+- `idp` is a fixed 150 uA less a copy of `icc`, so only small, fast lines move when the code
+  changes. The fixed source is cascoded, and its line is fast as well.
+- The 7.5 uA floor of `icc` (30 uA in `itune`) comes from `emit` through a cascode on `pon`.
+- `en` low opens series switches in the outputs. The mirror lines and the DAC inputs keep
+  running, so enabling is a matter of the switches, which turn on over about 10 ns.
+
+`ib0` and `ib1` feed the DAC inputs in `circuits/rinft.sp` and in the ring and tune benches,
+and stay on with `en` low. The other `ib` outputs are gated.
+
+## DACs
+
+Every unit runs all the time and is steered to `itune` or to a dump diode by a pair of
+switches, one driven by the code and one by a local inverter. A cascode between the unit
+source and the switch pair holds the source's drain, so neither the code nor the swing of
+`itune` reaches the shared gate line. The medium cascodes have a bias line of their own,
+decoupled by 3.6 pF, and the medium input line carries 7 pF.
+
+| DAC | unit | units | input | span |
+|---|---|---|---|---|
+| `dac_medium` | 1.79 uA, 0.6/9 | 127 | 28 units from 50 uA | 57 uA into `itune` |
+| `dac_fine` | 62 nA, 0.6/9 | 63 | 1/29 of a medium unit | 2.2 to 2.5 medium steps |
+
+The fine dump carries a standing 11 uA so that it sits near `itune`; a 62 nA unit would
+otherwise take about 2 ns to slew its switch node between the two.
+
+## Settling
+
+The tune bench settles a step once `icc` and `idp` at the ports stay within half a fine step
+(8 nA) of their values 100 ns later. These figures are from hand runs of the bench's netlist
+at the typical corner (hand run t1), not from `signoff sim`, which timed out in the
+bench's DC code sweeps with the new DACs.
+
+| step | before | after, `icc` / `idp` |
+|---|---|---|
+| fine, 32 to 33 | 3.3 ns | 1.3 / 1.3 ns |
+| one medium step | 37.5 ns | 1.0 / 1.5 ns |
+| carry | 29 ns | 1.9 / 2.2 ns |
+| 32-code jump up | 77.8 ns | 7.5 / 3.5 ns |
+| 32-code jump down | | 2.7 / 3.5 ns |
+| fine 33 to 63 | | 2.4 / 3.9 ns |
+
+The jump still misses 3 ns. What remains is a kick of about 70 uV on the medium input line
+through the cascodes, which decays in about 40 ns and holds `icc` near the tolerance for that
+long; the `idp` part of the fine jump comes from the sink line.
+
+The ring rows hold at the typical corner with these DACs (hand run of the ring bench with the
+DAC supply renamed as above): 2.061 to 4.635 GHz, overlap 55.4 %, fine step 0.055 ps, fine
+span 2.36 medium steps, medium step 1.16 ps.
+
+## Design failures
+
+- **Diode-driven gate lines.** The first tuning mirrors hung 3 and 6 pF of gate on diodes of
+  under 1 mS. A medium step took 37.5 ns and a 32-code jump 77.8 ns to settle within half a
+  fine step (tt). Shrinking the lines and giving the diode four times the current of a copy
+  brought the `itune` line to about 0.3 ns.
+- **Units switched off by their own source.** The first DAC switched each unit in series, so a
+  unit's source fell into triode when off. The change of its gate charge kicked the input
+  line by about 1 mV on a 32-code jump, which took 100 ns to recover. Steering keeps the units
+  in saturation.
+- **Drain swing through the gate overlap.** With steering alone, the swing of `itune` and of the
+  dump (50 and 80 mV on a jump) still kicked the input line through the sources' overlap, and
+  `icc` crept by 0.05 uA for 100 ns. Cascodes and a decoupled cascode line cut this about
+  tenfold. The cascode bias must hold the sources' drains near 0.37 V: at 0.25 V the sources
+  sit at the edge of triode and the kick is larger than with no cascode at all.
+- **Slow lines at moving outputs.** The fixed part of `idp` first came from a large l = 1 mirror
+  whose outputs move with the ring's diode voltage; the kick through its 480 um of overlap took
+  20 ns to leave `idp`. The same happened on `emit` through the floor source. Both now have
+  cascodes, and the fixed mirror is a fast line.
+- **A supply renamed by ngspice.** On an instance line of more than about 90 nodes, ngspice
+  renames a node that shares its name with a parameter, so a DAC fed from a node named `vdd`
+  ran unpowered. The tune bench feeds the DACs through an ammeter node `vdd_dac`.
+
+## Power
+
+The faster tuning path costs supply current. In the tune bench's operating point at the
+typical corner (hand runs `op_old` and `op_new`, bias and DACs with the bench's load
+diodes, codes 64 and 32), `vdd` draws 2.40 mA against 1.84 mA before, and `vcc` 0.096 mA as
+before. Of the 0.56 mA, 0.17 mA is in the DACs (units that always run, cascode bias, the fine
+dump's standing current) and the rest in the bias (`itune` at four times `icc`, the `sink`
+line, the 150 uA `pfix` diode and the 75 uA `pcas` feed), about 0.67 mW in all.

@@ -1,0 +1,87 @@
+# Edge selector and counter release
+
+`edge_sel` is a chain of CML master-slave latches on the ring output. Two latches on the
+prescaler output take `last` and mark the final prescaler cycle, a shift chain on the buffered
+ring clock counts to e(N), and the last pair (on the ring tap itself) opens and closes the
+select pulse. Two more latch pairs cut e1 and e2. The counter leaves its held state on a
+prescaler edge, so the release decides which ring edge is e(0).
+
+## Operating point at the slow corner
+
+**Failure.** With the inputs that the loop bench's hints gave it (band 0, medium 43, fine 47 in
+run loop5/slow and in the CI run of fb0b816), the operating point of `edge_sel` alone failed:
+"The temperature limiting function received NaN", then gmin stepping, source stepping and the
+transient operating point failed, and every node ended as NaN. The hint deck was rebuilt from
+the committed loop bench at the slow corner and gave exactly that failure (hand run op/loop5).
+
+**Cause.** In those inputs both clock ports sat at the same voltage (`ck_p` = `ck_n` =
+1.4521 V, and the three phase taps alike). The deck that produced them solved the whole loop
+with no kick on the ring, so the ring sat at its symmetric DC point, which is unstable and never
+persists on a chip. With a balanced clock every latch in `edge_sel` is half clocked: track and
+hold pairs each carry half the tail, and the hold pair still has a loop gain near 4, so each
+latch is bistable in both phases. Ten such latches in a chain give the DC problem many
+solutions, and the continuation methods of ngspice run into folds. No device runs away. In the
+solved cases the largest self-heating rise is 2.2 K and every VCE stays below 1.3 V, and the
+NaN message appears in runs that pass as well as in runs that fail, because it comes from the
+first Newton steps of followers whose bases sit on ideal sources.
+
+We checked this on an op grid of 24 input sets around the hint values (clock differential 0 or
+10 mV, prescaler output high, low or balanced, `last` and `arm` either way), hand run op-grid:
+
+| variant | failed at slow | failed at tt | failed at fast |
+|---|---|---|---|
+| `edge_sel` as drawn | 11 of 24 | 1 of 24 | 5 of 24 |
+| clock differential 30 mV or 50 mV (12 sets each) | 0 | | |
+| self-heating off on every npn (diagnostic) | 8 | | |
+| self-heating off and ideal resistors (diagnostic) | 4 | | |
+| 1 Gohm shunts on every node (solver option) | 6 | | |
+| bridge resistor between the track and hold emitters | 13 | | |
+| emitter ratio of 2 in the clock pairs, for a defined idle phase | 9 | | |
+| 100 uA offset in the clock buffer (diagnostic) | 3 | | |
+
+The tt and fast columns use the slow-corner input voltages.
+
+**Fix.** None of the circuit changes made the balanced-clock operating point well posed, and
+those that come near it (an offset of about 30 mV at the clock inputs) would skew the select
+pulse's width by about 9 ps, so `edge_sel` is unchanged. The fix is at the start: the
+transistor decks start from a supply ramp as the chip does, with no operating point. With the
+same inputs (the balanced clock included) scaled with `vcc`, both supplies and the bias current
+ramped from 0 over 5 ns and `uic`, `edge_sel` alone ran through 20 ns at the slow corner in
+27 s of CPU, with the select output held off at -0.33 V (hand run ramp/slow). The `div` bench
+starts the same way and meets `divider_count` at all three corners (below). The first form of the loop bench, which CI runs, still solves an operating point with hints and so still fails at the slow corner; the new forms start from the ramp.
+
+## Release on the reference
+
+This counter was designed and run in the `div` bench at the slow corner, and it is not in the product yet: `circuits/counter.sp` still takes `load` directly, because the loop that CI runs has not been run with the retimed release.
+
+The counter takes `load` through a static flop clocked by `ref_cmos`, so it leaves its held
+state on the first prescaler edge after a reference edge rather than after a logic clock edge.
+The flop is static because the reference can stop while the counter must keep running for the
+frequency count. In the held state only the second state bit depends on the release, so a
+prescaler edge that comes close to the flop's output edge either releases the counter or leaves
+it held for one more prescaler cycle, never a wrong state.
+
+| port | direction | function |
+|---|---|---|
+| `ref` | in | `ref_cmos`; `load` is taken on its rising edge |
+
+The `div` bench drives `ref` at the ring's locked period (N periods) and prints where e(N) of
+the first select pulse lands against the nearest reference edge (`first_pulse_ps`, the largest
+over N, and one line a case):
+
+| corner | 3.6 GHz, N = 14 to 18 | fastest ring frequency, N = 14 to 18 | first_pulse_ps |
+|---|---|---|---|
+| slow | 997, 719, 997, 1553, 1275 ps | 789, 1789, 789, 1289, 1039 ps (4.0 GHz) | 1789 |
+| tt | 997, 719, 997, 1552, 1275 ps | 926, 715, 927, 1350, 1138 ps (4.72 GHz) | 1552 |
+
+(`signoff sim`, div, slow and tt, count_errors 0 and every other figure as before the change.) The
+first pulse lands 2.6 to 7.2 periods after the reference edge, because the counter can only
+start on a prescaler edge, and the free prescaler's phase against the reference is arbitrary.
+The retimed release removes the logic's delay but not the granularity of four or five
+periods, and injection still has to pull the pulse in.
+
+Landing within one period needs the prescaler itself restarted from a known state on a ring
+edge retimed from the reference: a CML flop on the ring clock takes the retimed `load`, the
+prescaler's clock (or its first latch) is held until then, and the first prescaler edge then
+comes a fixed number of ring periods after the reference edge, which the counter's first cycle
+can absorb. That needs a hold input on `presc45` and is not built.
