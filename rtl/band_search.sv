@@ -103,9 +103,10 @@ module band_search #(
               band        <= 3'b000;
               step        <= BANK_LAST;
               count_start <= 1'b1;
-            end else if (kept_error > (target >> 3)) begin
-              // The medium DAC spans about 25% of the period, half of it each
-              // side of mid-code, so a bank an eighth of the target away is out of reach.
+            end else if (kept_error > (target >> 3) + (target >> 4)) begin
+              // The medium DAC moves the period by about 24% each side of mid-code. A
+              // bank more than 3/16 of the target away keeps too little of that for the
+              // drift. At the slow corner and 125 C, N = 18 needs bank 0 at 17.5%.
               step   <= IDLE;
               done   <= 1'b1;
               failed <= 1'b1;

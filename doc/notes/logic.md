@@ -68,3 +68,14 @@ synchronised detector can do better, because at the fastest bands `clk_ctl` edge
 only 2.5 div_half cycles apart and a shorter count would flag a running reference. The case
 now allows the four quiet cycles plus three for the synchroniser and edge detect, and
 passes.
+
+## Band search bound at the slow corner
+
+The band search first gave up when the nearest bank's count at medium mid-code was more than
+an eighth of the target away, the half range that the plan gives the medium DAC. The DACs as
+built move the period by about 24% each side of mid-code (127 steps of 1.2 ps). In the CI run
+of commit dcd5afb the model bench failed at the slow corner: at 125 C bank 0 runs at 336.9 ps at
+mid-code, 14.6% from the target at N = 17 and 17.5% at N = 18, and the calibration failed
+although the medium DAC reaches both targets. The bound is now 3/16 of the target, which leaves
+about 5% of the medium range for drift. With the slow corner's parameter file of that run the
+model then locks at every N within 10.8 us (hand runs of `rinft_model cold`).

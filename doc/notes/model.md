@@ -123,8 +123,10 @@ failed measurement or model error stops the bench with a non-zero exit.
 ## Figures
 
 Typical corner, `signoff sim signoff/rinft.toml model --corner tt` with `MODEL_BENCH_JOBS=2`,
-on the schematic netlists as they stood at 22:50 UTC. The slow and fast corners were not run
-in their final form.
+on the schematic netlists as they stood at 22:50 UTC, which held the tuning redesign of the
+bias note (steered DAC units, not in the product). The slow and fast corners were not run in
+their final form. The README's results table gives the bench's figures on the product's
+netlists from the CI run.
 
 | parameter | -40 C | 27 C | 125 C |
 |---|---|---|---|
@@ -166,8 +168,9 @@ comparator 106, tuning 81, and the model's build and scenarios the rest. That is
 
 ## Fault
 
-`tests/faults/fine_unit.patch` gives the fine DAC's input diode 14 units where the unit ratio
-needs 29. On the patched netlist the fine step at the step band is 0.0863, 0.0882 and 0.0880 ps
+A patch that gave the fine DAC's input diode 14 units where the unit ratio needs 29 was tried
+on the redesigned DAC; it is not in the project, because that DAC is not in the product, and
+the fault entry waits for a patch on the product's DAC. On the patched netlist the fine step at the step band is 0.0863, 0.0882 and 0.0880 ps
 at -40, 27 and 125 C (hand run `fault/fine_runs`, the bench's own ring runs), about twice the
 product's. With those steps in the typical parameter file, the model's `ramp_t1t0_ps` is
 27.65 ps against 6.94 ps, so `ramp_t1_t0` fails; `track_bw_mhz` is 0.195. The whole bench was
