@@ -96,8 +96,9 @@ fast corners, because the band search gave up on a bank that the medium DAC stil
 logic notes in `doc/notes/`). With the bound of the next commit, hand runs of the model on that
 run's parameter files give at the slow and fast corners a worst lock time of 10.76 and 9.40 us,
 a tracking bandwidth of 0.139 and 0.282 MHz, |T1 - T0| through the ramp of 4.92 and 3.32 ps
-with 16 and 9 carries, and 11 and 6 losses of lock. The whole of CI was not run again on that
-commit. The jitter is an estimate from the ring's impulse sensitivity and `.noise`, without the
+with 16 and 9 carries, and 11 and 6 losses of lock, and `signoff sim` of the model bench at
+both corners on a clean clone of commit 66d811b gives the same figures. The whole of CI was not
+run again on that commit. The jitter is an estimate from the ring's impulse sensitivity and `.noise`, without the
 flicker part, which `.noise` could not give at the switched bias points of the ring.
 
 ## Set-up and use
