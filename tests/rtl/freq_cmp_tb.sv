@@ -37,27 +37,7 @@ module freq_cmp_tb;
 
   always @(posedge clk) if (done) done_pulses++;
 
-  task automatic check(input bit condition, input string message);
-    if (!condition) begin
-      errors++;
-      if (errors <= 5)
-        $display("  %s at %t", message, $realtime);
-    end
-  endtask
-
-  task automatic begin_case();
-    errors = 0;
-  endtask
-
-  task automatic end_case(input string name);
-    if (errors == 0) begin
-      passed++;
-      $display("PASS %s", name);
-    end else begin
-      failed++;
-      $display("FAIL %s: %0d errors", name, errors);
-    end
-  endtask
+  `include "cases.svh"
 
   task automatic measure(input bit long, output int result, output int cycles);
     @(negedge clk);

@@ -83,27 +83,7 @@ module rinft_ctrl_tb;
   int passed = 0, failed = 0;
   int errors;
 
-  task automatic check(input bit condition, input string message);
-    if (!condition) begin
-      errors++;
-      if (errors <= 5)
-        $display("  %s at %t", message, $realtime);
-    end
-  endtask
-
-  task automatic begin_case();
-    errors = 0;
-  endtask
-
-  task automatic end_case(input string name);
-    if (errors == 0) begin
-      passed++;
-      $display("PASS %s", name);
-    end else begin
-      failed++;
-      $display("FAIL %s: %0d errors", name, errors);
-    end
-  endtask
+  `include "cases.svh"
 
   // REGISTER ACCESS
   localparam int CTRL = 0, STATUS = 1, BAND = 2, FINE = 3, LOCKCFG = 4, COUNT = 5;

@@ -27,7 +27,7 @@ count() {
 
 compile() {
   local name=$1; shift
-  if ! iverilog -g2012 -o "$work/$name.vvp" "$@" > "$work/$name.build" 2>&1; then
+  if ! iverilog -g2012 -I "$root/tests/rtl" -o "$work/$name.vvp" "$@" > "$work/$name.build" 2>&1; then
     cat "$work/$name.build"
     fail "$name: compile"
     return 1
