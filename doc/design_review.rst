@@ -171,7 +171,8 @@ is missed; *risk* means a row can be missed at some corner, temperature or contr
      - CI took 76 to 101 of its 120 minutes.
      - blocks CI
      - The locked rows list the loop first, so its runs start at once.
-     - The CI time of each landing, in the closing note.
+     - The CI time of each landing: 85 minutes on 8 cores for commit dcd5afb, the typical
+       loop taking 4191 s of CPU.
    * - R15
      - Power stood at 56.8 mW against the plan's 45.7 mW, with no breakdown.
      - risk
@@ -182,7 +183,8 @@ is missed; *risk* means a row can be missed at some corner, temperature or contr
      - style
      - ``doc/plot_lock.py`` draws with matplotlib (Debian's ``python3-matplotlib``, which CI
        installs).
-     - ``make lock`` and the lock plot in the README.
+     - The lock plot in the README, drawn by ``doc/plot_lock.py`` from the typical loop of the
+       CI run of commit dcd5afb. ``make lock`` itself was not run.
    * - R17
      - The whole typical loop does not fit the 30 minutes a corner.
      - blocks CI if it grows

@@ -88,7 +88,7 @@ settling run followed by transistors from T1 - T0 = +8 ps. The loop-closing and 
 not met yet with its best value.
 
 The results table comes from `.ci/run` on a clean clone of commit dcd5afb (85 minutes on 8
-cores, SIGNOFF OPEN). There the first loop locked at N = 16 at the typical corner (largest
+cores, SIGNOFF OPEN). There the first loop on transistors (schematic netlists) locked at N = 16 at the typical corner (largest
 |T1 - T0| 6.68 ps over its window, last 2.35 ps, spur -37.1 dBc, 56.8 mW) and at the fast
 corner (7.96 ps, -36.3 dBc), and did not start at the slow corner. `doc/lock_tt.png` is T1 - T0
 per reference cycle of that typical run. In the same run the model bench failed at the slow and

@@ -20,8 +20,9 @@ halving steps of 16 after a carry fails that case at 14 units, the overshoot R20
 
 ## Loss of lock through the temperature ramp
 
-With a loss threshold of 40, the model's 2 ms ramp (typical parameters, N = 16) lost lock 11
-times and the logic bench's ramp 12 times, every time within a few hundred ns of a carry. At
+With a loss threshold of 40, the model's 2 ms ramp (hand runs of `rinft_model ramp` on the sample
+parameters of `tests/cases/model`, N = 16) lost lock 11 times and the logic bench's ramp
+(`tests/cases/logic/nominal.params`) 12 times, every time within a few hundred ns of a carry. At
 F = 5 the fraction can sit near one end while the signs alternate, and a move the other way
 then takes up to 31 decisions of one sign. The carry and its single steps add a few more, and
 the reversal that ended them used to step back, so the fraction at mid-range needed another
@@ -79,3 +80,9 @@ mid-code, 14.6% from the target at N = 17 and 17.5% at N = 18, and the calibrati
 although the medium DAC reaches both targets. The bound is now 3/16 of the target, which leaves
 about 5% of the medium range for drift. With the slow corner's parameter file of that run the
 model then locks at every N within 10.8 us (hand runs of `rinft_model cold`).
+
+The ramp on the parameters that the model bench measures still loses lock (8 times at the
+typical corner in the CI run of commit dcd5afb), and raising the loss threshold to 56 or 63
+leaves 8 and 7 losses (hand runs of `rinft_model ramp` on that run's parameter file). Whole
+windows of 64 decisions of one sign occur there, so the threshold is not the cause. This is
+still open in the pending list.

@@ -176,3 +176,13 @@ product's. With those steps in the typical parameter file, the model's `ramp_t1t
 27.65 ps against 6.94 ps, so `ramp_t1_t0` fails; `track_bw_mhz` is 0.195. The whole bench was
 not run on the patched copy for lack of time, so the other parameters of that check are the
 product's.
+
+## Verilator contexts
+
+The walk scenario gives the model write access to a few of the logic's registers through
+`model/rinft_ctrl.vlt` (`public_flat_rw`). With named scopes, destroying one Verilated model
+while another was alive hung in Verilator's scope clean-up, which works on the thread's
+current context (model unit tests, hand runs). The wrapper's destructor now makes its own
+context current first. The writable variables also make every scenario 2 to 2.5 times slower,
+because Verilator then evaluates the logic that depends on them at every input change (ramp
+1.4 s to 3.3 s, logic bench 5.4 s to 13 s, timed side by side on a loaded machine).
