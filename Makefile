@@ -31,6 +31,7 @@ test: meas
 	$(MAKE) -C meas test BUILD=$(abspath $(BUILD))/meas
 	$(MAKE) -C model test BUILD=$(abspath $(BUILD))/model
 	python3 benches/model/test_measure.py
+	python3 benches/power/test_power.py
 	tests/rtl/run.sh
 	benches/behavioural/run.sh $(abspath $(BUILD))/behavioural
 
@@ -91,6 +92,16 @@ loop-two-run:
 .PHONY: model-bench-test
 model-bench-test:
 	python3 benches/model/test_measure.py
+
+# POWER BY BLOCK AND SUPPLY AT THE TYPICAL CORNER
+# About 80 ns of the loop deck, some 15 minutes of CPU; writes doc/power.md.
+.PHONY: power test-power
+power:
+	mkdir -p $(abspath $(BUILD))/power
+	python3 benches/power/run.py --corner tt --dir $(abspath $(BUILD))/power --out doc/power.md
+
+test-power:
+	python3 benches/power/test_power.py
 
 clean:
 	rm -rf $(BUILD)

@@ -10,8 +10,13 @@ module lock_det (
   input  logic       short_window,     // judge lock before the window is full
   input  logic [6:0] medium_code,
   input  logic [5:0] fine_code,
+  input  logic       m,                // program count M = 3 + m
+  input  logic [15:0] count,           // frequency count of a long window
+  input  logic       count_done,
+  output logic       count_start,
   output logic       locked,
-  output logic       lock_loss         // one cycle when lock is lost
+  output logic       lock_loss,        // one cycle when lock is lost
+  output logic       capture_failed    // the ring slips against the reference while unlocked
 );
 
   localparam int WINDOW = 64;
@@ -38,8 +43,52 @@ module lock_det (
   assign at_end = (medium_code == 7'd127 && fine_code == 6'd63) ||
                   (medium_code == 7'd0 && fine_code == 6'd0);
 
-  assign lock_ok   = (full || short_window) && both_signs && magnitude <= lock_threshold && !at_end;
-  assign loss_seen = magnitude > loss_threshold || at_end;
+  // CAPTURE CHECK
+  // Out of the capture range the reference edge misses the select pulse, the ring slips
+  // a cycle now and then, and the comparator's sign follows the beat. Its signs can then
+  // balance like a dither, so lock also needs a long frequency window with exactly N ring
+  // edges a reference cycle (W M halved edges, one count of sampling error).
+  logic [15:0] target;
+  logic [15:0] count_error;
+  logic        counting;
+  logic        count_ok;                // last window since clear was on target
+  logic        count_bad;               // one cycle, a window ended off target
+  logic        bad_before;              // the window before was off target too
+
+  assign target      = m ? 16'd512 : 16'd384;
+  assign count_error = count > target ? count - target : target - count;
+  assign count_bad   = counting && count_done && count_error > 16'd1;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      counting       <= 1'b0;
+      count_start    <= 1'b0;
+      count_ok       <= 1'b0;
+      bad_before     <= 1'b0;
+      capture_failed <= 1'b0;
+    end else begin
+      count_start    <= 1'b0;
+      capture_failed <= 1'b0;
+      if (clear) begin
+        counting   <= 1'b0;
+        count_ok   <= 1'b0;
+        bad_before <= 1'b0;
+      end else if (!counting) begin
+        counting    <= 1'b1;
+        count_start <= 1'b1;
+      end else if (count_done) begin
+        counting   <= 1'b0;
+        count_ok   <= !count_bad;
+        bad_before <= count_bad;
+        capture_failed <= count_bad && bad_before && !locked;
+      end
+    end
+  end
+
+  // The short window is an override that judges lock on the signs alone.
+  assign lock_ok   = (full || short_window) && both_signs && magnitude <= lock_threshold && !at_end
+                     && (count_ok || short_window);
+  assign loss_seen = magnitude > loss_threshold || at_end || count_bad;
 
   // HISTORY
   always_ff @(posedge clk or negedge rst_n) begin

@@ -92,7 +92,7 @@ module rinft_ctrl #(
   logic       inject_state, manual_run;
   logic       start_band, start_medium, full_medium, search_stop;
   logic       tic_clear, tic_start, tic_done;
-  logic       track_enable, lock_loss, watch;
+  logic       track_enable, lock_loss, capture_failed, track_stuck, watch;
   logic       search_medium_phase, search_done, search_failed, search_close;
 
   sequencer #(
@@ -127,6 +127,8 @@ module rinft_ctrl #(
     .track_enable,
     .gear,
     .lock_loss,
+    .capture_failed,
+    .stuck          (track_stuck),
     .watch,
     .ref_lost_now (lost_sync),
     .cal_failed,
@@ -138,6 +140,7 @@ module rinft_ctrl #(
   logic [2:0]  search_band;
   logic [6:0]  search_medium;
   logic        count_start, long_window, count_done;
+  logic        search_count_start, search_long_window, lock_count_start;
 
   band_search search (
     .clk          (clk_ctl),
@@ -153,11 +156,16 @@ module rinft_ctrl #(
     .done         (search_done),
     .failed       (search_failed),
     .close        (search_close),
-    .count_start,
-    .long_window,
+    .count_start  (search_count_start),
+    .long_window  (search_long_window),
     .count,
     .count_done
   );
+
+  // The search is idle while the tracker runs, so the lock detector then takes the counter
+  // for its capture check, in long windows.
+  assign count_start = search_count_start || lock_count_start;
+  assign long_window = search_long_window || track_enable;
 
   freq_cmp counter (
     .clk         (clk_ctl),
@@ -208,7 +216,8 @@ module rinft_ctrl #(
     .fine_code,
     .medium_therm,
     .fine_therm,
-    .gear
+    .gear,
+    .stuck         (track_stuck)
   );
 
   lock_det lock_detector (
@@ -222,8 +231,13 @@ module rinft_ctrl #(
     .short_window,
     .medium_code,
     .fine_code,
+    .m,
+    .count,
+    .count_done,
+    .count_start    (lock_count_start),
     .locked         (lock_flag),
-    .lock_loss
+    .lock_loss,
+    .capture_failed
   );
 
   // REFERENCE WATCH

@@ -34,6 +34,8 @@ module sequencer #(
   output logic       track_enable,
   input  logic [1:0] gear,
   input  logic       lock_loss,
+  input  logic       capture_failed,   // out of the capture range while unlocked
+  input  logic       stuck,            // unlocked and pushed past both DAC ends
   // reference watch
   output logic       watch,
   input  logic       ref_lost_now,
@@ -189,8 +191,15 @@ module sequencer #(
             if (tic_done)
               state <= ACQUIRE;
 
+          // Out of reach before any lock is a failed calibration. Once lock has been
+          // lost, the loop keeps trying and lock lost stays set.
           ACQUIRE, TRACK:
-            state <= gear == GEAR_TRACK ? TRACK : ACQUIRE;
+            if ((capture_failed || stuck) && !lock_lost) begin
+              state      <= FAILED;
+              cal_failed <= 1'b1;
+            end else begin
+              state <= gear == GEAR_TRACK ? TRACK : ACQUIRE;
+            end
 
           REF_LOST:
             if (!ref_lost_now) begin

@@ -1,6 +1,6 @@
 // Medium and fine tail-current codes integrated from the T1 comparisons.
 module tracker #(
-  parameter int SETTLE_DECISIONS = 0     // T1 decisions ignored after a medium step, 0 to 3
+  parameter int SETTLE_DECISIONS = 0     // T1 decisions ignored after a medium gear step, 0 to 3
 ) (
   input  logic         clk,
   input  logic         rst_n,
@@ -16,7 +16,8 @@ module tracker #(
   output logic [5:0]   fine_code,
   output logic [126:0] medium_therm,
   output logic [62:0]  fine_therm,
-  output logic [1:0]   gear
+  output logic [1:0]   gear,
+  output logic         stuck            // one cycle, unlocked and pushed past both DAC ends
 );
 
   // GEARS
@@ -28,6 +29,12 @@ module tracker #(
   localparam logic [4:0] FIRST_STEP   = 5'd16;
   localparam logic [4:0] FRACTION_MID = 5'd16;
   localparam logic [5:0] FINE_MID     = 6'd32;
+
+  // Two decisions after a carry are always ignored. The DACs step the opposite ways by about
+  // 1.3 ps of period each and settle at different rates (time constants up to 7.5 ns), so the
+  // next two comparisons can see the period move the wrong way, and a false reversal there
+  // ends the single steps too early.
+  localparam logic [1:0] CARRY_SETTLE = SETTLE_DECISIONS > 2 ? 2'(SETTLE_DECISIONS) : 2'd2;
 
   logic [6:0] medium_state;
   logic [5:0] fine_state;
@@ -46,6 +53,8 @@ module tracker #(
   logic       after_carry_next;
   logic [1:0] gear_next;
   logic       fine_move;
+  logic       carry;
+  logic       saturated;                // a carry asked for with medium at its end
   logic [4:0] move;                     // fine units to move in the direction of up
 
   logic up;
@@ -63,11 +72,15 @@ module tracker #(
     after_carry_next = after_carry;
     gear_next        = gear;
     fine_move        = 1'b0;
+    carry            = 1'b0;
+    saturated        = 1'b0;
     move             = 5'd1;
 
     case (gear)
+      // At either end of the medium DAC the fine DAC takes over as at a reversal, so a
+      // balance in the outermost medium code is still reached.
       GEAR_MEDIUM:
-        if (reversal) begin
+        if (reversal || (up ? medium_state == 7'd127 : medium_state == 7'd0)) begin
           gear_next = GEAR_ACQUIRE;
           step_next = FIRST_STEP;
           move      = FIRST_STEP;
@@ -118,9 +131,14 @@ module tracker #(
     // Fine step, carry into medium at either end of the fine DAC. After a
     // carry only single steps are taken until the next reversal, because a
     // halving step from there would overshoot balance by many units.
+    // A halving step that would pass the end stops at the end first, so only
+    // a decision taken at the end carries.
     if (fine_move) begin
       if (up ? {1'b0, fine_state} + {2'b00, move} > 7'd63 : {1'b0, move} > fine_state) begin
-        if (up ? medium_state != 7'd127 : medium_state != 7'd0) begin
+        if (gear == GEAR_ACQUIRE && fine_state != (up ? 6'd63 : 6'd0)) begin
+          fine_next = up ? 6'd63 : 6'd0;
+        end else if (up ? medium_state != 7'd127 : medium_state != 7'd0) begin
+          carry            = 1'b1;
           medium_next      = up ? medium_state + 1'b1 : medium_state - 1'b1;
           fine_next        = FINE_MID;
           fraction_next    = FRACTION_MID;
@@ -128,6 +146,7 @@ module tracker #(
           after_carry_next = 1'b1;
           gear_next        = GEAR_SINGLE;
         end else begin
+          saturated     = 1'b1;
           fine_next     = up ? 6'd63 : 6'd0;
           fraction_next = fraction;
         end
@@ -150,6 +169,7 @@ module tracker #(
       last_up      <= 1'b0;
       have_last    <= 1'b0;
       settle_count <= 2'd0;
+      stuck        <= 1'b0;
     end else if (!enable || !running) begin
       running      <= enable;
       medium_state <= medium_preset;
@@ -161,10 +181,13 @@ module tracker #(
       last_up      <= 1'b0;
       have_last    <= 1'b0;
       settle_count <= 2'd0;
+      stuck        <= 1'b0;
     end else if (t1_valid && !freeze) begin
       if (settle_count != 2'd0) begin
         settle_count <= settle_count - 1'b1;
+        stuck        <= 1'b0;
       end else begin
+        stuck        <= saturated && !locked;
         medium_state <= medium_next;
         fine_state   <= fine_next;
         fraction     <= fraction_next;
@@ -173,9 +196,13 @@ module tracker #(
         gear         <= gear_next;
         last_up      <= up;
         have_last    <= 1'b1;
-        if (medium_next != medium_state)
+        if (carry)
+          settle_count <= CARRY_SETTLE;
+        else if (medium_next != medium_state)
           settle_count <= 2'(SETTLE_DECISIONS);
       end
+    end else begin
+      stuck <= 1'b0;
     end
   end
 

@@ -248,13 +248,46 @@ Result calibration_fails(const std::string &params, int n) {
   return result;
 }
 
+// CASE 2B: TARGET OUT OF REACH AFTER THE SEARCHES
+// The bank and medium searches pass, but the DACs cannot reach the control word. The loop must
+// end in calibration failed or lock lost, and the lock pin and the locked bit must never be set,
+// however the comparator's signs balance. Polled every reference cycle.
+Result out_of_reach(const std::string &params, int n) {
+  Result result;
+  Loop loop(params, 27.0);
+  loop.start(n);
+
+  bool ever_locked = false;
+  double largest = 0.0;
+  for (double end = loop.now() + kLockWaitNs; loop.now() < end;) {
+    loop.advance(kReferencePs * 1e-3);
+    uint16_t status = loop.read(kStatus);
+    if (loop.locked() || (status & kLocked)) {
+      if (!ever_locked)
+        result.miss(format("locked at %.2f us with T1 - T0 at %.1f ps", loop.now() * 1e-3, loop.t1_t0()));
+      ever_locked = true;
+    }
+    if (((status >> 4) & 0xf) >= kPhaseAlignment && ((status >> 4) & 0xf) <= kTracking)
+      largest = std::fmax(largest, std::fabs(loop.t1_t0()));
+  }
+  uint16_t status = loop.read(kStatus);
+  int state = (status >> 4) & 0xf;
+  if (!(status & (kCalibrationFailed | kLockLost)))
+    result.miss(format("neither calibration failed nor lock lost after %.0f us (status 0x%04x, state %d)",
+                       kLockWaitNs * 1e-3, status, state));
+  if ((status & kCalibrationFailed) && state != kFailed)
+    result.miss(format("calibration failed with the sequencer in state %d, expected 9", state));
+  result.note = format("status 0x%04x, largest |T1 - T0| %.1f ps while injecting", status, largest);
+  return result;
+}
+
 // CASE 3: TEMPERATURE RAMP
 // Each code change seen between two polls is one tracker decision, because polls are 5 ns
 // apart and T1 decisions come every second logic cycle (20 ns).
-Result temperature_ramp(const std::string &folder) {
+Result temperature_ramp(const std::string &params) {
   Result result;
   const int n = 16;
-  Loop loop(folder + "/nominal.params", -40.0);
+  Loop loop(params, -40.0);
   loop.start(n);
   if (wait_lock(loop, kLockWaitNs) < 0) {
     result.miss("no lock at -40 C");
@@ -319,7 +352,11 @@ Result temperature_ramp(const std::string &folder) {
                            last.medium, last.fine, now.medium, now.fine, elapsed * 1e-3,
                            after_carry ? ", after a carry" : ""));
       } else if (carry_direction != 0) {
-        // Single steps on every decision until the first step back.
+        // Single steps on every decision until the first step back, none in the two decisions
+        // right after the carry (about 40 ns).
+        if (carry_steps == 0 && elapsed - last_carry < 45.0)
+          result.miss(format("fine step %.0f ns after the carry at %.3f us, within the two ignored "
+                             "decisions", elapsed - last_carry, last_carry * 1e-3));
         if (fine_step != carry_direction) {
           carry_direction = 0;
         } else {
@@ -330,11 +367,12 @@ Result temperature_ramp(const std::string &folder) {
       last = now;
     }
 
-    // The decision after a carry must step. A later pause of more than one decision ends the
-    // single steps, because a reversal may be taken into the fraction without a step.
-    if (carry_direction != 0 && elapsed - carry_last_step > 30.0) {
+    // The tracker ignores two decisions after a carry while the DACs settle, so the third must
+    // step. A later pause of more than one decision ends the single steps, because a reversal
+    // may be taken into the fraction without a step.
+    if (carry_direction != 0 && elapsed - carry_last_step > (carry_steps == 0 ? 70.0 : 30.0)) {
       if (carry_steps == 0)
-        result.miss(format("no fine step in the decision after the carry at %.3f us",
+        result.miss(format("no fine step in the third decision after the carry at %.3f us",
                            carry_last_step * 1e-3));
       carry_direction = 0;
     }
@@ -744,7 +782,8 @@ int main(int argc, char **argv) {
   };
   auto cold = [](const std::string &folder, int n) { return cold_start(folder, n); };
   auto fails = [](const std::string &params, int n) { return calibration_fails(params, n); };
-  auto ramp = [](const std::string &folder, int) { return temperature_ramp(folder); };
+  auto reach = [](const std::string &params, int n) { return out_of_reach(params, n); };
+  auto ramp = [](const std::string &params, int) { return temperature_ramp(params); };
   auto end = [](const std::string &folder, int) { return lock_loss_at_end(folder); };
   auto outage = [](const std::string &folder, int) { return reference_return(folder); };
   auto enable = [](const std::string &folder, int) { return enable_restart(folder); };
@@ -759,7 +798,10 @@ int main(int argc, char **argv) {
       {"calibration_n19", fails, folder + "/nominal.params", 19},
       {"calibration_n13", fails, folder + "/nominal.params", 13},
       {"calibration_bands_miss", fails, folder + "/bands_miss.params", 16},
-      {"temperature_ramp", ramp, folder, 0},
+      {"reach_short_dac_end", reach, folder + "/reach_short.params", 16},
+      {"false_lock_beyond_capture", reach, folder + "/beyond_capture.params", 16},
+      {"temperature_ramp", ramp, folder + "/nominal.params", 0},
+      {"temperature_ramp_slow_settle", ramp, folder + "/slow_settle.params", 0},
       {"lock_loss_dac_end", end, folder, 0},
       {"reference_return", outage, folder, 0},
       {"enable_restart", enable, folder, 0},

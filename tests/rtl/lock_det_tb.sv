@@ -12,11 +12,40 @@ module lock_det_tb;
   logic       short_window = 1'b0;
   logic [6:0] medium_code = 7'd64;
   logic [5:0] fine_code = 6'd32;
-  logic       locked, lock_loss;
+  logic       m = 1'b1;
+  logic [15:0] count = 16'd0;
+  logic       count_done = 1'b0;
+  logic       count_start;
+  logic       locked, lock_loss, capture_failed;
 
   lock_det dut (.*);
 
-  wire [1:0] outputs = {locked, lock_loss};   // Icarus 13 reads $isunknown of a concatenation as 1
+  wire [2:0] outputs = {locked, lock_loss, capture_failed};   // Icarus 13 reads $isunknown of a concatenation as 1
+
+  // FREQUENCY COUNTER
+  // A window ends 20 cycles after its start with the count set here, on target by default.
+  int window_count = 512;
+  int windows = 0;
+  int capture_fails = 0;
+
+  always @(posedge clk) if (capture_failed) capture_fails++;
+
+  // A start restarts the window, as in freq_cmp.
+  int window_timer = -1;
+
+  always @(negedge clk) begin
+    count_done = 1'b0;
+    if (count_start === 1'b1) begin
+      window_timer = 20;
+    end else if (window_timer > 0) begin
+      window_timer--;
+    end else if (window_timer == 0) begin
+      count = 16'(window_count);
+      count_done = 1'b1;
+      windows++;
+      window_timer = -1;
+    end
+  end
 
   always #5 clk = !clk;
 
@@ -90,7 +119,7 @@ module lock_det_tb;
     begin_case();
     rst_n = 1'b1;
     #1 rst_n = 1'b0;
-    #1 check(outputs === 2'b00, "outputs in reset");
+    #1 check(outputs === 3'b000, "outputs in reset");
     repeat (2) @(negedge clk);
     rst_n = 1'b1;
     end_case("reset");
@@ -206,6 +235,38 @@ module lock_det_tb;
     lock_threshold = 7'd16;
     loss_threshold = 7'd40;
     end_case("random_against_model");
+
+    // Capture check: a long window off target by more than one count refuses lock, loses it,
+    // and two in a row while unlocked report a failed capture
+    begin_case();
+    restart();
+    window_count = 513;
+    for (int k = 0; k < 64; k++) decide(k % 2);
+    check(locked, "no lock with the count one above target");
+    window_count = 510;
+    windows = 0;
+    for (int k = 0; windows < 3 && locked; k++) decide(k % 2);
+    @(negedge clk);
+    check(!locked && losses == 1, $sformatf("a window two off kept lock (locked %0d, %0d losses)", locked, losses));
+    check(capture_fails == 0, "capture failed reported while locked");
+    capture_fails = 0;
+    restart();
+    window_count = 384 + 128;
+    m = 1'b0;
+    windows = 0;
+    for (int k = 0; k < 64; k++) decide(k % 2);
+    check(!locked, "locked with M = 3 on the count of M = 4");
+    repeat (30) decide(0);
+    repeat (30) decide(1);
+    check(!locked && capture_fails >= 1, $sformatf("%0d capture failures after %0d windows off target", capture_fails, windows));
+    window_count = 384;
+    restart();
+    capture_fails = 0;
+    for (int k = 0; k < 64; k++) decide(k % 2);
+    check(locked && capture_fails == 0, "no lock at M = 3 on target");
+    m = 1'b1;
+    window_count = 512;
+    end_case("capture_check");
 
     $display("lock_det_tb: %0d passed, %0d failed", passed, failed);
     $finish;

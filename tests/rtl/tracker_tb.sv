@@ -24,6 +24,7 @@ module tracker_tb;
   logic [126:0] medium_therm;
   logic [62:0]  fine_therm;
   logic [1:0]   gear;
+  logic         stuck;
 
   tracker dut (.*);
 
@@ -153,7 +154,7 @@ module tracker_tb;
     expect_codes(65, 12, GEAR_SINGLE, "single step back");
     end_case("halving_acquisition");
 
-    // No decision is ignored by default; SETTLE_DECISIONS = 1 ignores one after a medium step
+    // No decision is ignored after a medium gear step by default; SETTLE_DECISIONS = 1 ignores one
     begin_case();
     preset(64, 32, 1);
     decide(1);
@@ -240,7 +241,8 @@ module tracker_tb;
     end_case("tracking_fraction");
 
     // Carry at the top of the fine DAC in acquisition, then single steps, never halving. The
-    // reversal that ends them takes no step.
+    // two decisions right after the carry are ignored, even reversals, and the reversal that
+    // ends the single steps takes no step.
     begin_case();
     preset(64, 47, 1);
     decide(0);
@@ -248,6 +250,8 @@ module tracker_tb;
     expect_codes(63, 63, GEAR_ACQUIRE, "reversal");
     decide(1);
     expect_codes(64, 32, GEAR_SINGLE, "carry");
+    decide_many(0, 2);
+    expect_codes(64, 32, GEAR_SINGLE, "two decisions after the carry ignored");
     decide_many(1, 3);
     expect_codes(64, 35, GEAR_SINGLE, "after carry");
     decide(0);
@@ -256,14 +260,18 @@ module tracker_tb;
     expect_codes(64, 36, GEAR_SINGLE, "second reversal after carry");
     end_case("carry_up");
 
-    // Carry at the bottom of the fine DAC
+    // Carry at the bottom of the fine DAC, one decision after the halving step reaches it
     begin_case();
     preset(64, 17, 1);
     decide(1);
     decide(0);
     expect_codes(65, 1, GEAR_ACQUIRE, "reversal");
     decide(0);
+    expect_codes(65, 0, GEAR_ACQUIRE, "halving step stops at the end");
+    decide(0);
     expect_codes(64, 32, GEAR_SINGLE, "carry");
+    decide_many(1, 2);
+    expect_codes(64, 32, GEAR_SINGLE, "two decisions after the carry ignored");
     decide_many(0, 3);
     expect_codes(64, 29, GEAR_SINGLE, "after carry");
     decide(1);
@@ -282,6 +290,7 @@ module tracker_tb;
     expect_codes(65, 63, GEAR_SINGLE, "top");
     decide(1);
     expect_codes(66, 32, GEAR_SINGLE, "carry up");
+    decide_many(0, 2);
     while (fine_code != 0 && gear == GEAR_SINGLE && medium_code == 66) decide(0);
     expect_codes(66, 0, GEAR_SINGLE, "bottom");
     decide(0);
@@ -306,6 +315,8 @@ module tracker_tb;
       end
       check(moves == (direction ? 16 : 17), $sformatf("carry after %0d decisions", moves));
       expect_codes(direction ? 66 : 64, 32, GEAR_SINGLE, "carry");
+      decide_many(!direction, 2);
+      expect_codes(direction ? 66 : 64, 32, GEAR_SINGLE, "two decisions after the carry ignored");
       decide(direction);
       expect_codes(direction ? 66 : 64, direction ? 33 : 31, GEAR_SINGLE, "one fine unit per decision");
       decide(!direction);
@@ -313,14 +324,37 @@ module tracker_tb;
       end_case(direction ? "carry_from_tracking_up" : "carry_from_tracking_down");
     end
 
-    // Medium saturates at 0 and 127, in the medium gear and at a carry
+    // Medium saturates at 0 and 127. In the medium gear the fine DAC takes over there, and a
+    // carry asked for at the end, unlocked, is flagged.
     begin_case();
     preset(126, 32, 1);
-    decide_many(1, 3);
-    expect_codes(127, 32, GEAR_MEDIUM, "medium top");
+    decide_many(1, 2);
+    expect_codes(127, 48, GEAR_ACQUIRE, "medium top hands over to fine");
+    decide(1);
+    expect_codes(127, 63, GEAR_ACQUIRE, "fine top");
+    check(!stuck, "stuck before the carry at the top");
+    @(negedge clk);
+    t1_valid = 1'b1;
+    t1_early = 1'b1;
+    @(posedge clk);
+    #1 check(stuck, "no stuck flag for a carry at medium 127");
+    @(negedge clk);
+    t1_valid = 1'b0;
+    @(negedge clk);
+    check(!stuck, "stuck flag longer than one cycle");
+    expect_codes(127, 63, GEAR_ACQUIRE, "held at the top");
     preset(1, 32, 1);
     decide_many(0, 3);
-    expect_codes(0, 32, GEAR_MEDIUM, "medium bottom");
+    expect_codes(0, 0, GEAR_ACQUIRE, "medium bottom");
+    locked = 1'b1;
+    @(negedge clk);
+    t1_valid = 1'b1;
+    t1_early = 1'b0;
+    @(posedge clk);
+    #1 check(!stuck, "stuck flag while locked");
+    @(negedge clk);
+    t1_valid = 1'b0;
+    locked = 1'b0;
     preset(127, 40, 1);
     decide(1);
     decide(0);

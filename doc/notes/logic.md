@@ -81,8 +81,81 @@ although the medium DAC reaches both targets. The bound is now 3/16 of the targe
 about 5% of the medium range for drift. With the slow corner's parameter file of that run the
 model then locks at every N within 10.8 us (hand runs of `rinft_model cold`).
 
-The ramp on the parameters that the model bench measures still loses lock (8 times at the
+The ramp on the parameters that the model bench measures still lost lock (8 times at the
 typical corner in the CI run of commit dcd5afb), and raising the loss threshold to 56 or 63
-leaves 8 and 7 losses (hand runs of `rinft_model ramp` on that run's parameter file). Whole
-windows of 64 decisions of one sign occur there, so the threshold is not the cause. This is
-still open in the pending list.
+left 8 and 7 losses (hand runs of `rinft_model ramp` on that run's parameter file). Whole
+windows of 64 decisions of one sign occur there, so the threshold is not the cause. The next
+section gives the cause.
+
+## Carries seen half-settled
+
+With the halving step that stops at the fine end, the model's ramp on the parameter files of
+the CI run of commit dcd5afb lost lock 3 times at the typical corner, 11 at the slow and 6 at
+the fast corner (hand runs of `rinft_model ramp`). We suspected the stored T0, but a trace of
+every comparison (hand run `ramp_trace`) shows the DCDL code alternating between the same two
+codes for the whole ramp at each corner (185 and 186 typical, 88 and 89 slow, 314 and 315
+fast). Every one of the 20 losses came 440 ns after a carry, in the same way:
+
+- The carry restarts fine at 32, but a medium step is only 28.5 to 30.6 fine units in these
+  files, so the carry moves T1 - T0 about 2 ps the wrong way (from -1.6 to -3.7 ps in the
+  first loss at the typical corner).
+- The two DACs step the opposite ways and settle with different time constants (4.2 and
+  6.8 ns typical, 4.6 and 7.5 ns slow). The first T1 comparison after the carry saw the period
+  move the wrong way for a moment (T1 - T0 near 0 ps typical) and gave a reversal.
+- That reversal ended the single steps after the carry at once, and the tracking gear restarted
+  at F = 5 from mid fraction, which needs about 100 decisions of one sign to take the 2 ps
+  back. With the decisions of one sign that had led to the carry, the sign sum passed the loss
+  threshold of 48 some 20 decisions after it.
+
+With both settle times set to 0, 2 or 3 ns in the typical file, the same ramp keeps lock
+throughout, so the tuning settling of R13 would cure it as well. The tracker now ignores the
+two T1 decisions after every carry (`CARRY_SETTLE`, two or `SETTLE_DECISIONS` if that is more;
+the parameter itself covers steps of the medium gear and stays 0). One ignored decision left
+one loss at the slow corner, where the second comparison still saw 0.9 ps of the transient.
+With two, the ramp loses lock 0 times at all three corners, and the largest sign sum over 64
+decisions while locked fell from 50 to 40 (typical), 36 (slow) and 38 (fast). The logic bench
+keeps the case in `temperature_ramp_slow_settle`, the nominal ring with the slow corner's
+settle times, which dropped the lock pin with the tracker as it was and passes now.
+
+## Out of the capture range
+
+The select pulse can pull the ring by a quarter period (about 78 ps of T1 - T0) in a reference
+cycle. When the DACs cannot reach the target by more than that, the reference edge misses the
+pulse, the ring slips a cycle now and then, and the comparator's sign follows the beat. We
+scanned a ring whose bank 3 is nearest to N = 16 but whose medium DAC (0.5 ps steps) ends 0.4
+to 44 ps of period short (hand runs `cold_trace` of the model at 27 C, 80 us each). With 16.4 ps
+short, the signs came two up and three down, the fine code walked slowly, and the lock detector
+declared lock at 10.5 us with T1 - T0 at +-82.5 ps. Every other shortfall left the sequencer in
+acquisition with no flag, with both DACs at their ends or the medium gear stuck at medium 0.
+
+The lock detector now also needs a long frequency window (128 logic cycles, W M halved
+prescaler edges) within one count of target, taken by `freq_cmp` while the tracker runs, since
+the search is idle then. A window off target loses lock. Two in a row before any lock since the
+start set calibration failed. The tracker flags a carry asked for with medium at its end while
+unlocked, which also sets calibration failed before a first lock, and its medium gear hands
+over to the fine DAC at either medium end as at a reversal, so a balance in the outermost
+medium code is still reached. Once lock has been lost, the loop keeps trying with lock lost set,
+as in `lock_loss_dac_end`. The short lock window of `ctrl[10]` judges lock on the signs alone.
+After the change every shortfall of the scan ends in calibration failed without lock. The logic
+bench keeps two of them (`reach_short_dac_end`, 4.4 ps short with both DACs pushed to their
+ends, and `false_lock_beyond_capture`, the 16.4 ps beat), and both fail with the logic as it was.
+Cold start at every N in the model rose by at most 0.07 us.
+
+## Model rows before and after
+
+Hand runs of `rinft_model` (cold at N = 14 to 18, bandwidth, ramp) on the parameter files of the
+CI run of commit dcd5afb, before and after both changes above:
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| `ramp_lock_losses` | 3 / 0 | 11 / 0 | 6 / 0 |
+| `ramp_carries` | 11 / 11 | 16 / 16 | 9 / 9 |
+| `ramp_t1t0_ps` | 4.05 / 4.00 | 4.91 / 4.85 | 3.32 / 3.28 |
+| `lock_us`, worst N | 10.70 / 10.77 | 10.76 / 10.81 | 9.58 / 9.65 |
+| `track_bw_mhz` | 0.117 / 0.117 | 0.139 / 0.139 | 0.282 / 0.282 |
+
+`jitter_ps` at the typical corner went from 0.408 to 0.407 ps.
+
+The model bench itself (`signoff sim signoff/rinft.toml model --corner tt`, then `slow` and
+`fast`, with both changes) wrote the same parameter files as that CI run and gave 0 losses of
+lock through the ramp at all three corners, with the figures of the right-hand columns above.
