@@ -164,8 +164,13 @@ is missed; *risk* means a row can be missed at some corner, temperature or contr
      - Steered DAC units that always run, a faster ``itune`` line and a fixed ``idp`` less a
        copy of ``icc`` were tried: one medium step 1.0 to 1.5 ns and a 32-code jump 7.5 ns at
        the typical corner (doc/notes/bias.md). That design is not in the product yet, because
-       it was not run at the slow and fast corners or in the loop. ``rinft_ctrl`` ignores no
-       decision; the first form keeps its own tracker, which ignores one.
+       it was not run at the slow and fast corners or in the loop. ``SETTLE_DECISIONS`` is 0,
+       so ``rinft_ctrl`` ignores no decision after a medium step of the medium gear. It does
+       ignore the two T1 decisions after a carry, because with the product's bias the two DACs
+       step in opposite directions and settle at 4.2 and 6.8 ns (typical), and the first
+       comparison after a carry saw a false reversal; that caused every loss of lock in the
+       model's ramp (doc/notes/logic.md). The first form keeps its own tracker, which ignores
+       one decision after every medium step.
      - Not covered yet; ``tuning_settle`` stands in the pending list.
    * - R14
      - CI took 76 to 101 of its 120 minutes.
@@ -204,9 +209,12 @@ is missed; *risk* means a row can be missed at some corner, temperature or contr
      - Halving steps after a carry overshoot balance by up to 14 fine units.
      - misses ``ramp_t1_t0``
      - After a carry the tracker takes single steps until the next reversal, and that reversal
-       takes no step.
+       takes no step. A halving step that would pass a fine end stops at the end, so only a
+       decision taken at the end carries.
      - ``tracker_tb`` (a tracker that halves after a carry fails it at 14 units), the logic
-       bench's ``temperature_ramp`` and the logic fault ``tracker_carry_acquire``.
+       bench's ``temperature_ramp`` and ``temperature_ramp_slow_settle`` cases, the model
+       bench's ``ramp_lock_loss`` (0 at every corner, ``signoff sim`` of the model bench at tt,
+       slow and fast) and the logic fault ``tracker_carry_acquire``.
    * - R21
      - Phase alignment cannot move the free ring's phase, so the first pulse needs a pull-in.
      - risk

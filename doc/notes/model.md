@@ -122,6 +122,22 @@ failed measurement or model error stops the bench with a non-zero exit.
 
 ## Figures
 
+On the product's netlists with the logic of commit 0f73ecb, `signoff sim signoff/rinft.toml
+model --corner C` gives these model figures (runs `h1-model-tt`, `h1-model-slow` and
+`h1-model-fast`):
+
+| model figure | tt | slow | fast |
+|---|---|---|---|
+| `lock_us` (worst N) | 10.773 | 10.813 | 9.653 |
+| `track_bw_mhz` | 0.117 | 0.139 | 0.282 |
+| `ramp_t1t0_ps` | 4.00 | 4.85 | 3.28 |
+| `ramp_lock_losses` | 0 | 0 | 0 |
+| `ramp_carries` | 11 | 16 | 9 |
+| `jitter_ps` | 0.407 | | |
+
+The tables below are older. They come from the tuning redesign of the bias note, which is not
+in the product, and are kept for its parameters.
+
 Typical corner, `signoff sim signoff/rinft.toml model --corner tt` with `MODEL_BENCH_JOBS=2`,
 on the schematic netlists as they stood at 22:50 UTC, which held the tuning redesign of the
 bias note (steered DAC units, not in the product). The slow and fast corners were not run in
@@ -168,14 +184,32 @@ comparator 106, tuning 81, and the model's build and scenarios the rest. That is
 
 ## Fault
 
-A patch that gave the fine DAC's input diode 14 units where the unit ratio needs 29 was tried
-on the redesigned DAC; it is not in the project, because that DAC is not in the product, and
-the fault entry waits for a patch on the product's DAC. On the patched netlist the fine step at the step band is 0.0863, 0.0882 and 0.0880 ps
-at -40, 27 and 125 C (hand run `fault/fine_runs`, the bench's own ring runs), about twice the
-product's. With those steps in the typical parameter file, the model's `ramp_t1t0_ps` is
-27.65 ps against 6.94 ps, so `ramp_t1_t0` fails; `track_bw_mhz` is 0.195. The whole bench was
-not run on the patched copy for lack of time, so the other parameters of that check are the
-product's.
+A first patch that gave a redesigned fine DAC's input diode 14 units where the unit ratio needs
+29 doubled the fine step and took `ramp_t1t0_ps` from 6.94 to 27.65 ps in a reduced hand run
+(`fault/fine_runs`). That DAC never went into the product, so the entry below was written
+anew on the product's DAC.
+
+## Fault entry on the product's DAC
+
+The model bench's fault (`tests/faults/fine_input_diode.patch`) sizes the fine DAC's input
+diode by unit count, 57 units where matched units need the medium DAC's 114. Every fine unit
+then carries twice its current, and the fine range spans about four medium steps. A carry from
+either end of the fine range leaves the period 1.0 to 1.4 ps from where it was, which is 16 to
+22 ps of T1 - T0 at N = 16, so `ramp_t1_t0` fails.
+
+| corner | fine step, -40 / 27 / 125 C, clean (ps) | patched (ps) | `ramp_t1t0_ps`, clean | patched | losses of lock, clean | patched |
+|---|---|---|---|---|---|---|
+| typical | 0.0412 / 0.0425 / 0.0435 | 0.0804 / 0.0816 / 0.0806 | 4.00 | 23.57 | 0 | 9 |
+| slow | 0.0388 / 0.0406 / 0.0408 | 0.0763 / 0.0769 / 0.0725 | 4.85 | 22.71 | 0 | 14 |
+| fast | 0.0435 / 0.0441 / 0.0439 | 0.0847 / 0.0855 / 0.0845 | 3.28 | 23.68 | 0 | 4 |
+
+The patched figures come from `signoff sim signoff/rinft.toml model --corner CORNER` on a clone
+of commit 0f73ecb with the patch applied, and the typical clean figures from the same on a
+clean clone. The slow and fast clean figures are the model of that commit run on the parameter
+files of clean `signoff sim` runs at those corners on commit d93fb2a (hand runs `h2b`). The
+circuits and the bench did not change between the two commits, and the typical parameter files
+of the two commits are the same. The lock time, tracking bandwidth and carry rows stay met on
+the patched copy, and the ramp's losses of lock fail there as well.
 
 ## Verilator contexts
 
