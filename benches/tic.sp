@@ -3,6 +3,9 @@ RINFT time-interval comparator: DCDL step, error after offset cancellation and r
 * SETTINGS
 * Edge times must hold to a tenth of a picosecond, which needs the tighter tolerance.
 .option reltol=1e-4
+* The DCDL's switched-capacitor nodes float at DC while their switches are off, and at the
+* slow corner and -40 C the switches' leakage is too small for the operating point to solve.
+.option rshunt=1e9
 .param interval=312.5p
 .param t_ref=1n edge=25p width=0.9n swing=0.3
 .param t_e1={t_ref + 30p}
