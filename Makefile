@@ -32,6 +32,7 @@ test: meas
 	$(MAKE) -C model test BUILD=$(abspath $(BUILD))/model
 	python3 benches/model/test_measure.py
 	python3 benches/power/test_power.py
+	python3 benches/loop/two_run.py --self-test
 	tests/rtl/run.sh
 	benches/behavioural/run.sh $(abspath $(BUILD))/behavioural
 
@@ -102,6 +103,7 @@ power:
 
 test-power:
 	python3 benches/power/test_power.py
+	python3 benches/loop/two_run.py --self-test
 
 clean:
 	rm -rf $(BUILD)

@@ -2,7 +2,7 @@
 // Bench-side wrapper of rinft_ctrl for the closed transistor loop, with a register writer and run monitor.
 module loop_ctrl #(
   parameter int DITHER_CYCLES = 10,    // logic cycles kept after the first reversal at single steps
-  parameter int CYCLE_LIMIT   = 100,   // logic cycles after reset by which the dither must start
+  parameter int CYCLE_LIMIT   = 130,   // logic cycles after reset by which the dither must start
   parameter int MEDIUM_WALK   = 10,    // medium codes from the preset that mean the loop runs away
   parameter int REPORT_PS     = 50000  // progress line interval
 ) (

@@ -144,6 +144,11 @@ def wave_lines():
 def deck(args):
     text = ["RINFT closed loop"]
     text += header_lines(args)
+    if getattr(args, "solver", "sparse") == "klu":
+        # KLU runs the ramp start alike and about 1.3 times faster once the ring runs, but it sent
+        # outbuf's cascode npn to NaN as the first select pulse rose (runs t1 and s2), where the
+        # default solver runs on.
+        text.append(".option klu")
     text += cell_lines(args)
     text.append(f".include {ROOT / 'circuits' / 'ring.sp'}")
     text.append(f".include {ROOT / 'circuits' / 'rinft.sp'}")
@@ -246,6 +251,7 @@ def main():
     parser.add_argument("--reset-ns", type=float, default=4.0)
     parser.add_argument("--power-window-ns", type=float, default=0.0)
     parser.add_argument("--npn", action="append", default=[], help="an npn whose VCE is watched")
+    parser.add_argument("--solver", choices=("klu", "sparse"), default="sparse")
     parser.add_argument("--out", required=True)
     args = parser.parse_args()
     pathlib.Path(args.out).write_text(deck(args))

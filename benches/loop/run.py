@@ -17,11 +17,12 @@ import loop_deck  # noqa: E402
 ROOT = loop_deck.ROOT
 N = 16
 
-# Start codes (band, medium, fine) for manual mode, two medium codes or more from the lock code
-# of their corner so that the start error is at least 20 ps of T1 - T0. The typical codes reversed
-# three medium codes down in run a1 and the slow ones ran at 315.5 ps in run s1 (loop-closing
-# notes); a change to the bias or the DACs moves them, and the fast codes are not checked yet.
-PRESETS = {"tt": (3, 60, 32), "slow": (0, 45, 32), "fast": (5, 64, 32)}
+# Start codes (band, medium, fine) for manual mode, far enough from the lock code of their corner
+# that the start error is at least 20 ps of T1 - T0. One medium code moves T1 - T0 by about 20 ps.
+# At tt, medium 60 started only 8.2 ps from balance (run t2), so the typical start is one code
+# lower. The slow codes ran at 315.5 ps in run s1, and the fast codes are not checked yet; a change
+# to the bias or the DACs moves them all.
+PRESETS = {"tt": (3, 59, 32), "slow": (0, 45, 32), "fast": (5, 64, 32)}
 
 # Register writes, in logic cycles after the power-on reset. The logic's own reset synchroniser
 # holds the registers two cycles longer, so the first write comes at cycle 3.
@@ -35,9 +36,11 @@ POWER_WINDOW_NS = 80.0     # supply currents averaged over the end of the run
 DCDL_STATE = 6             # sequencer state whose cycles give the start error (codes still preset)
 CORNER_TEMP_C = {"tt": 27, "slow": 125, "fast": -40}
 
-# Simulated time at most. About 10 s of CPU a simulated ns once the ring runs, so the slow and
-# fast corners end well inside the bench's time-out even when their loops never dither.
-STOP_NS = {"tt": 1000.0, "slow": 600.0, "fast": 600.0}
+# Simulated time at most. About 4.4 s of CPU a simulated ns before en and 9 s after, so the
+# slow and fast corners end well inside the bench's time-out even when their loops never dither.
+# The model replay of the typical start puts the first single-step reversal at about 1.05 us, and
+# the dither then runs for 100 ns more.
+STOP_NS = {"tt": 1250.0, "slow": 600.0, "fast": 600.0}
 
 
 class BenchError(Exception):
@@ -136,13 +139,18 @@ def run_meas(args, *words):
 def start_error(listing):
     """Mean T1 - T0 over the cycles of the DCDL search, when injection has pulled the phase in and
     the codes are still the presets."""
-    values = []
+    values, columns = [], None
     for row in listing.splitlines():
         words = row.split()
-        if row.startswith("#") or len(words) < 5 or words[2] == "nan":
+        if row.startswith("#"):
+            columns = words[1:]
             continue
-        if round(float(words[4])) == DCDL_STATE:
-            values.append(float(words[2]))
+        if columns is None or "state" not in columns or "t1t0_ps" not in columns:
+            raise BenchError("the T1 - T0 listing has no state or t1t0_ps column")
+        if len(words) != len(columns) or words[columns.index("t1t0_ps")] == "nan":
+            continue
+        if round(float(words[columns.index("state")])) == DCDL_STATE:
+            values.append(float(words[columns.index("t1t0_ps")]))
     if len(values) < 2:
         raise BenchError("fewer than two counted reference cycles in the DCDL search")
     return sum(values) / len(values)
@@ -173,13 +181,16 @@ def start_parameters(args):
 def model_agreement(args, parameters, band, medium, fine, start_t1t0_ps, start_ns, listing_path):
     """Replays the start in the model and compares its acquisition with the transistors'."""
     process, reason = parameters
-    if process is None:
+    if getattr(args, "params", None):
+        params = pathlib.Path(args.params).resolve()
+    elif process is None:
         raise BenchError(f"no model comparison: {reason}")
-    if process.wait() != 0:
+    elif process.wait() != 0:
         message = (args.dir / "model" / "params.err").read_text(errors="replace").strip().splitlines()
         raise BenchError("no model comparison: the model bench's parameter extraction failed: "
                          + (message[-1] if message else f"exit {process.returncode}"))
-    params = args.dir / "model" / "rinft_params.txt"
+    else:
+        params = args.dir / "model" / "rinft_params.txt"
     if not params.is_file():
         raise BenchError(f"no model comparison: {params} was not written")
 
@@ -221,7 +232,11 @@ def main():
     parser.add_argument("--step-ps", type=float, default=12.5)
     parser.add_argument("--stop-ns", type=float, help="limit in place of the corner's own; the wrapper ends the run sooner")
     parser.add_argument("--presets", help="band,medium,fine in place of the corner's own")
+    parser.add_argument("--solver", choices=("klu", "sparse"), default="sparse",
+                        help="matrix solver; KLU stops at the first select pulse (loop-closing notes)")
     parser.add_argument("--no-model", action="store_true", help="skip the model comparison")
+    parser.add_argument("--params", help="model parameter file of a named run of the model bench at this corner, "
+                        "in place of the block runs beside the loop (hand runs)")
     parser.add_argument("--measure-only", action="store_true",
                         help="take the figures again from the run folder's last closed loop")
     args = parser.parse_args()
@@ -256,13 +271,18 @@ def main():
     options = argparse.Namespace(
         corner=args.corner, header=args.header, netlist=args.netlist,
         logic=str(build / "logic" / "loop_ctrl.inc"), stop_ns=args.stop_ns, step_ps=args.step_ps,
-        ramp_ns=RAMP_NS, reset_ns=RESET_NS, power_window_ns=POWER_WINDOW_NS,
+        ramp_ns=RAMP_NS, reset_ns=RESET_NS, power_window_ns=POWER_WINDOW_NS, solver=args.solver,
         npn=loop_deck.npn_devices(cell_files(args)))
     (folder / "loop.cir").write_text(loop_deck.deck(options))
     log(f"presets band {band} medium {medium} fine {fine}, N = {N}, at most {args.stop_ns:.0f} ns")
 
     # LOOP
-    parameters = start_parameters(args) if not args.no_model else (None, "--no-model was given")
+    if args.no_model:
+        parameters = (None, "--no-model was given")
+    elif args.params:
+        parameters = (None, f"parameters from {args.params}")
+    else:
+        parameters = start_parameters(args)
     try:
         return closed_loop(args, folder, parameters, band, medium, fine)
     finally:
@@ -279,7 +299,8 @@ def measure_again(args, folder):
     band_write = next(line.split() for line in writes if line.split()[1:2] == ["2"])
     fine_write = next(line.split() for line in writes if line.split()[1:2] == ["3"])
     band, medium, fine = int(band_write[2], 16) & 7, int(band_write[2], 16) >> 8, int(fine_write[2], 16)
-    return figures_of(args, folder, (None, "--measure-only was given"), band, medium, fine, 0.0, text, lines)
+    reason = f"parameters from {args.params}" if args.params else "--measure-only was given"
+    return figures_of(args, folder, (None, reason), band, medium, fine, 0.0, text, lines)
 
 
 def closed_loop(args, folder, parameters, band, medium, fine):

@@ -27,11 +27,15 @@ CASES = ROOT / "tests" / "cases" / "loop"
 # to the block benches at the corner, around the Verilated rinft_ctrl. Only the transistor run
 # below is transistors, and every figure of the loop rows except settle_* comes from it.
 
-# Sequence of the transistor run, in logic cycles. The counter is held for seven cycles from the
-# reset release, while the ring starts and its tails settle, and is then released on a ring edge
-# after a reference edge as in the product. Ten reference cycles of injection then pull the first
-# select pulse onto the reference edge from anywhere within one ring period after it.
-BIAS_CYCLES = 3
+# Sequence of the transistor run, in logic cycles. The counter is held through bias settle and
+# alignment while the ring starts and its tails settle, and is then released on a ring edge after
+# a reference edge as in the product. Ten reference cycles of injection then pull the first select
+# pulse onto the reference edge from anywhere within one ring period after it.
+# The tails of the present bias still slew 70 ns after en (the ring period rose by 1.4 ps a ns at
+# both slow and fast) and come within 0.3 ps of their settled period about 120 ns after en, so
+# bias settle lasts 120 ns. With 30 ns the first select pulse met a ring some 20 ps a period
+# short of its settled period.
+BIAS_CYCLES = 12
 ALIGN_CYCLES = 4
 PULL_IN_CYCLES = 6
 
@@ -51,7 +55,7 @@ CTRL_ENABLE, CTRL_MANUAL, CTRL_SHORT_WINDOW = 1 << 0, 1 << 7, 1 << 10
 
 RAMP_NS = 2.0
 RESET_NS = 25.0
-STOP_NS = 560.0            # limit only; the wrapper ends the run ten logic cycles into the dither
+STOP_NS = 800.0            # limit only; the wrapper ends the run ten logic cycles into the dither
 WINDOW = 8                 # compared reference cycles judged in the dither, at least
 POWER_WINDOW_NS = 80.0
 ARM_HIGH_V = 0.6
@@ -158,12 +162,25 @@ def block_dcdl_code(params):
 
 # START CODES
 
+def model_trip_ps(values):
+    """T1 - T0 at which the model's T1 decisions balance. The DCDL holds T0 from the forced edge, one
+    free period plus the injection's lengthening, while T1 - T0 counts from the free period, so both
+    the comparator's residual offset and that lengthening lie between the settled codes and zero."""
+    return param(values, "comparator_offset_ps") + param(values, "injection_extra_ps")
+
+
+def model_t0_ps(values, t1t0_ps):
+    """Interval that the DCDL stores for T0 when T1 - T0 is t1t0_ps."""
+    extra = param(values, "injection_extra_ps")
+    return (param(values, "reference_ps") - extra - t1t0_ps) / N + extra
+
+
 def start_codes(values, temp, settled):
     """Settled codes moved down by the fine units that make T1 - T0 = +8 ps from the model's trip point."""
     band, medium, fine = settled
     fine_ps = at_temperature(values, "fine_step_ps", temp)
     medium_ps = at_temperature(values, "medium_step_ps", temp)
-    trip_ps = param(values, "comparator_offset_ps")
+    trip_ps = model_trip_ps(values)
     units = round((START_T1T0_PS - trip_ps) / (N * fine_ps))
     if units < 1:
         raise BenchError(f"the model's trip point ({trip_ps:.2f} ps) leaves no room for a start at +8 ps")
@@ -227,8 +244,7 @@ def settling_run(binary, params, values, corner):
         coarse, fine = (int(word) for word in figures[f"dcdl.{tag}"])
         result["dcdl"], result["dcdl_computed"] = coarse * 32 + fine, 0
     else:
-        t0_ps = (param(values, "reference_ps") - param(values, "injection_extra_ps") - param(values, "comparator_offset_ps")) / N
-        result["dcdl"], result["dcdl_computed"] = dcdl_code(values, t0_ps), 1
+        result["dcdl"], result["dcdl_computed"] = dcdl_code(values, model_t0_ps(values, model_trip_ps(values))), 1
     return result, text
 
 
@@ -280,18 +296,26 @@ def write_run_folder(folder, logic, start, dcdl, walk):
     (folder / "preload.txt").write_text("".join(f"{key} {value}\n" for key, value in settings))
 
 
-def solver_header(folder, corner, header):
-    """The corner's header with KLU, which runs the whole deck about 1.8 times faster than the
-    default solver."""
+def solver_header(folder, corner, header, solver="klu", method="gear"):
+    """The corner's header, with KLU unless the default solver is asked for, and the integration
+    method. KLU runs the whole deck about 1.8 times faster. With trapezoidal integration the
+    slow corner's transient stops at the first select pulse, with either solver, as a Newton
+    step turns to NaN; second-order Gear runs through it."""
     options = argparse.Namespace(corner=corner, header=header, netlist=None)
-    path = folder / "header_klu.sp"
-    path.write_text("\n".join(loop_deck.header_lines(options)) + "\n.option klu\n")
+    path = folder / f"header_{solver}.sp"
+    lines = loop_deck.header_lines(options) + ([".option klu"] if solver == "klu" else [])
+    if method == "gear":
+        lines.append(".option method=gear maxord=2")
+    path.write_text("\n".join(lines) + "\n")
     return path
 
 
 def solver_failure(path):
     """The solver's own reason when a run stopped early, which the message that ended it can hide."""
-    text = path.read_text(errors="replace") if path.is_file() else ""
+    return solver_reason(path.read_text(errors="replace") if path.is_file() else "")
+
+
+def solver_reason(text):
     match = re.search(r"Timestep too small; time = (\S+), timestep = \S+: (.*)", text)
     if not match:
         return ""
@@ -299,6 +323,17 @@ def solver_failure(path):
     if "received NaN" in text:
         cause += " (after 'The temperature limiting function received NaN')"
     return cause
+
+
+def with_divider_columns(text):
+    """The deck with div_half, load and inject added to its waveform listing, for a run that stops
+    in the sequence before the loop's own figures exist. The deck is left as it is when its
+    listing lines are not found."""
+    let_line, listing = "let e1 = v(xtop.e1_cmos)", "wrdata loop_wave.txt out "
+    if text.count(let_line) != text.count(listing) or not text.count(listing):
+        return text
+    text = text.replace(let_line, let_line + "\nlet divh = v(div_half)\nlet loadv = v(load)\nlet injv = v(inject)")
+    return text.replace(listing, listing + "divh loadv injv ")
 
 
 def preload_time_ns(lines):
@@ -443,17 +478,18 @@ def choose_walk(binary, params, folder, start, dcdl, temp):
 
 # BENCH
 
-def main(corner, folder, header=None, netlist=None, params=None, stop_ns=STOP_NS, start=None):
+def main(corner, folder, header=None, netlist=None, params=None, stop_ns=STOP_NS, start=None, solver="klu",
+         method="gear"):
     """Runs both runs at the corner and prints the figures. Returns 0 once the transistor run has
     been measured, locked or not, and 1 when a run or a measurement could not be made."""
     try:
-        return two_runs(corner, folder, header, netlist, params, stop_ns, start)
+        return two_runs(corner, folder, header, netlist, params, stop_ns, start, (solver, method))
     except (BenchError, closed_loop.BenchError, subprocess.CalledProcessError) as error:
         print(f"loop: {error}", file=sys.stderr, flush=True)
         return 1
 
 
-def two_runs(corner, folder, header, netlist, params, stop_ns, given_start):
+def two_runs(corner, folder, header, netlist, params, stop_ns, given_start, solver):
     if corner not in CORNER_TEMP_C:
         raise BenchError(f"unknown corner {corner}")
     folder = pathlib.Path(folder).resolve()
@@ -498,11 +534,10 @@ def two_runs(corner, folder, header, netlist, params, stop_ns, given_start):
         log(f"start codes given by hand, no settling run: band {start[0]} medium {start[1]} fine {start[2]} "
             f"dcdl {dcdl}")
         print("settled_by_hand = 1")
-        model_dcdl = dcdl_code(values, (param(values, "reference_ps") - param(values, "injection_extra_ps")
-                                        - START_T1T0_PS) / N)
+        model_dcdl = dcdl_code(values, model_t0_ps(values, START_T1T0_PS))
         return transistor_run(corner, folder, build, meas, binary, params, values, deck_header, deck_netlist,
                               stop_ns, start, dcdl, model_dcdl, walk_start, cpu_start, cpu_params,
-                              children_cpu() - before)
+                              children_cpu() - before, solver)
     try:
         settled, text = settling_run(binary, params, values, corner)
     except NoLock as error:
@@ -519,8 +554,7 @@ def two_runs(corner, folder, header, netlist, params, stop_ns, given_start):
     for name in ("band", "medium", "fine", "dcdl", "dcdl_computed"):
         print(f"settle_{name} = {settled[name]}")
     start, units = start_codes(values, temp, (settled["band"], settled["medium"], settled["fine"]))
-    t0_ps = (param(values, "reference_ps") - param(values, "injection_extra_ps") - START_T1T0_PS) / N
-    model_dcdl = settled["dcdl"] if not settled["dcdl_computed"] else dcdl_code(values, t0_ps)
+    model_dcdl = settled["dcdl"] if not settled["dcdl_computed"] else dcdl_code(values, model_t0_ps(values, START_T1T0_PS))
     dcdl = block_dcdl_code(params)
     print(f"start_dcdl_from_blocks = {int(dcdl is not None)}")
     if dcdl is None:
@@ -537,21 +571,24 @@ def two_runs(corner, folder, header, netlist, params, stop_ns, given_start):
         print(f"settle_walk_ns = {model_reversal_ns:.1f}")
     cpu_model = children_cpu() - before
     return transistor_run(corner, folder, build, meas, binary, params, values, deck_header, deck_netlist,
-                          stop_ns, start, dcdl, model_dcdl, walk_start, cpu_start, cpu_params, cpu_model)
+                          stop_ns, start, dcdl, model_dcdl, walk_start, cpu_start, cpu_params, cpu_model, solver)
 
 
 def transistor_run(corner, folder, build, meas, binary, params, values, deck_header, deck_netlist, stop_ns,
-                   start, dcdl, model_dcdl, walk_start, cpu_start, cpu_params, cpu_model):
+                   start, dcdl, model_dcdl, walk_start, cpu_start, cpu_params, cpu_model, solver=("klu", "gear")):
     temp = CORNER_TEMP_C[corner]
 
     # TRANSISTOR RUN
     run_folder = folder / "transistor"
     write_run_folder(run_folder, build / "logic", start, dcdl, walk_start)
     options = argparse.Namespace(
-        corner=corner, header=solver_header(run_folder, corner, deck_header), netlist=deck_netlist, logic=str(build / "logic" / "loop_ctrl.inc"), stop_ns=stop_ns, step_ps=12.5, ramp_ns=RAMP_NS,
+        corner=corner, header=solver_header(run_folder, corner, deck_header, *solver), netlist=deck_netlist, solver=solver[0], logic=str(build / "logic" / "loop_ctrl.inc"), stop_ns=stop_ns, step_ps=12.5, ramp_ns=RAMP_NS,
         reset_ns=RESET_NS, power_window_ns=POWER_WINDOW_NS)
     options.npn = loop_deck.npn_devices(closed_loop.cell_files(options))
-    (run_folder / "loop.cir").write_text(loop_deck.deck(options))
+    deck_text = with_divider_columns(loop_deck.deck(options))
+    if "divh" not in deck_text:
+        log("the deck's listing lines were not found; div_half, load and inject are not listed")
+    (run_folder / "loop.cir").write_text(deck_text)
     log(f"transistor run at {corner}: band {start[0]} medium {start[1]} fine {start[2]} dcdl {dcdl}, "
         f"at most {stop_ns:.0f} ns")
     wall = time.time()
@@ -565,6 +602,12 @@ def transistor_run(corner, folder, build, meas, binary, params, values, deck_hea
     if aborted:
         log(f"the run was ended early: {aborted}")
     finished = any(line.endswith("finish") for line in lines)
+    # ngspice can stop a transient that has failed and still exit 0
+    stopped = solver_failure(run_folder / "ngspice.log")
+    if stopped and not finished:
+        print(f"sim_time_ns = {end_ns:.1f}")
+        print(f"cpu_loop_s = {cpu_loop:.1f}")
+        raise BenchError("the transistor run ended early" + stopped)
     acquisition_ns = preload_time_ns(lines)
     print(f"acquisition_ns = {acquisition_ns:.1f}")
 
@@ -643,8 +686,10 @@ def self_test():
     checks = [("dcdl_code", dcdl_code(values, 311.92), 7 * 32 + 16),
               ("dcdl_code low end", dcdl_code(values, 10.0), 0),
               ("fine step at 76 C", round(at_temperature(values, "fine_step_ps", 76), 4), 0.05),
-              ("start codes", start_codes(values, 27, (3, 60, 14)), ((3, 60, 4), 10)),
-              ("start codes with a borrow", start_codes(values, 27, (3, 60, 5)), ((3, 59, 22), 10))]
+              ("model trip point", round(model_trip_ps(values), 3), 2.8),
+              ("T0 at +8 ps", round(model_t0_ps(values, 8.0), 4), 313.2188),
+              ("start codes", start_codes(values, 27, (3, 60, 14)), ((3, 60, 6), 8)),
+              ("start codes with a borrow", start_codes(values, 27, (3, 60, 5)), ((3, 59, 24), 8))]
     walk = walk_figures(read_listing((CASES / "two_run_walk.txt").read_text()), 100.0, 0.5, 3.0)
     checks += [("walk start", round(walk["start_t1t0_ps"], 3), 8.0),
                ("walk decisions", walk["walk_decisions"], 6),
@@ -655,6 +700,16 @@ def self_test():
     wrong = walk_figures(read_listing((CASES / "two_run_wrong.txt").read_text()), 100.0, 0.5, 3.0)
     checks += [("wrong-signed walk", wrong["wrong_corrections"], 1),
                ("wrong-signed first move", wrong["first_move"], -4)]
+    log_text = ("The temperature limiting function received NaN.\n"
+                "doAnalyses: TRAN:  Timestep too small; time = 1.33736e-07, timestep = 1.5625e-23: trouble with q.x1\n")
+    checks += [("solver reason", solver_reason(log_text), "; the transient stopped at 133.74 ns, timestep too small: "
+                "trouble with q.x1 (after 'The temperature limiting function received NaN')"),
+               ("no solver reason", solver_reason("No. of Data Rows : 11963\n"), "")]
+    deck_text = "  let e1 = v(xtop.e1_cmos)\n  wrdata loop_wave.txt out ref\nlet e1 = v(xtop.e1_cmos)\nwrdata loop_wave.txt out ref\n"
+    listed = with_divider_columns(deck_text)
+    checks += [("divider columns", (listed.count("let divh = v(div_half)"), listed.count("loop_wave.txt out divh loadv injv ref")),
+                (2, 2)),
+               ("divider columns left out", with_divider_columns("wrdata loop_wave.txt out\n"), "wrdata loop_wave.txt out\n")]
     failed = [f"{name}: {got} where {want} is right" for name, got, want in checks if got != want]
     for bad in ("two_run_garbled.txt",):
         try:
@@ -678,6 +733,10 @@ def command_line():
     parser.add_argument("--params", help="a parameter file in place of the block runs (development only)")
     parser.add_argument("--stop-ns", type=float, default=STOP_NS)
     parser.add_argument("--start", help="band,medium,fine,dcdl given by hand in place of the settling run")
+    parser.add_argument("--solver", choices=("klu", "sparse"), default="klu",
+                        help="matrix solver of the transistor run; sparse is ngspice's default")
+    parser.add_argument("--method", choices=("gear", "trap"), default="gear",
+                        help="integration method of the transistor run")
     parser.add_argument("--self-test", action="store_true", help="run the known-answer checks alone")
     args = parser.parse_args()
     if args.self_test:
@@ -687,7 +746,8 @@ def command_line():
     if not args.dir:
         raise BenchError("give --dir or run under signoff")
     return main(args.corner, args.dir, os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"),
-                args.params, args.stop_ns, tuple(int(word) for word in args.start.split(",")) if args.start else None)
+                args.params, args.stop_ns, tuple(int(word) for word in args.start.split(",")) if args.start else None,
+                args.solver, args.method)
 
 
 if __name__ == "__main__":

@@ -140,7 +140,7 @@ The sequencer then runs bias settle, phase alignment, pull-in, the DCDL search a
 acquisition. The wrapper ends the run (`stop when` in the deck) ten logic cycles after the
 first reversal of the fine code at single steps, and aborts it as soon as the loop cannot
 lock: sequencer state failed or reference lost, no `div_half` edge in a logic cycle once the
-ring should run, the medium code ten codes from its preset, or no dither within 100 logic
+ring should run, the medium code ten codes from its preset, or no dither within 130 logic
 cycles. The figures are taken over the cycles after the first single-step reversal
 (`rinft_meas loop --gate dither`), and the start error is the mean T1 - T0 of the cycles of
 the DCDL search, when injection has pulled the phase in and the codes are still the presets.
@@ -156,13 +156,19 @@ relative to the transistors' time (`rinft_meas agree`); the rms difference of T1
 cycle over that time is printed beside it. Under `make lock`, without signoff's corner files,
 the block runs cannot be made and the comparison is left out.
 
-The whole run costs about 4 s of CPU a simulated ns before `en` rises, while only the bias,
-the reference path and the logic run, and 10 to 12 s a ns after (runs a1 and s1, with the
-machine fully loaded). The model, with the parameter file of its own tests
-(`tests/cases/model/typical.params`), puts the first single-step reversal about 585 ns after the
-start write with the product's counts (bias settle 8, phase alignment 4, pull-in 16 logic
-cycles, then a DCDL search of 10) and a 30 ps start, so a whole typical run is about 800 ns
-and 120 to 130 minutes of CPU.
+The whole run costs about 4.4 s of CPU a simulated ns before `en` rises, while only the bias,
+the reference path and the logic run, and 8 to 9.5 s a ns after (runs t2 and s3, with the
+machine fully loaded). Device evaluation takes about 80% of it (664 of 836 s in run d1), the
+factorisation and solution the rest, so the solver can win little.
+
+The model replays run t2's start (+8.2 ps at band 3, medium 60, fine 32) with the parameter
+file of the typical model bench in the CI run of commit dcd5afb, with the product's counts
+(bias settle 8, phase alignment 4, pull-in 16 logic cycles, then a DCDL search of 10), and puts
+the first single-step reversal 945 ns after the start write. The medium gear steps to 62, the
+halving steps end at fine 0 and carry back to medium 61 with fine 32, and the single steps after
+the carry then take 17 decisions of 20 ns. Starts one and two medium codes lower give 965 and
+1005 ns. A whole typical run is therefore about 1.15 us, some 160 minutes of CPU, far over the
+bench's 100 minutes; the single steps after the carry are about 40% of it.
 
 Failures met on the way:
 
@@ -187,6 +193,30 @@ Failures met on the way:
   run stopped with the time step too small. With the bias of 21:20 UTC the same deck passed
   that instant at tt (run a1) and at the slow corner (run s1). Passed to the bias design.
 
+- **KLU stops the run at the first select pulse (solver, runs t1 and s2).** With `.option klu`
+  the ramp start is the same as with the default solver (run d1 against t1 over 160 ns: every
+  ring and logic clock edge within 0.03 ps, supply currents within 3 uA). It is no faster before
+  `en` and 1.3 times faster after (7.2 against 9.3 s a ns). But both KLU runs stopped within 30 ps
+  of the first select pulse rising, on NaN in the self-heating of `outbuf`'s cascode `xq4`, at
+  tt (244.60 ns) and at the slow corner (249.22 ns), while the default solver ran through that
+  instant at tt (run t2). The deck therefore keeps the default solver, and `--solver klu`
+  remains for short runs. The two-run form passes KLU in its header, and its slow runs stopped
+  on the same device at the first select pulse.
+- **`outbuf` cascode in saturation (transistors, slow corner, runs s3 and s3diag).** With the
+  default solver the slow run passed the first select pulse and stopped on the second
+  (254.11 ns), again on NaN in `xq4` of `outbuf`, and a rerun of the same deck with the buffer's
+  nodes saved stopped at the same instant. The cascode bases sit at `vcc`, and at the slow
+  corner the load drop is 0.37 V (`clk_p` from 2.37 to 1.99 V), so `xq4` runs with its
+  internal base-collector junction forward biased by up to 0.56 V in every ring cycle from
+  `en` on, at a self-heating rise of 4.7 K. The edge that the select pulse forces through the
+  ring then takes the saturated device's Newton iteration to NaN. A cascode base about 0.4 V
+  below `vcc` would keep it out of saturation; `outbuf` is not changed here.
+- **Start error read from the wrong column (bench).** The start error took the sequencer state
+  from the fifth column of the T1 - T0 listing, which holds the medium code, so no run had a
+  start error and the model replay never ran. Fix: the columns are found by their names in the
+  listing's header. For hand runs, `--params` takes the parameter file of a named model bench
+  run in place of the block runs that only run under signoff.
+
 Runs of this form, all hand runs of `benches/loop/run.py` on the schematic netlists, N = 16
 (none reached the dither in the time there was):
 
@@ -196,13 +226,31 @@ Runs of this form, all hand runs of `benches/loop/run.py` on the schematic netli
 | a1 | tt | bias of 21:20 UTC | 3, 60, 32 | 712 ns when stopped | 6549 s | bias settle at 128 ns, alignment 208 ns, pull-in 248 ns, DCDL search 408 ns, acquisition 518 ns; medium 60 to 57 and reversal; fine 32, 48, then a carry to medium 58, fine 32 (628 ns), then single steps down to 28 at 707 ns with no reversal yet |
 | c1 | tt | bias of 21:48, medium DAC of 22:00 UTC | 4, 56, 32 | 120 ns | not kept | NaN in `outbuf` when `en` rose (above) |
 | a3 | tt | bias of 22:26 UTC, counter with the retimed load | 4, 64, 32 | 221 ns when stopped | 2307 s | `en` rose without a NaN; the ring ran at 240 ps, then 266 ps at 200 ns, still rising 0.2 ps a ns after 80 ns of bias settle, so these presets start far from lock |
+| d1 | tt | committed circuits, tracker that stops a halving step at a fine end | 3, 60, 32 | 160 ns (limit) | 704 s | default solver, the reference for the KLU check; ring at 223 ps at 160 ns, 30 ns after `en` |
+| t1 | tt | as d1, KLU | 3, 60, 32 | 244.60 ns | 1292 s | the start as in d1; stopped on NaN in `outbuf` `xq4` at the first select pulse |
+| s2 | slow | as d1, KLU | 0, 45, 32 | 249.22 ns | 1262 s | stopped on NaN in `outbuf` `xq4` at the first select pulse |
+| s3 | slow | as d1 | 0, 45, 32 | 254.11 ns | 1453 s | passed the first select pulse, stopped on NaN in `outbuf` `xq4` at the second; power 56.3 mW over its last 80 ns |
+| s3diag | slow | as d1 | 0, 45, 32 | 254.11 ns | about as s3 | s3's deck with `outbuf`'s nodes saved; stopped at the same instant, `xq4` saturated by up to 0.56 V in every cycle |
+| t2 | tt | as d1 | 3, 60, 32 | 808 ns when stopped, waveform to 800 ns | 5963 s | start error +8.2 ps (DCDL search, 22 cycles); bias settle 128 ns, alignment 208 ns, pull-in 248 ns, DCDL search 408 ns, acquisition 518 ns; medium 60, 61, 62, fine 16, 0, carry to medium 61 with fine 32 (612 ns), single steps from 672 ns, fine 25 at 792 ns, no dither yet; power 56.8 mW over 720 to 800 ns |
 
 **Carry out of the first halving step (logic, run a1).** The medium gear reversed at 57, the
 acquisition gear stepped the fine code from 32 to 48 and then, with no reversal, to 64, which
 carried into medium 58 with fine 32. After a carry the tracker takes single steps until the
 next reversal, about 0.5 ps of T1 - T0 and 20 ns a decision, so the acquisition can need some
-15 more decisions. Not changed here; a halving step that would leave the fine range could stop
-at the end of it instead.
+15 more decisions. The tracker now stops a halving step at the fine end, and only a decision
+taken at the end carries (runs d1 to t2). In run t2 the carry still came, one decision later:
+fine 16, then 0, then a carry back to medium 61 with fine 32 and single steps down from there.
+
+**Transistors against the model (run t2).** Replayed from t2's start error of +8.2 ps, the
+model makes every code change of the acquisition within 0.2 ns of the transistors through
+700 ns (medium 61 at 532.5 ns, 62 at 552.5 ns, fine 16, 0, the carry at 612.5 ns and single
+steps every 20 ns from 672.5 ns down to fine 25 at 792.5 ns). T1 - T0 of the 28 compared
+cycles from 517 to 793 ns differs by 2.8 ps rms. The model's medium step moves T1 - T0 by 19 ps a code where the transistors move
+it by 16 ps, so after the carry the transistors sit at -8.3 ps (fine 31) where the model sits
+at -10.9 ps. At 0.68 ps a fine step the transistors should then reverse about four steps
+(80 ns) sooner than the model's 945 ns after the start write, so `model_agreement` would come
+out near 8%. That is an estimate from the trajectory; the run did not reach the dither, and the figure
+itself was not measured.
 
 **Phase alignment not checked yet.** The counter's load retimed on the reference came in
 after run a1 started. Run a3 has it, but did not reach the pull-in before it had to stop.

@@ -3,7 +3,7 @@
 The whole transistor loop at one corner, with the product's sequence from the supply ramp to
 the dither, simulates 850 to 950 ns at 8 to 10 s of CPU a ns. That is over the 30 minutes a
 corner that the specification allows the whole loop, so two runs can take its place there
-(`benches/loop/two_run.py`):
+(`benches/loop/two_run.py`, `make loop-two-run CORNER=... BUILD=...`):
 
 - a settling run in the loop model, which locks from cold at N = 16 and the corner's own
   temperature and gives the settled codes;
@@ -21,27 +21,31 @@ The parameter file comes from the model bench's own block runs at the corner
 (`benches/model/run.py --only-params`), run from inside the loop bench because benches share
 no results. A hand run can name a parameter file with `--params`. The bench prints
 `params_from_blocks = 1` when that file was written by the model bench (its printout lies
-beside it) and 0 otherwise, for instance for the sample parameters in `tests/cases/model`.
+beside it as `params.out`) and 0 otherwise, for instance for the sample parameters in
+`tests/cases/model`.
 
 `rinft_model PARAMS cold 16` locks at every temperature point of the file, and the codes and
 DCDL code at the corner's temperature (27 C typical, 125 C slow, -40 C fast) are taken. When the
 model does not lock, the bench prints `settle_locked = 0` and `locked = 0` and runs no
 transistors, since there is no start.
 
-The start codes are the settled codes with the fine code lowered by
+The model's T1 decisions balance at T1 - T0 = `comparator_offset_ps` + `injection_extra_ps`,
+not at the comparator offset alone. The DCDL stores T0 from the forced edge, which is one free
+period plus the lengthening after injection, while T1 - T0 is counted against the free period.
+The start codes are therefore the settled codes with the fine code lowered by
 
-    units = round((8 ps - comparator_offset_ps) / (N fine_step_ps))
+    units = round((8 ps - comparator_offset_ps - injection_extra_ps) / (N fine_step_ps))
 
-because the settled codes sit at the model's trip point. When the fine code would leave the
-DAC, one medium code is borrowed at the model's medium-to-fine ratio, so the walk never
-carries.
+When the fine code would leave the DAC, one medium code is borrowed at the model's
+medium-to-fine ratio, so the walk never carries. On the current parameter files the
+lengthening is 0.41 ps at the slow corner and 0.13 ps at the fast corner (0.23 ps at the typical
+corner), a fraction of one fine unit (0.65 to 0.70 ps of T1 - T0).
 
 The model's DCDL is linear in its codes, fitted at codes 0.0, 15.0 and the two ends of one
-coarse code. Near 312 ps it can be several codes from the transistor DCDL's code (at the slow
-corner the comparator run stores code 99 for T0, where the linear DCDL gives 277 ps). The
-transistor run therefore starts from the code that the model bench's comparator run stores
-for T0 at the corner (`stored_code` in that bench's printout), and the model walk from the
-model's own code.
+coarse code. Near 312 ps it misses the transistor DCDL's code by about ten codes (slow: 89
+against 99, fast: 315 against 325). The transistor run therefore starts from the code that the
+model bench's comparator run stores for T0 at the corner (`stored_code` in that bench's
+printout), and the model walk from the model's own code.
 
 ## Transistor run
 
@@ -50,7 +54,8 @@ reference through 50 ohm, power-on reset to 25 ns, rinft_ctrl in d_cosim inside 
 `loop_ctrl.sv`. The wrapper reads `preload.txt` from the run folder and deposits the logic
 state through hierarchical references, 1 ps after the clock edge at which the sequence reaches
 each state. Nothing is added to the product RTL, and without the file the wrapper runs as
-before.
+before. The bench adds `div_half`, `load` and `inject` to the deck's waveform listing, so a
+run that stops early still shows the dividers.
 
 | moment | deposited |
 |---|---|
@@ -59,25 +64,29 @@ before.
 | pull-in | pull-in count `pull_in_cycles` |
 | DCDL search | acquisition: DCDL code with a calibration cycle first, tracker running from the start codes in the chosen gear and step |
 
-Bias settle (3 cycles) and alignment (4 cycles) keep the counter held for 70 ns from the
-reset release while the ring starts and its tails settle, and the alignment then releases it
-on a ring edge after a reference edge as in the product. The pull-in (6 cycles) injects for
-ten reference cycles. The DCDL search and the medium gear are skipped, and these are what
-make the whole loop long.
+Bias settle lasts 12 logic cycles and alignment 4. The ring starts within 5 ns of `en`, but the
+tail currents of the present bias slew for about 100 ns: in runs `slow-b16` and `fast-p3s` the
+ring period rose by about 1.4 ps a ns until 130 ns (67 ns after `en`), and at the slow corner it
+reached 309.16 ps at 180 ns and 309.75 ps at 195 ns, within about 0.2 ps of where it settles.
+With the earlier 3 cycles the first select pulse met a ring some 20 ps a period short of its
+settled period. The pull-in (6 cycles) injects for ten reference cycles. The DCDL search and
+the medium gear are skipped, and these are what make the whole loop long.
 
 The walk starts in the gear and step with which the settling model, replaying this very start
 (`rinft_model walk`), reaches its first single-step reversal soonest: single steps, or halving
 steps from 2, 4 or 8 units. The largest step is not always the fastest, because the stored T0
-dithers over one DCDL step and an early overshoot then costs several steps back. On the
-typical sample parameters the halving gear from 2 units dithers after 135 ns, and single steps
-or a step of 4 after 195 ns. Without a model walk the halving gear at a step of 4 is taken.
-Gear override 1 then holds single fine steps through the dither, so the dither is one fine
-step of the DAC and not the F = 5 fraction, which would leave the code still for 16
-decisions. The wrapper ends the run ten logic cycles after the first single-step reversal.
+dithers over one DCDL step and an early overshoot then costs several steps back. Without a
+model walk the halving gear at a step of 4 is taken. Gear override 1 then holds single fine
+steps through the dither, so the dither is one fine step of the DAC and not the F = 5 fraction,
+which would leave the code still for 16 decisions. The wrapper ends the run ten logic cycles
+after the first single-step reversal.
 
 The deck runs with KLU (`.option klu`, through a header file in the run folder that includes
-the corner's header). Before the ring starts it takes about 6 s of CPU a simulated ns, against
-about 10 s with the default solver on the same deck; with the ring running it takes 8 to 11 s.
+the corner's header) and second-order Gear integration (`.option method=gear maxord=2`);
+`--solver sparse` and `--method trap` choose ngspice's defaults instead. With trapezoidal
+integration the slow corner's transient stops at the first select pulse (see below). When
+ngspice stops a failed transient, the bench reports the solver's own reason and time even
+where ngspice exits 0.
 
 ## Figures
 
@@ -97,60 +106,126 @@ about 10 s with the default solver on the same deck; with the ring running it ta
 
 A correction is read at the next T1 comparison, because the tracker moves its codes two
 logic cycles after the comparison that decided them. The bench checks its own arithmetic at
-every run against the cases `tests/cases/loop/two_run*` (DCDL code search, start codes, the
-walk check on a right and a wrong-signed walk, the model's reversal time, and garbled inputs).
+every run against the cases `tests/cases/loop/two_run*` (DCDL code search, the model's trip
+point, start codes, the walk check on a right and a wrong-signed walk, the model's reversal
+time, and garbled inputs) and against short texts in the script (the solver's reason in a log,
+the added listing columns).
 
 ## Runs
 
-All hand runs, N = 16.
+All hand runs at N = 16 on the circuits of commit d93fb2a, which are the product's (no bias or
+DAC redesign). Runs named `*-p3` and `*-p3s` built the logic from the working tree of 02:50 to
+03:05, whose tracker, sequencer and lock detector carried uncommitted changes; the other runs
+built everything from a copy of d93fb2a with only `two_run.py` changed. Times are ngspice's own
+elapsed seconds; the machine ran about nine jobs on eight cores, so CPU time was about 0.9 of
+them.
+
+Parameter files (`p3`): the model bench's block runs under `signoff sim` at commit 66d811b,
+whose circuits, model and benches are those of d93fb2a, in the clone `ci2`
+(`check.model.slow`, 741 s CPU, and `check.model.fast`, 792 s CPU). They were copied with their
+printouts, so `params_from_blocks = 1` and the stored DCDL codes come from them.
 
 | run | corner | what | result |
 |---|---|---|---|
-| `params_slow` | slow | model bench's block runs (`--only-params`), 1601 s CPU | bands 313.8 ps for band 3 at 125 C; `medium_step_ps` 0.0000 at -40 and 27 C and 0.0021 at 125 C, so the model rejects the file |
-| `params_fast` | fast | the same, 1681 s CPU | bands 171.6 to 240.1 ps over all temperatures, `medium_step_ps` 0.0001 to 0.017 |
-| `fast1` | fast | two-run bench on `params_fast` | settling run: calibration failed at -40 C after 4.21 us; `settle_locked = 0`, `locked = 0`, no transistor run |
-| `short1`, `short2` | typical | first 60 and 47 ns of the transistor run, default solver and KLU | stopped to free the CPU for the corners; they gave the solver speeds above |
-| `slow1` | slow | transistor run alone, start by hand (below), circuits as read at 22:24 | stopped at 134.70 ns, output buffer npn at NaN |
-| `slow2` | slow | the same with fine 0, circuits as read at 22:47 | stopped at 129.75 ns, the same npn at NaN |
+| `slow-p3` | slow | two-run bench, KLU, trapezoidal, bias settle 3 cycles | settling run locked (band 0, medium 44, fine 24, DCDL 89, 10.72 us); start band 0, medium 44, fine 14, DCDL 99, halving from 4; stopped at 133.74 ns as the first select pulse rose (759 s) |
+| `slow-p3s` | slow | the same with the default solver | stopped at 133.74 ns, the same step (793 s) |
+| `fast-p3` | fast | two-run bench, KLU, trapezoidal, bias settle 3 cycles | settling run locked (band 7, medium 71, fine 13, DCDL 315, 9.38 us); start band 7, medium 71, fine 2, DCDL 325, halving from 2; stopped at 86.75 ns while the ring was starting (377 s) |
+| `fast-p3s` | fast | the same with the default solver (start fine 3 from the changed logic) | passed 86.75 ns; the sequencer went to reference lost (state 10) at about 122.8 ns, in alignment, and the wrapper ended the run at 133.1 ns (895 s) |
+| `slow-b16` | slow | two-run bench, KLU, trapezoidal, bias settle 16 cycles | ring settled to 309.75 ps by 195 ns; stopped at 259.30 ns as the first select pulse rose (1657 s) |
+| `fast-b16s` | fast | two-run bench, default solver, trapezoidal, bias settle 16 cycles | stopped at 86.12 ns while the ring was starting (414 s) |
+| `slow-diag` | slow | deck of `slow-p3` with every node saved from 125 ns | stopped at 133.74 ns |
+| `fast-diag` | fast | deck of `fast-p3` with every node saved from 80 ns | stopped at 86.75 ns |
+| `slow-selft` | slow | deck of `slow-p3`, self-heating off in the four npn of `outbuf` (diagnostic) | stopped at 129.16 ns, now naming `xtop.xe2_conv.xfollower_n` (697 s) |
+| `slow-noheat` | slow | deck of `slow-p3`, self-heating off in every npn (diagnostic) | stopped at 133.61 ns as the first select pulse rose, with no NaN message, naming `xtop.xbias.xq1` (745 s) |
+| `slow-gear` | slow | deck of `slow-p3` with Gear integration | ran through the first select pulse; stopped by hand at about 155 ns in the pull-in to free the CPU |
+| `slow-g12` | slow | two-run bench, KLU, Gear, bias settle 12 cycles, start by hand (below) | ran through the first select pulse (about 223 ns) and the pull-in; acquisition from 263 ns; stopped by hand at 308.4 ns for the deadline (about 48 minutes) |
+| `fast-g12` | fast | two-run bench, KLU, Gear, bias settle 12 cycles, start from the settling run (band 7, medium 71, fine 2, DCDL 325) | ran through 86.75 ns; the sequencer went to reference lost at the clock edge of 122.64 ns, in bias settle, and the wrapper ended the run at 133.1 ns (1003 s) |
 
-`slow1` started from band 3, medium 64, fine 2 and DCDL code 99, worked by hand from
-`params_slow` as the bench would (band 3 is 313.80 ps at medium 64 and fine 32 at 125 C, the
-trip point lies at 312.40 ps, so the model would settle at fine 9, and +8 ps is 7 fine units
-lower), because the model does not take that file. It could have no model comparison for the
-same reason. The preloaded start ran as planned: reset release at 43 ns, bias settle from
-53 ns, alignment from about 83 ns, pull-in from about 123 ns. The ring ran within a few ns of
-the bias enable, and its period over 10 ns windows was 307.37 ps (60 ns), 311.06, 311.31,
-311.46, 311.67 and 312.07 ps (110 ns), so the tails still drifted by 0.1 to 0.2 ps a 10 ns
-(2 to 3 ps of T1 - T0) 60 ns after the enable. The run stopped at 134.70 ns, as the first
-select pulse rose: "The temperature limiting function received NaN", then "Timestep too
-small" on `xtop.xoutbuf.xq4`. It took about 1000 s of CPU (8.4 s a ns from 66 to 105 ns).
+`slow-g12` starts from band 0, medium 46, fine 4 and DCDL code 99 instead of the settling
+run's band 0, medium 44, fine 14. `slow-b16` showed the ring settling near 309.95 ps at medium
+44 and fine 14, where the settling model puts 311.97 ps, so its start would have been near
+T1 - T0 = +40 ps. Two medium codes up and ten fine codes down (+2.42 and -0.41 ps by the
+model's steps) aim at 311.96 ps, T1 - T0 = +8 ps. The balance code is still found by the walk;
+nothing is interpolated. Its model comparison replays the same start.
 
-`slow2` repeated it from fine 0 with the circuits as they stood at 22:47 (bias as of 22:26).
-The tails now settle within about 20 ns of the enable: the period was 315.58 ps at 60 ns and
-315.73 to 315.97 ps from 70 to 130 ns. That is 4.0 ps a period longer than `params_slow`
-gives for these codes (311.8 ps), so the start would have been T1 - T0 = -53 ps, not +8 ps:
-the block runs predate this bias. The run stopped at 129.75 ns, again as the first select
-pulse rose, with the same NaN on `xtop.xoutbuf.xq4`. It took about 18 minutes of CPU.
+Earlier runs on other circuits, kept for the record: `params_slow` and `params_fast` (block runs
+while `dac_medium` was being redrawn, no medium step), `fast1` (settling run on `params_fast`,
+calibration failed), `slow1` and `slow2` (transistor runs with two bias redesigns that are not
+in the product, stopped at 134.70 and 129.75 ns as the first select pulse rose).
 
-No transistor run at the slow or fast corner reached the acquisition, so there are no
-`t1_t0`, `spur`, `select_width` or `select_cover` figures from the two-run form yet, and no
-`model_error_pct`. The typical corner was not run: no parameter file from the current
-circuits was at hand, and the model bench's typical block runs at 21:48 put band 7 at 292 ps at medium 64, short of
-312.5 ps.
+In `slow-g12` T1 - T0 over the pull-in and the first acquisition cycles (217 to 297 ns, codes
+still at the start) was +5.0 to +6.3 ps, each reference cycle counted 16 ring periods except
+two (237.5 and 272.5 ns) that counted 17, and the DCDL's calibration cycle moved the stored
+code from 99 to 97. The first fine step, at about 297 ns, went down by 4 (fine 4 to 0) with
+T1 - T0 at +5.2 ps. Whether that is the right sign depends on the transistors' own trip
+point, which only the dither shows; the run was stopped before it. No transistor run at the
+slow or fast corner reached the dither, so there are no `t1_t0`, `spur`, `select_width`,
+`select_cover` or `model_error_pct` figures from the two-run form.
 
 ## Failures met
 
-- The model's linear DCDL misses the transistor DCDL's code near T0 by 11 codes at the slow
-  corner, so a start from the model's code would take the first T1 decisions against a wrong
-  T0. Fix: the transistor run takes the code that the comparator run stores.
-- At the slow corner the output buffer's npn `xq4` reaches NaN in its self-heating as the first
-  select pulse rises (slow1 with the bias as of 21:48, slow2 with the bias as of 22:26), and the
-  transient stops. A whole-loop hand run at the slow corner with the circuits as of 21:20 (s1)
-  passed three select pulses, and one at the typical corner with the bias as of 21:48 (c1)
-  stopped on the same device when the tails were enabled. The cause is in the circuits. The
-  bench reported it as a co-simulator fault, because the deck's checkpoint loop reloads the
-  logic after the abort; it now adds the solver's own reason and time.
-- The block runs at the slow and fast corners were made while `dac_medium` was being redrawn,
-  and show no medium step. The settling model needs a positive step, and at the fast corner no
-  band comes near 312.5 ps, so the fast settling run cannot lock. Both are states of the
-  circuits, to be rerun once they settle.
+**Trapezoidal integration fails at the slow corner's first select pulse.** Every slow run with
+trapezoidal integration stops at the step where `sel` crosses zero on the first pulse: 133.74 ns
+in `slow-p3` with KLU and in `slow-p3s` with the default solver, 259.30 ns in `slow-b16` with
+settled tails, 133.61 ns in `slow-noheat` with self-heating off in every npn, and in `slow1`
+and `slow2` with two other bias designs. ngspice cuts the step by factors of eight down to
+1.6e-23 s and gives up. With self-heating on it first prints "The temperature limiting
+function received NaN" and names `xtop.xoutbuf.xq4`; with self-heating off in `outbuf` alone it
+names `xtop.xe2_conv.xfollower_n`, and with self-heating off everywhere `xtop.xbias.xq1`, with
+no NaN message. Those are the last npn of the netlist, the last npn with self-heating before
+`outbuf`, and the first npn of the netlist: the name follows ngspice's device order and does
+not locate the fault. In `slow-diag` nothing is out of range at the last accepted point (largest
+self-heating rise 16 K in the ring's tail npn, largest VCE 1.5 V, no NaN); the fastest nodes are
+the multiplexer's select pair and reference tail (19 V/ns), which is the pulse itself. The same
+deck with second-order Gear integration (`slow-gear`) runs through the pulse. The cause is the
+solver's integration method at that event, not a device running away and not self-heating, so
+the bench now integrates with Gear.
+
+Two circuit observations from `slow-diag` stand apart from the failure: the output buffer's
+cascodes (`xq3`, `xq4`) reach a forward VBC of 0.54 V and a VCE of 0.26 V on every swing at the
+slow corner, and the multiplexer's reference pair a VCE of 0.11 V while its tail is off.
+
+**The fast corner's start-up.** With trapezoidal integration `fast-p3` (KLU) stops at 86.75 ns
+and `fast-b16s` (default solver, one fine unit lower) at 86.12 ns, 23 ns after `en`, with the
+same messages, while `fast-p3s` (default solver, fine 3, another logic build) runs through. In
+`fast-diag` no npn is near a limit at the last accepted point (the largest forward VBC is 0.32 V
+in the ring, `outbuf` is quiet) and the fastest nodes move at 8 V/ns. With Gear integration `fast-g12` runs through the same start.
+
+**The start is not at +8 ps.** The settling model, whose medium step was fitted between
+medium 60 and 68, puts the settling run's start codes at 311.97 ps at the slow corner.
+`slow-b16` settled near 309.9 ps there (309.75 ps at 195 ns), so its start would have been
+near T1 - T0 = +40 ps. The hand start of `slow-g12`, two medium codes up and ten fine codes
+down, was aimed at 311.96 ps by the model's steps and reached 314.26 ps at 195 ns, still
+rising by 0.2 ps in 5 ns: 4.5 ps more than medium 44, or about 2.4 ps a medium code near
+medium 45, twice the 1.21 ps that the model bench measures near mid-code. So that start sits
+near T1 - T0 = -30 ps. A start at +8 ps needs the medium step where the settled codes lie, or
+the transistor ring's period at the start codes, and neither is in the parameter file. The
+model walk from +40 ps in halving steps of 4 takes 535 ns to its first single-step reversal,
+against 135 ns from +8 ps. The ring bench's 2.9 ns transients in the model bench still drift
+by 0.1 ps a period at their end as well.
+
+**Reference lost at the fast corner.** In `fast-p3s` (bias settle 3 cycles, alignment) and in
+`fast-g12` (bias settle 12 cycles, still in bias settle) the sequencer went to reference lost
+at the same clock edge, 122.64 ns, about 70 ns after `en`, and the wrapper ended both runs. The
+logic's two clock-domain flops put the rise of `ref_watch`'s flag between 102.6 and 112.6 ns.
+`clk_ctl` is clean there (edges every 5.0 ns, 50 % duty). In `fast-g12`, whose listing carries
+`div_half`, the ring started at 65 ns with 0.15 to 0.2 V of swing and `div_half` rose six times
+between the clock edges at 72.64 and 77.67 ns (0.8 to 1.1 ns apart, about four ring periods
+instead of eight to ten), then not at all from 77.4 to 87.2 ns, then every 1.7 to 1.9 ns, as the
+prescaler should. The regular part cannot give four quiet `div_half` cycles between two clock
+edges, so what set the flag is not found yet; the prescaler's behaviour while the ring swing is
+still small is the first suspect, and `ref_watch` watches from bias settle on, before the ring
+has started. The slow corner never showed it.
+
+## CPU time and CI
+
+No run reached the dither, so the form's whole time is estimated. With Gear integration the
+deck took about 8 to 10 s of elapsed time a simulated ns on the loaded machine (`slow-g12`:
+308 ns in about 48 minutes), against 5.7 to 6.4 s with trapezoidal integration. With bias
+settle of 12 cycles the acquisition starts at 263 ns, and the model's walk from +8 ps adds
+135 ns (slow) to 235 ns (fast), then 100 ns of dither: 500 to 600 ns, about 70 to 95 CPU
+minutes, plus 12 to 13 minutes of block runs for the parameter file. That is at or over the
+`loop` bench's limit of 100 minutes before any start error, so the form cannot serve as the
+loop bench at slow or fast in CI as it stands. Tails that settle within a few ns (the bias
+redesign) would save most of the 120 ns of bias settle, and a start within a few ps of the
+trip point most of the walk.
