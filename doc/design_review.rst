@@ -181,8 +181,14 @@ is missed; *risk* means a row can be missed at some corner, temperature or contr
    * - R15
      - Power stood at 56.8 mW against the plan's 45.7 mW, with no breakdown.
      - risk
-     - Not done yet.
-     - ``power_breakdown`` stands in the pending list.
+     - A power bench (``make power``) feeds every block's supply pins through its own 0 V
+       source in a bench-only copy of the top level: 56.76 mW at the typical corner against the
+       loop's 56.83 mW. The largest excess was the level converters, which the plan's budget
+       does not carry. The unused converter of the five-cycle flag is gone, and the ``arm`` and
+       ``inject`` converters run at 50 uA, which gives 55.20 mW (doc/notes/power.md).
+     - ``doc/power.md`` from ``make power``; the ``div`` bench at the three corners and a hand
+       run of the first loop form at the typical corner with the trims (locked, 55.26 mW).
+       The unused tap followers of stages 1 to 3 remain, with ``power_breakdown`` pending.
    * - R16
      - The lock plot was drawn by a hand-written PNG encoder with a bitmap font.
      - style

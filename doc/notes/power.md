@@ -4,11 +4,12 @@ The power bench (`benches/power/`, `make power`) runs the loop deck of the loop 
 form for 80 ns at the typical corner, near lock at N = 16, with every block's supply pins fed
 through a 0 V source of its own. The sources sit in copies of the top level and the ring level
 that the bench writes into its run folder, so the IP's netlists are unchanged. The collector
-currents of the eight tap followers split the phase taps from the ring. The table is
-`doc/power.md`. The run behind every figure below is `make power` on the circuits of main at
-d93fb2a, which are those of dcd5afb (741 s of CPU for the transient, 752 s for the whole
-bench), unless another run is named. Its window, 70 to 80 ns, holds two whole reference
-cycles with the ring's mean period at 312.53 ps.
+currents of the eight tap followers split the phase taps from the ring. `doc/power.md` holds
+the table for the circuits as they are now, after the trims at the end of this note. The
+figures before that section come from `make power` on the circuits of main at d93fb2a, which
+are those of dcd5afb (741 s of CPU for the transient, 752 s for the whole bench), unless
+another run is named. Its window, 70 to 80 ns, holds two whole reference cycles with the
+ring's mean period at 312.53 ps.
 
 | plan row (RINFT architecture, Budgets) | measured, mW | budget, mW | excess, mW |
 |---|---:|---:|---:|
@@ -62,30 +63,88 @@ because both decks drive its outputs from the bench.
 - **Ring (+1.64 mW).** Each stage's core draws 1.65 mA from `vcc` and the multiplexer's
   core 1.70 mA, against 1.5 mA in the plan.
 
-## Trimming the largest excess
+## Trims
 
-The converter row is the largest excess. These trims keep every function:
+The converter row was the largest excess, so we trimmed it first. Two trims are in:
 
-| trim | device and current | saving |
+| trim | change | saving at tt |
 |---|---|---:|
-| remove `xfive_conv` | `five_p/n` end at `edge_sel` ports that connect nowhere, because the modulus of the final prescaler cycle never enters the count; the instance draws 0.253 mA from `vcc`, and its 50 uA feed `ib10` comes from `vdd` | 0.69 mW |
-| smaller tails for `arm` and `inject` | `xtail` of `xarm_conv` and `xinj_conv` from 0.2 mA (four times `ibias`) to 50 uA, loads `xload_p/n` from 1.5 to 6 kohm for the same 0.3 V swing; both inputs change at most once a logic cycle, so about 0.2 ns more of edge into the follower and pulse-gate bases should cost nothing, which the `div` bench, where `edge_sel` is tested, must confirm | 0.75 mW |
-| lighter base divider | `xtop`, `xmiddle`, `xbottom` of `cmos2cml` at twice the resistance, 24 uA less in each of the four converters left | 0.24 mW |
+| no converter for the five-cycle flag | `xfive_conv` is gone from the top level, and `five_p/n` from `edge_sel`, its behavioural stand-in and the `div` bench. The modulus of the final prescaler cycle never enters the count, so those ports connected to nothing inside the cell. The counter's `last_five` output (`five_cmos`) now drives nothing, and the `bias` copy that fed `ib10` carries no current. | 0.69 mW |
+| 50 uA converters for `arm` and `inject` | `xarm_conv` and `xinj_conv` take a quarter of the tail through instance parameters of `cmos2cml`; `mode` and `last`, which switch at the prescaler rate, keep the 0.2 mA defaults | 0.87 mW |
 
-Together they save about 1.7 mW, which leaves the row about 2.6 mW over its budget and the
-total near 55.1 mW. `cmos2cml` is one design reused five times, so the smaller tail needs a size
-parameter on the cell, and `mode` and `last`, which switch at the prescaler rate, keep 0.2 mA.
-The `cml2cmos` followers set the edge rate of `e1` and `e2` into the DCDL, so we leave them.
+The 50 uA version of `cmos2cml` is the 0.2 mA one scaled, with two corrections:
 
-Two more trims lie outside this row, and each needs the ring bench again:
+| device | 0.2 mA | 50 uA | reason |
+|---|---|---|---|
+| `xtail` | 8 um | 2 um | one copy of the input diode |
+| `xload_p/n` | 1.5 kohm | 7.1 kohm | the same swing; 5.9 kohm (four times) left it 15 to 20% short |
+| `xbridge` | 3.9 kohm | 15.7 kohm | a tenth of the tail in the idle cascode, as before |
+| `xswitch`, `xreference` | 3 and 6 um | 0.75 and 1.5 um | the full-size switch kicked the idle emitter to 1.35 V (tt) and 1.39 V (fast) on the input's rising edge, over the 1.32 V that the lv MOS may see to its bulk |
+| `xtop` | 26 um | 28.2 um | the base 40 mV lower, because the smaller idle current lets the idle emitter rise by as much |
+
+We compared the two sizes in a hand run of `cmos2cml` alone (both sizes side by side, 50 uA
+into `ibias`, a 1 kohm CMOS source, 10 fF on each output, 9 ns) at the three corners and at
+three crossings. The 50 uA version keeps its switch pair and cascodes where the 0.2 mA one
+has them:
+
+| corner | supply current, uA | swing, V | extra delay, rise and fall, ps | switch drain to gate or source, V | switch drain to bulk, V | cascode VCE, V |
+|---|---|---|---|---|---|---|
+| tt | 266 / 92 | +0.264 -0.250 / +0.267 -0.236 | 51, 71 | 1.106 / 1.107 | 1.199 / 1.159 | 1.429 / 1.434 |
+| slow | 232 / 80 | +0.237 -0.216 / +0.253 -0.207 | 59, 88 | 1.125 / 1.140 | 1.201 / 1.181 | 1.312 / 1.294 |
+| fast | 291 / 103 | +0.268 -0.255 / +0.262 -0.237 | 43, 59 | 1.132 / 1.121 | 1.232 / 1.177 | 1.517 / 1.537 |
+| fast, 125 C, low supply | 262 / 95 | +0.197 -0.212 / +0.217 -0.214 | 52, 60 | 1.130 / 1.147 | 1.211 / 1.193 | 1.277 / 1.271 |
+| slow, -40 C | 242 / 79 | +0.300 -0.231 / +0.286 -0.196 | 45, 93 | 0.952 / 0.940 | 1.034 / 0.984 | 1.477 / 1.484 |
+
+Each cell gives the 0.2 mA converter first. The supply current includes the 48 uA base
+divider, and the voltages are the highest over the run. The fast process at 125 C with `vcc`
+at 2.625 V, which neither the corners nor the crossings above cover, puts 1.314 V (0.2 mA) and
+1.327 V (50 uA) from drain to gate on the switch, and its drain reaches 1.41 V and 1.38 V
+above the bulk on the input edge. Both sizes exceed the limit there.
+
+The extra 40 to 95 ps of edge reaches `edge_sel` on inputs that change at most once a logic
+cycle, nanoseconds away from the ring edges they gate. The `div` bench, which holds
+`cmos2cml` and `edge_sel`, confirms it.
+
+### Runs
+
+| run | what | result |
+|---|---|---|
+| `signoff sim signoff/rinft.toml div --corner tt` | first 50 uA version (tail, loads 5.9 kohm, bridge), no five-cycle flag | count_errors 0, sel_margin_td 0.882, vce_max_v 1.400, mos_max_v 0.976, met |
+| same, `--corner slow` | first version | count_errors 0, sel_margin_td 0.672, vce_max_v 1.279, mos_max_v 0.999, met |
+| same, `--corner fast` | first version | count_errors 0, sel_margin_td 0.960, vce_max_v 1.508, mos_max_v 1.173, met |
+| `signoff sim signoff/rinft.toml loop --corner tt` | first version | locked, t1_t0 6.77 ps, spur -37.0 dBc, select_width 0.499, select_cover 71.7 ps, power_mw 55.26, count_errors 0, all met; model_agreement not printed by this form, as in CI; 4746 s of CPU |
+| `make power` | first version | 55.22 mW |
+| `signoff sim signoff/rinft.toml div --corner fast` | final version | count_errors 0, sel_margin_td 0.963, vce_max_v 1.529, mos_max_v 1.170, met |
+| same, `--corner slow` | final version | count_errors 0, sel_margin_td 0.675, vce_max_v 1.287, mos_max_v 0.999, met |
+| same, `--corner tt` | final version | count_errors 0, sel_margin_td 0.887, vce_max_v 1.425, mos_max_v 0.971, met |
+| `make power` | final version | 55.20 mW, 746 s of CPU |
+
+The loop bench ran on the first version of the 50 uA converter. The final version differs
+from it only inside `xarm_conv` and `xinj_conv`. In the hand run it moves their output edges
+by under 10 ps and brings their swing back to that of the 0.2 mA converter.
+
+### New total
+
+`make power` on the final circuits gives 55.20 mW at the typical corner (`vcc` 20.70 mA, `vdd`
+2.87 mA), 1.56 mW less than before the trims. The converter row falls from 7.92 to 6.41 mW and
+`bias` from 2.13 to 2.07 mW, and no other block moves by more than 0.01 mA. The total stays
+9.5 mW over the plan's 45.7 mW. The largest excesses are now the converter row (+2.81 mW),
+`edge_sel` (+2.60 mW) and `refrx` with `bias` (+2.14 mW). Most of the converter row is the
+`cml2cmos` input followers (3.32 mW from `vcc`), which set the edge rate of `e1` and `e2` into
+the DCDL, so we leave them.
+
+## Trims left
 
 - The six tap followers of stages 1 to 3 (`xq7`, `xq8` of `ring_stage`, 0.157 mA each) drive
-  only `edge_sel`'s `ph1` to `ph3`, which connect nowhere. They stay as the even load on the
-  ring nodes that the architecture asks for, but their sinks `xmtap_p/n` can drop from three
-  copies of `xmbias` to one, which saves 1.57 mW. A follower's input load changes a little
-  with its current, so the phase spacing and the bands must be checked.
+  only `edge_sel`'s `ph1` to `ph3`, which connect nowhere. Their sinks `xmtap_p/n` can drop
+  from three copies of `xmbias` to one, with `xrdrop_p/n` at 15 kohm to keep the 0.75 V drop,
+  which saves 1.57 mW. The architecture asks for equal emitter followers on the ring nodes, and
+  these would then run at a third of the multiplexer's tap current, so the ring bench (bands,
+  overlap, fine step and fine span, which is only 2.14 medium steps at the fast corner) must run
+  at every corner, and the loop after it. Not done.
+- A lighter base divider in `cmos2cml` (twice the resistance, 24 uA less in each of the four
+  converters) would save 0.24 mW. It moves the base and the reference, which set the switch
+  and cascode voltages above, so it needs the same comparison. Not done.
 - The ring's core at 1.5 mA a stage instead of 1.65 to 1.70 mA would save 1.6 mW, but it
   moves every band's period and the swing, so the ring, tune and model benches would all run
   again.
-
-Nothing is trimmed yet. Each trim changes a circuit that the loop runs use.
