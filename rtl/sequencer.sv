@@ -75,6 +75,9 @@ module sequencer #(
 
   // The analog controls and the watch flag, which crosses into the div_half
   // domain, come from flops so that no decoding glitch reaches them.
+  // The watch starts after bias settle. While the tails come up the ring runs
+  // at a small swing and the prescaler can give div_half a burst of short
+  // cycles with no clk_ctl edge among them, which reads as an outage.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       en     <= 1'b0;
@@ -85,7 +88,7 @@ module sequencer #(
       en     <= state != IDLE && state != FAILED;
       load   <= state == IDLE || state == BIAS || state == ALIGN || state == FAILED;
       inject <= state == PULL_IN || state == DCDL || track_enable;
-      watch  <= state != IDLE && state != FAILED && state != REF_LOST;
+      watch  <= state != IDLE && state != BIAS && state != FAILED && state != REF_LOST;
     end
   end
 

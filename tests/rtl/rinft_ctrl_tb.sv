@@ -59,13 +59,21 @@ module rinft_ctrl_tb;
   always #2.5 if (reference_on) ref_clk = !ref_clk;
   always @(posedge ref_clk) clk_ctl <= !clk_ctl;
 
-  // div_half: M / (2 N T0) while the bias is on
+  // div_half: M / (2 N T0) while the bias is on. With startup_burst the ring's first
+  // cycles at small swing give eight short div_half cycles, then 10 ns of none.
+  bit startup_burst = 1'b0;
+
   initial begin
     #0.37;
     forever begin
       if (en !== 1'b1) begin
         div_half = 1'b0;
         wait (en === 1'b1);
+        if (startup_burst) begin
+          #20;
+          repeat (16) #0.3 div_half = !div_half;
+          #10;
+        end
       end
       #(period_ps() * n / (3 + m) / 1000.0) div_half = !div_half;
     end
@@ -461,6 +469,18 @@ module rinft_ctrl_tb;
     check(locked, "no relock after the step");
     scale = 1.0;
     end_case("lock_lost_sticky");
+
+    // Ring start-up burst on div_half during bias settle is no outage
+    begin_case();
+    startup_burst = 1'b1;
+    write(CTRL, 0);
+    repeat (4) @(negedge clk_ctl);
+    cold_start(16, 2000, cycles);
+    sample();
+    value = read(STATUS);
+    check(locked && !value[3] && !value[1], $sformatf("status %h after a start-up burst", value));
+    startup_burst = 1'b0;
+    end_case("startup_burst_in_bias_settle");
 
     $display("rinft_ctrl_tb: %0d passed, %0d failed", passed, failed);
     $finish;

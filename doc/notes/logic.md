@@ -159,3 +159,15 @@ CI run of commit dcd5afb, before and after both changes above:
 The model bench itself (`signoff sim signoff/rinft.toml model --corner tt`, then `slow` and
 `fast`, with both changes) wrote the same parameter files as that CI run and gave 0 losses of
 lock through the ramp at all three corners, with the figures of the right-hand columns above.
+
+## Reference watch during bias settle
+
+**Failure.** In two transistor runs of the two-run form at the fast corner (`fast-p3s`,
+`fast-g12`), the sequencer went to reference lost in bias settle, about 70 ns after `en`. The
+ring was starting at 0.15 to 0.2 V of swing, and `div_half` gave six short cycles in 5 ns, then
+none for 10 ns. The watch was already on, so those six cycles with no `clk_ctl` edge among them
+read as an outage.
+
+**Fix.** `watch` now rises when bias settle ends, so `ref_watch` counts only once the ring runs at
+its full swing. The unit case `startup_burst_in_bias_settle` drives eight short `div_half`
+cycles 20 ns after `en` and fails with the old sequencer. The transistor runs were not repeated.
