@@ -183,12 +183,13 @@ is missed; *risk* means a row can be missed at some corner, temperature or contr
      - risk
      - A power bench (``make power``) feeds every block's supply pins through its own 0 V
        source in a bench-only copy of the top level: 56.76 mW at the typical corner against the
-       loop's 56.83 mW. The largest excess was the level converters, which the plan's budget
-       does not carry. The unused converter of the five-cycle flag is gone, and the ``arm`` and
-       ``inject`` converters run at 50 uA, which gives 55.20 mW (doc/notes/power.md).
-     - ``doc/power.md`` from ``make power``; the ``div`` bench at the three corners and a hand
-       run of the first loop form at the typical corner with the trims (locked, 55.26 mW).
-       The unused tap followers of stages 1 to 3 remain, with ``power_breakdown`` pending.
+       loop's 56.83 mW. The largest excess is the level converters, which the plan's budget
+       does not carry. Removing the unused converter of the five-cycle flag and running the
+       ``arm`` and ``inject`` converters at 50 uA gave 55.20 mW, but the first loop form then
+       stopped on its trapezoidal integration at the typical corner, so the trims are out of
+       the product for now (doc/notes/power.md).
+     - ``doc/power.md`` from ``make power``. The trims stand with ``power_breakdown`` in the
+       pending list.
    * - R16
      - The lock plot was drawn by a hand-written PNG encoder with a bitmap font.
      - style

@@ -5,8 +5,8 @@ form for 80 ns at the typical corner, near lock at N = 16, with every block's su
 through a 0 V source of its own. The sources sit in copies of the top level and the ring level
 that the bench writes into its run folder, so the IP's netlists are unchanged. The collector
 currents of the eight tap followers split the phase taps from the ring. `doc/power.md` holds
-the table for the circuits as they are now, after the trims at the end of this note. The
-figures before that section come from `make power` on the circuits of main at d93fb2a, which
+the table for the circuits as they are now, without the trims tried at the end of this note.
+The figures before that section come from `make power` on the circuits of main at d93fb2a, which
 are those of dcd5afb (741 s of CPU for the transient, 752 s for the whole bench), unless
 another run is named. Its window, 70 to 80 ns, holds two whole reference cycles with the
 ring's mean period at 312.53 ps.
@@ -65,7 +65,8 @@ because both decks drive its outputs from the bench.
 
 ## Trims
 
-The converter row was the largest excess, so we trimmed it first. Two trims are in:
+The converter row was the largest excess, so we trimmed it first. Two trims were made and then
+taken out again (see Trims taken out below):
 
 | trim | change | saving at tt |
 |---|---|---:|
@@ -125,13 +126,26 @@ by under 10 ps and brings their swing back to that of the 0.2 mA converter.
 
 ### New total
 
-`make power` on the final circuits gives 55.20 mW at the typical corner (`vcc` 20.70 mA, `vdd`
+`make power` on the trimmed circuits gave 55.20 mW at the typical corner (`vcc` 20.70 mA, `vdd`
 2.87 mA), 1.56 mW less than before the trims. The converter row falls from 7.92 to 6.41 mW and
 `bias` from 2.13 to 2.07 mW, and no other block moves by more than 0.01 mA. The total stays
 9.5 mW over the plan's 45.7 mW. The largest excesses are now the converter row (+2.81 mW),
 `edge_sel` (+2.60 mW) and `refrx` with `bias` (+2.14 mW). Most of the converter row is the
 `cml2cmos` input followers (3.32 mW from `vcc`), which set the edge rate of `e1` and `e2` into
 the DCDL, so we leave them.
+
+## Trims taken out
+
+With both trims in their final form, the first form of the loop bench at the typical corner
+stopped at 28.4 ns, as its first select pulses rose, on "Timestep too small" with the
+temperature limiting function of an npn at NaN (`.ci/run` on a clean clone of commit 3e7c876,
+and `make lock` on another clean clone of it, both from presets band 3, medium 60, fine 40).
+The same form had locked with the first version of the 50 uA converter. The two-run note gives
+the cause of this stop: trapezoidal integration fails at a select pulse, depending on small
+changes of the edges, and Gear integration runs through. The first form still integrates with
+the trapezoidal rule and is the loop that CI runs, so both trims were taken out of the product,
+and the circuits are again those of commit d93fb2a. They come back with a loop bench that runs
+with Gear.
 
 ## Trims left
 
