@@ -74,32 +74,30 @@ comparator, DCDL search, tracker, lock detector, reference watch and register bl
 loop model (`model/`) runs it, Verilated, around an event simulation of the ring, dividers and
 comparator whose parameters the `model` bench measures from the blocks at each corner. The
 `logic` bench closes its cases around that model: cold starts at every N, calibrations that
-cannot succeed, the temperature ramp with carries at both fine ends, loss of lock at a DAC end,
-a reference outage and a restart through the registers.
+cannot succeed (a control word of 19, a ring whose reach ends short of the target, a target
+beyond the capture range), the temperature ramp with carries at both fine ends, loss of lock at
+a DAC end, a reference outage and a restart through the registers. The tracker ignores the two
+T1 decisions after a carry, because the product's tuning currents still settle in 4 to 7 ns
+(the logic notes in `doc/notes/`); with that, the model's ramp loses lock at no corner.
 
 The transistor loop that CI runs (`benches/loop/first_loop.py`) is still the first one. It drives
 the blocks from the first loop's bench-side logic (`benches/loop/loop_logic.sv`), finds its
 presets in open-loop runs and solves an operating point with hints, so it does not start at the
-slow corner. Two forms with `rinft_ctrl` in d_cosim are built and have not locked yet: the whole
-loop from a supply ramp (`benches/loop/run.py`, `make lock-ctrl`), about two hours of CPU at the
-typical corner, and the two-run form (`benches/loop/two_run.py`, `make loop-two-run`), a model
-settling run followed by transistors from T1 - T0 = +8 ps. The loop-closing and two-run notes in
-`doc/notes/` give each failure met on the way, and `signoff/pending` lists every figure that is
-not met yet with its best value.
+slow corner. Two forms with `rinft_ctrl` in d_cosim start from a supply ramp and have not
+reached the dither yet. The whole loop (`benches/loop/run.py`, `make lock-ctrl`) ran 808 ns at
+the typical corner through alignment, pull-in, DCDL search and acquisition, and the model's
+replay followed every code change within 0.2 ns; a whole run needs about 1.1 us and over two
+hours of CPU. The two-run form (`benches/loop/two_run.py`, `make loop-two-run`) runs its
+transistor part with Gear integration, because trapezoidal integration stops at the first
+select pulse at the slow corner. The loop-closing and two-run notes in `doc/notes/` give each
+run and failure, and `signoff/pending` lists every figure that is not met yet with its best
+value.
 
-The results table comes from `.ci/run` on a clean clone of commit dcd5afb (85 minutes on 8
-cores, SIGNOFF OPEN). There the first loop on transistors (schematic netlists) locked at N = 16 at the typical corner (largest
-|T1 - T0| 6.68 ps over its window, last 2.35 ps, spur -37.1 dBc, 56.8 mW) and at the fast
-corner (7.96 ps, -36.3 dBc), and did not start at the slow corner. `doc/lock_tt.png` is T1 - T0
-per reference cycle of that typical run. In the same run the model bench failed at the slow and
-fast corners, because the band search gave up on a bank that the medium DAC still reaches (the
-logic notes in `doc/notes/`). With the bound of the next commit, hand runs of the model on that
-run's parameter files give at the slow and fast corners a worst lock time of 10.76 and 9.40 us,
-a tracking bandwidth of 0.139 and 0.282 MHz, |T1 - T0| through the ramp of 4.92 and 3.32 ps
-with 16 and 9 carries, and 11 and 6 losses of lock, and `signoff sim` of the model bench at
-both corners on a clean clone of commit 66d811b gives the same figures. The whole of CI was not
-run again on that commit. The jitter is an estimate from the ring's impulse sensitivity and `.noise`, without the
-flicker part, which `.noise` could not give at the switched bias points of the ring.
+Power by block and supply comes from `make power` (`doc/power.md`): 56.76 mW at the typical
+corner, against the plan's 45.7 mW. The largest excess is the level converters, which the plan
+does not budget. Two trims of them (55.20 mW) were taken out again, because the first loop form
+then stopped on its trapezoidal integration (`doc/notes/power.md`). The block benches were run
+at the crossings of the corners (`doc/notes/crossings.md`).
 
 ## Set-up and use
 
@@ -127,6 +125,7 @@ make check    # the unit tests, then signoff run signoff/rinft.toml whole
 | `make lock-ctrl CORNER=tt` | the whole transistor loop with `rinft_ctrl` from a supply ramp |
 | `make lock-corners` | the same at the slow and fast corners |
 | `make loop-two-run CORNER=slow` | the two-run form of the loop at one corner |
+| `make power` | the power breakdown by block and supply, `doc/power.md` |
 | `make tables` | the gm/ID and delay tables that the circuits are sized from |
 
 `.ci/run` is what CI runs.
