@@ -195,8 +195,7 @@ is missed; *risk* means a row can be missed at some corner, temperature or contr
      - style
      - ``doc/plot_lock.py`` draws with matplotlib (Debian's ``python3-matplotlib``, which CI
        installs).
-     - The lock plot in the README, drawn by ``doc/plot_lock.py`` from the typical loop of the
-       CI run of commit dcd5afb. ``make lock`` itself was not run.
+     - ``doc/lock_tt.png``, drawn by ``make lock`` on a fresh clone of commit 7642978.
    * - R17
      - The whole typical loop does not fit the 30 minutes a corner.
      - blocks CI if it grows
@@ -233,5 +232,8 @@ is missed; *risk* means a row can be missed at some corner, temperature or contr
      - ``make lock`` ran 55 minutes with no word of progress and exited before its plot.
      - blocks the first command
      - ``make lock`` runs the loop bench alone, not under signoff, draws its plot and fails only
-       when the loop does not lock. Progress lines come from the new form only.
-     - Not run from a fresh clone this time; its loop is the one CI runs at the typical corner.
+       when the loop does not lock. Progress lines come from the new form only: the first
+       form prints each open-loop run and then nothing for the 45 minutes of its closed loop.
+     - ``make lock`` on a fresh clone with an empty HOME: on commit 3e7c876 it stopped in its
+       closed loop at 28.4 ns (the power trims, since taken out) and exited 2 after 25 minutes
+       without a plot; on commit 7642978 it locked (t1_t0 6.68 ps, spur -37.1 dBc, 56.8 mW), drew ``doc/lock_tt.png`` and exited 0 after 92 minutes of wall time (82 CPU minutes, next to a run of ``.ci/run``). The missing progress lines stand in the pending list.

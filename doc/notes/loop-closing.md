@@ -210,7 +210,12 @@ Failures met on the way:
   internal base-collector junction forward biased by up to 0.56 V in every ring cycle from
   `en` on, at a self-heating rise of 4.7 K. The edge that the select pulse forces through the
   ring then takes the saturated device's Newton iteration to NaN. A cascode base about 0.4 V
-  below `vcc` would keep it out of saturation; `outbuf` is not changed here.
+  below `vcc` would keep it out of saturation; `outbuf` is not changed here. The two-run runs
+  point elsewhere for the stop itself (Gear integration runs through it), so the saturation
+  stands as a circuit finding of its own.
+- **Receiver npns over BVCEO during the supply ramp (transistors, runs t2 and s3).** The bench's
+  `vce_start_max_v` gave 2.49 V at tt and 2.39 V at slow on `refrx`'s `xq1` and `xq2` while the
+  supplies ramp. Not repaired yet.
 - **Start error read from the wrong column (bench).** The start error took the sequencer state
   from the fifth column of the T1 - T0 listing, which holds the medium code, so no run had a
   start error and the model replay never ran. Fix: the columns are found by their names in the
