@@ -83,17 +83,23 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(line for line in lines if line) + "\n")
 
 
-def run_ngspice(folder, name="loop.cir"):
+def run_ngspice(folder, name="loop.cir", stop_ns=None):
     write_spiceinit(folder)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(folder / "ngspice.log", "w") as logfile:
-        result = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=logfile,
-                                stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", name], cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True, errors="replace")
+        for line in process.stdout:
+            logfile.write(line)
+            match = re.search(r"loop_logic: progress (\d+) ns (.*)", line)
+            if match and stop_ns:
+                log(f"{match.group(1)} of {stop_ns:.0f} ns simulated, {match.group(2)}")
+        status = process.wait()
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = (folder / "ngspice.log").read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed in {folder} (exit {result.returncode})")
+    if status != 0:
+        raise BenchError(f"ngspice failed in {folder} (exit {status})")
     if "FATAL" in text:
         raise BenchError(f"the logic stopped in {folder}: " + text[text.index("FATAL"):][:200])
     if not (folder / "loop_wave.txt").exists():
@@ -333,7 +339,8 @@ def main():
     write_presets(folder, band, medium, fine, wait_inject=1, wait_search=PULL_CYCLES)
     make_deck(args, folder, args.stop_ns, start_codes(band, medium, fine), closed=True)
     wall = time.time()
-    cpu = run_ngspice(folder)
+    log(f"closed loop of {args.stop_ns:.0f} ns started")
+    cpu = run_ngspice(folder, stop_ns=args.stop_ns)
     args.cpu_s += cpu
     log(f"closed loop: {time.time() - wall:.0f} s")
 

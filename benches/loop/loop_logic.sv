@@ -180,6 +180,20 @@ module loop_logic (
     .gear          (gear)
   );
 
+  // PROGRESS
+  // ngspice in batch mode prints nothing while the transient runs, so the bench relays these.
+  localparam longint REPORT_PS = 25000;
+  longint next_report = REPORT_PS;
+
+  always @(posedge clk) begin
+    if ($time >= next_report) begin
+      $display("loop_logic: progress %0d ns step %0d gear %0d medium %0d fine %0d coarse %0d dcdl_fine %0d",
+               $time / 1000, step, gear, medium_code, fine_code, coarse, dcdl_fine);
+      $fflush();
+      next_report = next_report + REPORT_PS;
+    end
+  end
+
   // OUTPUTS
   // Outputs change at the clock edge here. Clock insertion and clock-to-output
   // delay are added on the analog side by the bridges and the d_cosim delay.
