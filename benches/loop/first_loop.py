@@ -28,6 +28,7 @@ WINDOW = 16                # compared reference cycles judged for lock
 POWER_WINDOW_NS = 80.0     # supply currents averaged over the end of the closed run
 TRACK_FROM_NS = 250.0      # after the pull-in and the DCDL search: figures are taken from here
 OPEN_LOOP_NS = 8.0
+RING_SPLIT_V = 0.05        # tap pair split for the hints of the cells that the ring clocks
 
 
 class BenchError(Exception):
@@ -174,6 +175,21 @@ def solve(folder, deck):
     return print_all(folder)
 
 
+def ring_split(net, whole):
+    """Offset of a ring tap's hint from the deck's operating point.
+
+    A ring has one DC solution, with every tap pair exactly balanced, where a running chip
+    never sits. A balanced clock leaves each latch of edge_sel half clocked and bistable, and
+    the operating point of the cell alone can then fail (at the slow corner's presets,
+    doc/notes/edge_sel.md). A split of 50 mV gives the latches a defined phase."""
+    if not re.fullmatch(r"tap\d_[pn]", net):
+        return 0.0
+    pair = [whole.get(f"xtop.{net[:-1]}{side}", 0.0) for side in "pn"]
+    if abs(pair[0] - pair[1]) > 1e-3:
+        return 0.0
+    return RING_SPLIT_V / 2 if net.endswith("_p") else -RING_SPLIT_V / 2
+
+
 def operating_hints(args, start, base, kick):
     transistor = [cell for cell in HINTED_CELLS if cell not in (args.behavioural or "").split(",")]
     if not transistor:
@@ -211,27 +227,33 @@ def operating_hints(args, start, base, kick):
         if ports is None or nets is None:
             raise BenchError(f"cannot find {cell} or its instance {instance}")
         ports = [port for port in ports if "=" not in port]
-        deck = ["operating point of one cell"] + loop_deck.header_lines(args)
-        deck += [f".include {file}" for file in files if pathlib.Path(file).name != "rinft.sp"]
-        nodes = []
-        driven = {}                  # top-level net: the node that the cell alone drives it on
-        for port, net in zip(ports, nets):
-            if net in ("vcc_rail", "vdd_rail", "vss"):
-                nodes.append(net if net != "vss" else "0")
-            elif port in open_ports:
-                nodes.append(f"open_{port}")
-                driven[net] = f"open_{port}"
-            elif net.startswith("ib"):
-                deck.append(f"i_{port} vdd_rail {port}_node 50u")
-                nodes.append(f"{port}_node")
-                driven[net] = f"{port}_node"
-            else:
-                value = whole.get(f"xtop.{net}", whole.get(net, 0.0))
-                deck.append(f"v_{port} {port}_node 0 {value:.4f}")
-                nodes.append(f"{port}_node")
-        deck += ["vvcc vcc_rail 0 {vcc}", "vvdd vdd_rail 0 {vdd}", loop_deck.card(["xcell"] + nodes + [cell])]
-        deck += [".control", "op", "print all > op_values.txt", ".endc", ".end"]
-        alone = solve(base / f"hint_{cell}", "\n".join(deck) + "\n")
+
+        # Balanced taps first, as the deck solved them; split only where that fails
+        for split in (False, True):
+            deck = ["operating point of one cell"] + loop_deck.header_lines(args)
+            deck += [f".include {file}" for file in files if pathlib.Path(file).name != "rinft.sp"]
+            nodes = []
+            driven = {}              # top-level net: the node that the cell alone drives it on
+            for port, net in zip(ports, nets):
+                if net in ("vcc_rail", "vdd_rail", "vss"):
+                    nodes.append(net if net != "vss" else "0")
+                elif port in open_ports:
+                    nodes.append(f"open_{port}")
+                    driven[net] = f"open_{port}"
+                elif net.startswith("ib"):
+                    deck.append(f"i_{port} vdd_rail {port}_node 50u")
+                    nodes.append(f"{port}_node")
+                    driven[net] = f"{port}_node"
+                else:
+                    value = whole.get(f"xtop.{net}", whole.get(net, 0.0)) + (ring_split(net, whole) if split else 0.0)
+                    deck.append(f"v_{port} {port}_node 0 {value:.4f}")
+                    nodes.append(f"{port}_node")
+            deck += ["vvcc vcc_rail 0 {vcc}", "vvdd vdd_rail 0 {vdd}", loop_deck.card(["xcell"] + nodes + [cell])]
+            deck += [".control", "op", "print all > op_values.txt", ".endc", ".end"]
+            alone = solve(base / f"hint_{cell}" / ("split" if split else "balanced"), "\n".join(deck) + "\n")
+            if alone is not None:
+                break
+            log(f"the operating point of {cell} alone failed with balanced ring taps; splitting them")
         if alone is None:
             raise BenchError(f"the operating point of {cell} alone failed")
         hints.update({f"xtop.{instance}.{name[6:]}": value for name, value in alone.items()

@@ -48,7 +48,16 @@ transistor decks start from a supply ramp as the chip does, with no operating po
 same inputs (the balanced clock included) scaled with `vcc`, both supplies and the bias current
 ramped from 0 over 5 ns and `uic`, `edge_sel` alone ran through 20 ns at the slow corner in
 27 s of CPU, with the select output held off at -0.33 V (hand run ramp/slow). The `div` bench
-starts the same way and meets `divider_count` at all three corners (below). The first form of the loop bench, which CI runs, still solves an operating point with hints and so still fails at the slow corner; the new forms start from the ramp.
+starts the same way and meets `divider_count` at all three corners (below). The new forms start from the ramp.
+
+The first form of the loop bench, which CI runs, still solves an operating point with hints.
+Where the hint of `edge_sel` alone fails with the ring taps balanced, it now solves the cell
+again with each tap pair split by 50 mV, which gives every latch a defined phase. At the
+typical and fast corners the balanced solve passes, so their hints are unchanged. At the slow
+corner the presets of the CI runs (band 0, medium 43, fine 47) then solve, and the closed loop
+starts (hand run fs1 on commit 58e76f9 with the change). With trapezoidal integration it
+stopped at 14.03 ns as the first select pulses rose, the failure of the two-run note; see the
+loop-closing note for the integration.
 
 ## Release on the reference
 
