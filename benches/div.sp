@@ -64,10 +64,9 @@ xtap_diode ib_tap ib_tap 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=
 xsink_p sink_p ib_tap 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=3 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsink_n sink_n ib_tap 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=3 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* The edge selector leaves the stage taps and five unconnected, so they sit at fixed levels.
+* The edge selector leaves the stage taps unconnected, so they sit at fixed levels.
 vphase_high phase_high vcc -0.8
 vphase_low phase_low vcc -1.1
-vfive_low five_n vcc -0.3
 
 * LOGIC INPUTS
 vload load_in 0 pwl(0 0 {ramp} {vdd} {release} {vdd} {release+50p} 0)
@@ -91,11 +90,13 @@ xq_conv q_p q_n q_cmos ib_q vcc vdd 0 cml2cmos
 xcounter q_cmos load m s0 s1 s2 mode last last_five vdd 0 counter
 xmode_conv mode mode_p mode_n ib_mode vcc vdd 0 cmos2cml
 xlast_conv last last_p last_n ib_last vcc vdd 0 cmos2cml
-xarm_conv arm arm_p arm_n ib_arm vcc vdd 0 cmos2cml
-xinject_conv inject inject_p inject_n ib_inject vcc vdd 0 cmos2cml
+xarm_conv arm arm_p arm_n ib_arm vcc vdd 0 cmos2cml lload=27.4u wbridge=0.5u lbridge=30.6u
++ ltop=28.2u wtail=2u wswitch=0.75u wreference=1.5u
+xinject_conv inject inject_p inject_n ib_inject vcc vdd 0 cmos2cml lload=27.4u wbridge=0.5u
++ lbridge=30.6u ltop=28.2u wtail=2u wswitch=0.75u wreference=1.5u
 
 * EDGE SELECTOR
-xedge last_p last_n vcc five_n q_p q_n tap_p tap_n phase_high phase_low phase_high phase_low
+xedge last_p last_n q_p q_n tap_p tap_n phase_high phase_low phase_high phase_low
 + phase_high phase_low arm_p arm_n inject_p inject_n sel_p sel_n e1_p e1_n e2_p e2_n ib_edge vcc 0
 + edge_sel
 

@@ -20,13 +20,13 @@ cw_n out_n vss 3f                                    $ wire estimate
 
 .ends edge_sel_latch
 
-.subckt edge_sel last_p last_n five_p five_n q_p q_n ck_p ck_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n
+.subckt edge_sel last_p last_n q_p q_n ck_p ck_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n
 + arm_p arm_n inj_p inj_n sel_p sel_n e1_p e1_n e2_p e2_n ibias vcc vss
 
 * The count starts from the prescaler edge that opens a reference cycle, and e(N) is the second
-* output edge after it. The modulus of the final prescaler cycle never enters the count, so
-* five_p/n stay unconnected. The select flop runs on ck itself, which leaves ph1 to ph3
-* unconnected as well.
+* output edge after it. The modulus of the final prescaler cycle never enters the count, so the
+* cell takes no five-cycle flag. The select flop runs on ck itself, which leaves ph1 to ph3
+* unconnected.
 
 * BIAS
 xbias ibias ibias vss vss sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ 17 uA/um, gm/ID 8 and port near 0.5 V (tables/nmos_gmid.csv)

@@ -26,7 +26,13 @@ LOGIC_PORTS = (
 # than about 90 nodes, and the DAC and DCDL lines are that long.
 TOP_PORTS = ["ref_in", "clk_p", "clk_n", "clk_ctl", "early", "div_half"] + LOGIC_PORTS + ["vcc_rail", "vdd_rail", "vss"]
 
-# Instance name, cell, nodes
+# The arm and inject converters switch at most once a logic cycle, so they run on a quarter of
+# the tail that mode and last need at the prescaler rate.
+SLOW_CONVERTER = [
+    "lload=27.4u", "wbridge=0.5u", "lbridge=30.6u", "ltop=28.2u", "wtail=2u", "wswitch=0.75u", "wreference=1.5u",
+]
+
+# Instance name, cell, nodes, instance parameters
 BLOCKS = [
     ("xbias", "bias", ["en", "itune"]
      + ["idp1", "icc1", "idp2", "icc2", "idp3", "icc3", "idp4", "icc4"]
@@ -48,10 +54,9 @@ BLOCKS = [
     ("xdiv_half", "div2", ["q_cmos", "div_half", "vdd", "vss"]),
     ("xmode_conv", "cmos2cml", ["mode_cmos", "mode_p", "mode_n", "ib8", "vcc", "vdd", "vss"]),
     ("xlast_conv", "cmos2cml", ["last_cmos", "last_p", "last_n", "ib9", "vcc", "vdd", "vss"]),
-    ("xfive_conv", "cmos2cml", ["five_cmos", "five_p", "five_n", "ib10", "vcc", "vdd", "vss"]),
-    ("xarm_conv", "cmos2cml", ["arm", "arm_p", "arm_n", "ib11", "vcc", "vdd", "vss"]),
-    ("xinj_conv", "cmos2cml", ["inject", "inj_p", "inj_n", "ib12", "vcc", "vdd", "vss"]),
-    ("xedge_sel", "edge_sel", ["last_p", "last_n", "five_p", "five_n", "q_p", "q_n",
+    ("xarm_conv", "cmos2cml", ["arm", "arm_p", "arm_n", "ib11", "vcc", "vdd", "vss"], SLOW_CONVERTER),
+    ("xinj_conv", "cmos2cml", ["inject", "inj_p", "inj_n", "ib12", "vcc", "vdd", "vss"], SLOW_CONVERTER),
+    ("xedge_sel", "edge_sel", ["last_p", "last_n", "q_p", "q_n",
                                "tap4_p", "tap4_n", "tap1_p", "tap1_n", "tap2_p", "tap2_n",
                                "tap3_p", "tap3_n", "arm_p", "arm_n", "inj_p", "inj_n",
                                "sel_p", "sel_n", "e1_p", "e1_n", "e2_p", "e2_n",
@@ -90,8 +95,9 @@ def main():
     text.append("")
     text.append("* BLOCKS")
     rails = {"vcc": "vcc_rail", "vdd": "vdd_rail"}
-    for name, cell, nodes in BLOCKS:
-        text.append(card([name] + [rails.get(node, node) for node in nodes] + [cell]))
+    for name, cell, nodes, *parameters in BLOCKS:
+        words = [name] + [rails.get(node, node) for node in nodes] + [cell]
+        text.append(card(words + (parameters[0] if parameters else [])))
     text.append("")
     text.append("* WIRE ESTIMATES")
     for net, femto in WIRES.items():

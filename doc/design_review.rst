@@ -156,7 +156,11 @@ is missed; *risk* means a row can be missed at some corner, temperature or contr
        form starts from a supply ramp with no hints and no held logic outputs.
      - Hand runs: ``edge_sel`` from a supply ramp at the slow corner, and the new form at the
        slow corner (run s1, 260 ns, through phase alignment to the pull-in). The form that CI
-       runs still uses hints and fails at the slow corner; ``lock_corners`` stays pending.
+       runs still uses hints. Where the hint of ``edge_sel`` alone fails with balanced ring taps,
+       it is solved again with the taps split by 50 mV; at the slow corner the closed loop then
+       starts, and stops at 14.0 ns as the first select pulses rise, with trapezoidal
+       integration plain or damped (xmu 0.45). With Gear it runs through that point (hand runs
+       fs1). ``lock_corners`` stays pending.
    * - R13
      - A medium step settled in 37.5 ns and a 32-code jump in 77.8 ns, because the tuning mirror
        gates were driven by diodes under 1 mS.
@@ -183,13 +187,14 @@ is missed; *risk* means a row can be missed at some corner, temperature or contr
      - risk
      - A power bench (``make power``) feeds every block's supply pins through its own 0 V
        source in a bench-only copy of the top level: 56.76 mW at the typical corner against the
-       loop's 56.83 mW. The largest excess is the level converters, which the plan's budget
-       does not carry. Removing the unused converter of the five-cycle flag and running the
-       ``arm`` and ``inject`` converters at 50 uA gave 55.20 mW, but the first loop form then
-       stopped on its trapezoidal integration at the typical corner, so the trims are out of
-       the product for now (doc/notes/power.md).
-     - ``doc/power.md`` from ``make power``. The trims stand with ``power_breakdown`` in the
-       pending list.
+       loop's 56.83 mW. The largest excess was the level converters, which the plan's budget
+       does not carry. The unused converter of the five-cycle flag is gone, and the ``arm`` and
+       ``inject`` converters run at 50 uA, which gives 55.20 mW (doc/notes/power.md).
+     - ``doc/power.md`` from ``make power``; the ``div`` bench at the three corners and the
+       first loop form at the typical and fast corners with the trims (locked, 55.23 and
+       57.13 mW). That form stopped on plain trapezoidal integration with the trims and now
+       runs with ``xmu=0.45``. The unused tap followers of stages 1 to 3 remain, with
+       ``power_breakdown`` pending.
    * - R16
      - The lock plot was drawn by a hand-written PNG encoder with a bitmap font.
      - style
@@ -232,8 +237,9 @@ is missed; *risk* means a row can be missed at some corner, temperature or contr
      - ``make lock`` ran 55 minutes with no word of progress and exited before its plot.
      - blocks the first command
      - ``make lock`` runs the loop bench alone, not under signoff, draws its plot and fails only
-       when the loop does not lock. Progress lines come from the new form only: the first
-       form prints each open-loop run and then nothing for the 45 minutes of its closed loop.
+       when the loop does not lock. The first form prints each open-loop run, and through its
+       closed loop the bench logic prints a progress line every 25 ns of simulated time (step,
+       gear and codes), which the bench relays against the run's end.
      - ``make lock`` on a fresh clone with an empty HOME: on commit 3e7c876 it stopped in its
-       closed loop at 28.4 ns (the power trims, since taken out) and exited 2 after 25 minutes
-       without a plot; on commit 7642978 it locked (t1_t0 6.68 ps, spur -37.1 dBc, 56.8 mW), drew ``doc/lock_tt.png`` and exited 0 after 92 minutes of wall time (82 CPU minutes, next to a run of ``.ci/run``). The missing progress lines stand in the pending list.
+       closed loop at 28.4 ns (the power trims on plain trapezoidal integration) and exited 2 after 25 minutes
+       without a plot; on commit 7642978 it locked (t1_t0 6.68 ps, spur -37.1 dBc, 56.8 mW), drew ``doc/lock_tt.png`` and exited 0 after 92 minutes of wall time (82 CPU minutes, next to a run of ``.ci/run``). The run with progress lines is recorded in the closing note of this landing.

@@ -149,6 +149,10 @@ def npn_devices(files, top="rinft", prefix="xtop"):
 def deck(args):
     text = ["RINFT closed loop"]
     text += header_lines(args)
+    # Plain trapezoidal integration stopped on a Newton step to NaN just after a select pulse
+    # at the typical corner, and second-order Gear sets the ring period 5.5 ps long at this
+    # step. A little damping runs through and keeps the period within 0.2 ps.
+    text.append(".option xmu=0.45")
     text += cell_lines(args)
     text.append(f".include {args.ring_level}")
     text.append(f".include {ROOT / 'circuits' / 'rinft.sp'}")

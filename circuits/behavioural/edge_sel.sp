@@ -1,5 +1,5 @@
 * Behavioural stand-in for edge_sel from XSPICE primitives
-.subckt edge_sel last_p last_n five_p five_n q_p q_n ck_p ck_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n
+.subckt edge_sel last_p last_n q_p q_n ck_p ck_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n
 + arm_p arm_n inj_p inj_n sel_p sel_n e1_p e1_n e2_p e2_n ibias vcc vss
 vsense_cc vcc vcc_int 0
 vbias ibias vss 0.6
@@ -14,8 +14,6 @@ vbias ibias vss 0.6
 alow edge_sel_zero edge_sel_low
 blast_diff last_diff 0 v=v(last_p)-v(last_n)
 alast_adc [last_diff] [last] edge_sel_adc
-bfive_diff five_diff 0 v=v(five_p)-v(five_n)
-afive_adc [five_diff] [five] edge_sel_adc
 bq_diff q_diff 0 v=v(q_p)-v(q_n)
 aq_adc [q_diff] [q] edge_sel_adc
 bck_diff ck_diff 0 v=v(ck_p)-v(ck_n)
@@ -29,7 +27,9 @@ ainj_adc [inj_diff] [inj] edge_sel_adc
 rph1 ph1_p ph1_n 1meg
 rph2 ph2_p ph2_n 1meg
 aff last q edge_sel_zero edge_sel_zero final ff_nq edge_sel_dff
-afv five q edge_sel_zero edge_sel_zero fiv fv_nq edge_sel_dff
+* The cell has no five-cycle input, so the modulus flag is held low. The stand-in serves the
+* operating point, where every flop is at rest and the flag is low anyway.
+afv edge_sel_zero q edge_sel_zero edge_sel_zero fiv fv_nq edge_sel_dff
 ag1 final ck edge_sel_zero edge_sel_zero g1 g1_nq edge_sel_dff
 ag2 g1 ck edge_sel_zero edge_sel_zero g2 g2_nq edge_sel_dff
 ag3 g2 ck edge_sel_zero edge_sel_zero g3 g3_nq edge_sel_dff

@@ -82,21 +82,22 @@ T1 decisions after a carry, because the product's tuning currents still settle i
 
 The transistor loop that CI runs (`benches/loop/first_loop.py`) is still the first one. It drives
 the blocks from the first loop's bench-side logic (`benches/loop/loop_logic.sv`), finds its
-presets in open-loop runs and solves an operating point with hints, so it does not start at the
-slow corner. Two forms with `rinft_ctrl` in d_cosim start from a supply ramp and have not
-reached the dither yet. The whole loop (`benches/loop/run.py`, `make lock-ctrl`) ran 808 ns at
-the typical corner through alignment, pull-in, DCDL search and acquisition, and the model's
-replay followed every code change within 0.2 ns; a whole run needs about 1.1 us and over two
-hours of CPU. The two-run form (`benches/loop/two_run.py`, `make loop-two-run`) runs its
-transistor part with Gear integration, because trapezoidal integration stops at the first
-select pulse at the slow corner. The loop-closing and two-run notes in `doc/notes/` give each
-run and failure, and `signoff/pending` lists every figure that is not met yet with its best
-value.
+presets in open-loop runs and solves an operating point with hints. It integrates with the
+trapezoidal rule damped by `xmu=0.45`: plain trapezoidal integration stopped at a select pulse
+after a small converter change, and Gear lengthens the ring period by 5.5 ps at the bench's
+12.5 ps step (`doc/notes/power.md`). At the slow corner its hints now solve, but the closed loop
+still stops at the first select pulses. Two forms with `rinft_ctrl` in d_cosim start from a
+supply ramp and have not reached the dither yet. The whole loop (`benches/loop/run.py`,
+`make lock-ctrl`) ran 808 ns at the typical corner through alignment, pull-in, DCDL search and
+acquisition, and the model's replay followed every code change within 0.2 ns; a whole run needs
+about 1.1 us and over two hours of CPU. The two-run form (`benches/loop/two_run.py`,
+`make loop-two-run`) passed the start-up at every corner and walked through a carry toward the
+trip point. The loop-closing and two-run notes in `doc/notes/` give each run and failure, and
+`signoff/pending` lists every figure that is not met yet with its best value.
 
-Power by block and supply comes from `make power` (`doc/power.md`): 56.76 mW at the typical
-corner, against the plan's 45.7 mW. The largest excess is the level converters, which the plan
-does not budget. Two trims of them (55.20 mW) were taken out again, because the first loop form
-then stopped on its trapezoidal integration (`doc/notes/power.md`). The block benches were run
+Power by block and supply comes from `make power` (`doc/power.md`): 55.20 mW at the typical
+corner, against the plan's 45.7 mW, after two trims of the level converters, the largest
+excess, which the plan does not budget (`doc/notes/power.md`). The block benches were run
 at the crossings of the corners (`doc/notes/crossings.md`).
 
 ## Set-up and use

@@ -9,7 +9,7 @@ the ring level takes its supplies through a 0 V source of its own in a copy of t
 that only this bench uses. Currents are averaged from 70 to 80 ns,
 two whole reference cycles, with a step of 12.5 ps. The ring's mean period over that
 window is 312.53 ps (3.200 GHz). Models from the kit's corner libraries, cells
-from `circuits/`. The transient took 741 s of CPU and the whole bench 752 s.
+from `circuits/`. The transient took 735 s of CPU and the whole bench 746 s.
 
 | block | supply | current, mA | power, mW | plan's budget, mW | excess, mW |
 |---|---|---:|---:|---:|---:|
@@ -20,27 +20,27 @@ from `circuits/`. The transient took 741 s of CPU and the whole bench 752 s.
 | `outbuf` | vcc | 2.592 | 6.48 | 6.3 | +0.18 |
 | `refrx` | vcc | 1.119 | 2.80 |  | |
 | `bias` | vcc | 0.096 | 0.24 |  | |
-| `bias` | vdd | 1.775 | 2.13 |  | |
+| `bias` | vdd | 1.725 | 2.07 |  | |
 | `dac_medium` | vdd | 0.000 | 0.00 |  | |
 | `dac_fine` | vdd | 0.025 | 0.03 |  | |
-| *refrx and bias* | both | | *5.20* | 3.0 | +2.20 |
+| *refrx and bias* | both | | *5.14* | 3.0 | +2.14 |
 | `cml2cmos` (4) | vcc | 1.329 | 3.32 |  | |
 | `cml2cmos` (4) | vdd | 0.920 | 1.10 |  | |
-| `cmos2cml` (5) | vcc | 1.299 | 3.25 |  | |
-| `cmos2cml` (5) | vdd | 0.000 | 0.00 |  | |
+| `cmos2cml` (4) | vcc | 0.697 | 1.74 |  | |
+| `cmos2cml` (4) | vdd | 0.000 | 0.00 |  | |
 | `counter` | vdd | 0.068 | 0.08 |  | |
 | `div2` (2) | vdd | 0.019 | 0.02 |  | |
 | `dcdl` | vdd | 0.112 | 0.13 |  | |
 | `bbpd` | vdd | 0.005 | 0.01 |  | |
 | `cap_bank` (8) | vdd | 0.000 | 0.00 |  | |
-| *converters, counters, DCDL, logic (vdd)* | both | | *7.92* | 3.6 | +4.32 |
-| all blocks | vcc | 21.301 | 53.25 | | |
-| all blocks | vdd | 2.924 | 3.51 | | |
-| **total** | both | | **56.76** | 45.7 | +11.06 |
+| *converters, counters, DCDL, logic (vdd)* | both | | *6.41* | 3.6 | +2.81 |
+| all blocks | vcc | 20.699 | 51.75 | | |
+| all blocks | vdd | 2.874 | 3.45 | | |
+| **total** | both | | **55.20** | 45.7 | +9.50 |
 
 The blocks add up to each supply's own current to 0.01%, which the
 bench checks, and the ring's stages add up to the ring level in the same way. The total is
-56.76 mW. A row holds what the block draws through its own supply pins, so a zero is a
+55.20 mW. A row holds what the block draws through its own supply pins, so a zero is a
 pin that no device current passes. The reference currents that `bias` feeds into every other
 block's input diode, and the DAC units' current through the `itune` diode, are drawn from
 `vdd` inside `bias` and are counted there. The phase taps are the collector currents of the

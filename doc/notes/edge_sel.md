@@ -55,9 +55,11 @@ Where the hint of `edge_sel` alone fails with the ring taps balanced, it now sol
 again with each tap pair split by 50 mV, which gives every latch a defined phase. At the
 typical and fast corners the balanced solve passes, so their hints are unchanged. At the slow
 corner the presets of the CI runs (band 0, medium 43, fine 47) then solve, and the closed loop
-starts (hand run fs1 on commit 58e76f9 with the change). With trapezoidal integration it
-stopped at 14.03 ns as the first select pulses rose, the failure of the two-run note; see the
-loop-closing note for the integration.
+starts (hand run fs1 on commit 58e76f9 with the change). It then stopped at 14.03 ns as the
+first select pulses rose, with plain trapezoidal integration, and at 13.96 ns with the damped
+trapezoidal integration (`xmu=0.45`) that the form now uses. With Gear integration the same
+deck ran through to 36 ns, where it was stopped to free the CPU. The power note compares the
+integration methods at the bench's step.
 
 ## Release on the reference
 

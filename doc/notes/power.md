@@ -5,8 +5,8 @@ form for 80 ns at the typical corner, near lock at N = 16, with every block's su
 through a 0 V source of its own. The sources sit in copies of the top level and the ring level
 that the bench writes into its run folder, so the IP's netlists are unchanged. The collector
 currents of the eight tap followers split the phase taps from the ring. `doc/power.md` holds
-the table for the circuits as they are now, without the trims tried at the end of this note.
-The figures before that section come from `make power` on the circuits of main at d93fb2a, which
+the table for the circuits as they are now, after the trims at the end of this note. The
+figures before that section come from `make power` on the circuits of main at d93fb2a, which
 are those of dcd5afb (741 s of CPU for the transient, 752 s for the whole bench), unless
 another run is named. Its window, 70 to 80 ns, holds two whole reference cycles with the
 ring's mean period at 312.53 ps.
@@ -65,8 +65,7 @@ because both decks drive its outputs from the bench.
 
 ## Trims
 
-The converter row was the largest excess, so we trimmed it first. Two trims were made and then
-taken out again (see Trims taken out below):
+The converter row was the largest excess, so we trimmed it first. Two trims are in:
 
 | trim | change | saving at tt |
 |---|---|---:|
@@ -119,33 +118,59 @@ cycle, nanoseconds away from the ring edges they gate. The `div` bench, which ho
 | same, `--corner slow` | final version | count_errors 0, sel_margin_td 0.675, vce_max_v 1.287, mos_max_v 0.999, met |
 | same, `--corner tt` | final version | count_errors 0, sel_margin_td 0.887, vce_max_v 1.425, mos_max_v 0.971, met |
 | `make power` | final version | 55.20 mW, 746 s of CPU |
+| `signoff sim signoff/rinft.toml loop --corner tt` | final version, trapezoidal integration | stopped at 28.41 ns (run `trap_tt`, below) |
+| same, with `.option xmu=0.45` | final version | locked, t1_t0 5.54 ps, spur -40.3 dBc, select_width 0.494, select_cover 71.1 ps, power_mw 55.23, count_errors 0, all met but model_agreement, which this form does not print; 4491 s of CPU, 81 minutes |
+| same, `--corner fast` | final version, `xmu=0.45` | locked, t1_t0 5.97 ps, spur -40.1 dBc, select_width 0.496, select_cover 71.2 ps, power_mw 57.13, count_errors 0, all met but model_agreement; 4370 s of CPU, 79 minutes |
 
-The loop bench ran on the first version of the 50 uA converter. The final version differs
-from it only inside `xarm_conv` and `xinj_conv`. In the hand run it moves their output edges
-by under 10 ps and brings their swing back to that of the 0.2 mA converter.
+The final version differs from the first only inside `xarm_conv` and `xinj_conv`. In the
+hand run it moves their output edges by under 10 ps and brings their swing back to that of the
+0.2 mA converter.
+
+### Loop integration
+
+With the final version the first form of the loop bench stopped at the typical corner, as it
+did in CI on commit 3e7c876. In run `trap_tt` the open-loop runs found the same presets (band 3,
+medium 60, fine 40), and the closed loop stopped at 28.41 ns on "Timestep too small" (step
+1.6e-23 s) after the temperature limiting function of `xoutbuf.xq4` received NaN. That is 85 ps
+after the fall of the second select pulse (23.40 and 28.26 ns). The four open-loop runs took
+161 to 186 s each and the closed loop 302 s.
+
+The bench's steps are set by the 12.5 ps largest step, not by the truncation error, so the
+integration method decides the ring period as well as the robustness. We ran the open-loop deck
+of band 3, medium 64, fine 32 at the typical corner for 8 ns and took the mean period from 4 to
+8 ns:
+
+| integration | largest step, ps | period, ps | error, ps | transient iterations | transient CPU, s |
+|---|---:|---:|---:|---:|---:|
+| trapezoidal | 12.5 | 319.03 | +2.25 | 4107 | 64 |
+| trapezoidal | 6.25 | 317.39 | +0.61 | 5528 | 94 |
+| trapezoidal | 3.125 | 316.93 | +0.15 | 9416 | 155 |
+| Gear, second order | 12.5 | 322.29 | +5.51 | 6065 | 91 |
+| trapezoidal, `xmu=0.45` | 12.5 | 316.94 | +0.16 | 4061 | 49 |
+
+The error is taken against 316.78 ps, extrapolated from the three trapezoidal runs, whose
+differences fall by 3.6 for each halving of the step. Gear runs through the select pulse but
+puts 88 ps of error into 16 periods and takes about 1.5 times the iterations, which would bring
+the bench near its 100-minute limit. `xmu=0.45` mixes a little backward Euler into the
+trapezoidal rule. Its damping shortens the period by about as much as the trapezoidal error
+lengthens it at this step, so the result is as close as the 3.125 ps run at the cost of the
+12.5 ps one. This is a cancellation at this step and ring frequency, not a higher order, and the
+error must be measured again if the step or the band changes. The closed deck of `trap_tt` with
+`xmu=0.45` ran through 40 ns and four select pulses at 7.3 s of CPU a simulated ns.
+
+The first form (`benches/loop/first_deck.py`) now integrates with `xmu=0.45`. `make power`
+writes the same deck and has not been run with it yet, so the 55.20 mW above is from plain
+trapezoidal integration. The loop bench's own figure is 55.23 mW.
 
 ### New total
 
-`make power` on the trimmed circuits gave 55.20 mW at the typical corner (`vcc` 20.70 mA, `vdd`
+`make power` on the final circuits gives 55.20 mW at the typical corner (`vcc` 20.70 mA, `vdd`
 2.87 mA), 1.56 mW less than before the trims. The converter row falls from 7.92 to 6.41 mW and
 `bias` from 2.13 to 2.07 mW, and no other block moves by more than 0.01 mA. The total stays
 9.5 mW over the plan's 45.7 mW. The largest excesses are now the converter row (+2.81 mW),
 `edge_sel` (+2.60 mW) and `refrx` with `bias` (+2.14 mW). Most of the converter row is the
 `cml2cmos` input followers (3.32 mW from `vcc`), which set the edge rate of `e1` and `e2` into
 the DCDL, so we leave them.
-
-## Trims taken out
-
-With both trims in their final form, the first form of the loop bench at the typical corner
-stopped at 28.4 ns, as its first select pulses rose, on "Timestep too small" with the
-temperature limiting function of an npn at NaN (`.ci/run` on a clean clone of commit 3e7c876,
-and `make lock` on another clean clone of it, both from presets band 3, medium 60, fine 40).
-The same form had locked with the first version of the 50 uA converter. The two-run note gives
-the cause of this stop: trapezoidal integration fails at a select pulse, depending on small
-changes of the edges, and Gear integration runs through. The first form still integrates with
-the trapezoidal rule and is the loop that CI runs, so both trims were taken out of the product,
-and the circuits are again those of commit d93fb2a. They come back with a loop bench that runs
-with Gear.
 
 ## Trims left
 
