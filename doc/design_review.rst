@@ -166,16 +166,18 @@ is missed; *risk* means a row can be missed at some corner, temperature or contr
        gates were driven by diodes under 1 mS.
      - risk
      - Steered DAC units that always run, a faster ``itune`` line and a fixed ``idp`` less a
-       copy of ``icc`` were tried: one medium step 1.0 to 1.5 ns and a 32-code jump 7.5 ns at
-       the typical corner (doc/notes/bias.md). That design is not in the product yet, because
-       it was not run at the slow and fast corners or in the loop. ``SETTLE_DECISIONS`` is 0,
+       copy of ``icc`` were tried in three passes (doc/notes/bias.md). The third meets 3 ns at
+       every step at the typical and fast corners and on ``icc`` at the slow corner, where
+       ``idp`` takes 3.6 ns after a 32-code jump. It is not in the product yet: the ring bench
+       barely fits its time with the larger DACs, and no loop has run on it. ``SETTLE_DECISIONS`` is 0,
        so ``rinft_ctrl`` ignores no decision after a medium step of the medium gear. It does
        ignore the two T1 decisions after a carry, because with the product's bias the two DACs
        step in opposite directions and settle at 4.2 and 6.8 ns (typical), and the first
        comparison after a carry saw a false reversal; that caused every loss of lock in the
        model's ramp (doc/notes/logic.md). The first form keeps its own tracker, which ignores
        one decision after every medium step.
-     - Not covered yet; ``tuning_settle`` stands in the pending list.
+     - The third pass's ``tune`` bench (``signoff sim`` at tt, slow and fast) and ring bench at
+       tt, outside the product; ``tuning_settle`` stands in the pending list.
    * - R14
      - CI took 76 to 101 of its 120 minutes.
      - blocks CI
@@ -230,9 +232,12 @@ is missed; *risk* means a row can be missed at some corner, temperature or contr
      - Phase alignment cannot move the free ring's phase, so the first pulse needs a pull-in.
      - risk
      - ``rinft_ctrl`` holds the DCDL search and T1 decisions for 16 logic cycles of pull-in. A
-       counter that takes ``load`` on a reference edge was tried and is not in the product yet.
-     - The logic bench's cold starts at N = 14 to 18 in the model. The first pulse's distance in
-       the ``div`` bench is not built yet (``phase_alignment`` in the pending list).
+       counter that takes ``load`` on a reference edge, and then a prescaler held until a flop
+       on the ring clock releases it, were tried; neither is in the product yet.
+     - The logic bench's cold starts at N = 14 to 18 in the model. The held prescaler's ``div``
+       bench puts the first pulse within about one period of the reference edge except at
+       N = 16 (``signoff sim``, div, tt, slow and fast; doc/notes/edge_sel.md). It has not run
+       in a loop (``phase_alignment`` in the pending list).
    * - R22
      - ``make lock`` ran 55 minutes with no word of progress and exited before its plot.
      - blocks the first command

@@ -1,10 +1,11 @@
 # Bias and tuning DACs
 
-The tuning path below is a redesign for settling within 3 ns (design review R13). It was run
-at the typical corner only, and it is not in the product yet: `circuits/bias.sp`,
+The tuning path below is the first redesign for settling within 3 ns (design review R13). It
+was run at the typical corner only. Two more passes followed, and the third is described at the
+end of this note. None of them is in the product yet: `circuits/bias.sp`,
 `circuits/dac_medium.sp` and `circuits/dac_fine.sp` are still the first cut, whose tune bench
-figures are the "before" column below. It goes in once the tune and ring benches pass at the
-slow and fast corners and the loop has run on it.
+figures are the "before" column below. A pass goes in once the tune and ring benches pass at
+the slow and fast corners and the loop has run on it.
 
 Figures in this note come from the `tune` bench (`signoff sim signoff/rinft.toml tune`) and
 from hand runs named below, on the schematic netlists, outside CI.
@@ -109,3 +110,64 @@ diodes, codes 64 and 32), `vdd` draws 2.40 mA against 1.84 mA before, and `vcc` 
 before. Of the 0.56 mA, 0.17 mA is in the DACs (units that always run, cascode bias, the fine
 dump's standing current) and the rest in the bias (`itune` at four times `icc`, the `sink`
 line, the 150 uA `pfix` diode and the 75 uA `pcas` feed), about 0.67 mW in all.
+
+## Third pass
+
+The first redesign's netlists were lost, so the second pass rebuilt it from the description
+above. It met 3 ns at the typical and fast
+corners but took 46 to 75 ns for medium steps at the slow corner. The third pass keeps its
+structure (steered units with cascodes, a fast `itune` diode, `idp` as a fixed current less a
+copy of `icc`) and changes headroom and the medium cascode line. Its circuits and tune bench
+are kept as a patch against commit b5c13f2 in `doc/candidates/fast_tuning.patch`.
+
+At the slow corner (ss, 1.14 V, 125 C) the 0.6/9 unit sources of the second pass needed 0.74 V
+of gate drive and had 0.36 V across them, so they sat near triode. They lost about 10 % of
+their current at high codes, and their drain-gate capacitance kicked the 10 pF input line,
+which recovers in about 25 ns. A 32-code jump also moves `itune` by about 50 mV, and the
+cascode overlap kicked the cascode line, which with 3.6 pF and a 7.2 uA feed took 30 to 45 ns
+to recover.
+
+| block | device | second pass | third pass | reason |
+|---|---|---|---|---|
+| `dac_medium`, `dac_fine` | unit sources, input diode, cascode feed | 0.6/9 | 1.2/4.5 | same gate area at a quarter of the density, so the input line sits at 0.46 V at slow and the units saturate |
+| `dac_medium` | `xcascode_bottom` | 2/0.5 | 2/0.5, m = 48 | 0.14 V across the cascodes at slow |
+| `dac_medium` | cascode line | 7.2 uA, 3.6 pF | 115 uA, no capacitor | sheds the kick of a jump in about 1 ns |
+| `bias` | `xpit`, `xpicc1` to `xpicc4`, `xpsink` | 4, 1, 2 units | 8, 2, 4 units | half the diode density, so `itune` moves less on a jump |
+| `bias` | `xuit` | 2/0.13 | 8/0.13 | carries the DAC current while `en` is low |
+
+The tune bench of the pass measures settling on `icc` and `idp` at the bias outputs, to half a
+fine step of the value 80 to 95 ns after the step. Its DC code sweeps fell back on gmin
+stepping at nearly every code with the steered DACs and ran past the bench's 10 minutes, so
+they are replaced by a staircase at the end of the transient (6 ns a stair). The step figures
+are then means over a stair, so a single bad unit is no longer resolved.
+
+Settling in ns, `icc` / `idp`, 3 ns required (`signoff sim` of the tune bench at each corner;
+the first cut under an earlier version of the same settling measure that holds each code for
+200 to 400 ns):
+
+| step | first cut, tt | third pass, tt | first cut, slow | second pass, slow | third pass, slow | third pass, fast |
+|---|---|---|---|---|---|---|
+| fine 32 to 33 | 4.2 / 11.2 | 1.1 / 1.1 | 4.2 / 11.2 | 1.2 / 1.2 | 0.7 / 1.0 | 1.2 / 1.2 |
+| medium 64 to 65 | 38.5 / 43.5 | 1.5 / 1.5 | 44.7 / 51.7 | 3.1 / 3.1 | 1.5 / 2.0 | 1.4 / 1.4 |
+| fine 33 to 63 | 33.9 / 26.9 | 2.2 / 2.2 | 39.7 / 27.7 | 4.0 / 4.0 | 2.1 / 2.5 | 2.1 / 2.1 |
+| carry | 30.0 / 45.0 | 2.1 / 2.1 | 33.0 / 49.0 | 3.6 / 4.4 | 2.3 / 2.3 | 2.0 / 2.0 |
+| fine 32 to 0 | 44.5 / 59.5 | 2.1 / 2.1 | 50.9 / 65.9 | 4.1 / 4.1 | 2.4 / 2.4 | 1.9 / 1.9 |
+| medium 66 to 98 | 78.8 / 93.8 | 2.3 / 2.7 | 92.9 / 107.9 | 74.7 / 72.7 | 3.0 / 3.6 | 2.1 / 2.1 |
+| medium 98 to 97 | 43.8 / 53.8 | 1.3 / 1.3 | 51.2 / 62.2 | 50.9 / 45.9 | 1.7 / 1.7 | 1.1 / 1.6 |
+| medium 97 to 65 | 84.0 / 97.0 | 2.5 / 2.5 | 99.1 / 111.1 | 67.7 / 66.7 | 2.9 / 3.4 | 2.3 / 2.3 |
+
+The third pass meets 3 ns at every step at tt and fast and on `icc` at slow. At slow, `idp`
+misses after the two 32-code jumps (3.6 and 3.4 ns), through the sink diode and the `xnidp`
+copies. Other figures of the same runs, tt / slow / fast: medium step 0.452 / 0.507 / 0.420 uA
+(0.97 to 1.06 of nominal at every corner), fine span 2.40 / 2.32 / 2.54 medium steps, enable
+2.06 / 2.03 / 2.05 ns (first cut 88 ns), `vdd` 2.66 / 3.00 / 2.40 mA against 1.84 / 2.13 /
+1.67 mA for the first cut. The extra 0.82 mA at tt (about 1 mW) is mostly the medium cascode
+line and its feed.
+
+The ring bench at tt met every row with the third pass (`band_floor` 2.066 GHz,
+`band_ceiling` 4.687 GHz, `band_overlap` 56.7 %, `fine_step` 0.058 ps, `fine_span` 2.40), but
+it finished 3 s inside its 20 minutes. The two DACs hold 1157 of the deck's 1273 transistors
+against 387 in the first cut, and the transient time grows with them. Driving both polarities
+of the thermometer code from the decoder would remove the 378 per-unit inverters, at the cost
+of new DAC ports. The ring bench was not run at slow or fast, no mismatch run was made, and no
+loop has run on the pass.

@@ -63,7 +63,7 @@ integration methods at the bench's step.
 
 ## Release on the reference
 
-This counter was designed and run in the `div` bench at the slow corner, and it is not in the product yet: `circuits/counter.sp` still takes `load` directly, because the loop that CI runs has not been run with the retimed release.
+Two designs were tried, and neither is in the product yet: `circuits/counter.sp` still takes `load` directly and `presc45` runs free while the counter is held, because neither loop form has run with a retimed release.
 
 The counter takes `load` through a static flop clocked by `ref_cmos`, so it leaves its held
 state on the first prescaler edge after a reference edge rather than after a logic clock edge.
@@ -95,4 +95,48 @@ Landing within one period needs the prescaler itself restarted from a known stat
 edge retimed from the reference: a CML flop on the ring clock takes the retimed `load`, the
 prescaler's clock (or its first latch) is held until then, and the first prescaler edge then
 comes a fixed number of ring periods after the reference edge, which the counter's first cycle
-can absorb. That needs a hold input on `presc45` and is not built.
+can absorb.
+
+### Prescaler held until the retimed release
+
+The second design does that. The counter's static flop on `ref_cmos` now drives an output
+`hold`, which also sets the counter to state 00 through two pull-ups while it is high, so its
+dynamic nodes cannot drift while the prescaler stops. A `cmos2cml` on the spare bias output
+`ib17` (`xhold_conv`) takes `hold` to `presc45`, where a CML flop on the ring clock retimes it
+and ORs it into the data of the second flop. While held the prescaler rests in state 010 or
+011, the state just before `q` rises. The first ring edge after the release raises `q`, which
+moves the counter from 00 to 10, so the counter's first cycle takes up the retiming, the hold
+flop's period and the edge selector's latency.
+
+| cell | port | direction | function |
+|---|---|---|---|
+| `counter` | `ref` | in | `ref_cmos`; `load` is taken on its rising edge |
+| `counter` | `hold` | out | the retimed `load`, to `xhold_conv` |
+| `presc45` | `hold_p`, `hold_n` | in | `hold` at CML level |
+
+The `div` bench drives `ref` at the locked period and prints where e(N) of the released cycle
+lands against the nearest reference edge, positive when it comes after it (`first_pulse_ps`,
+the largest over N). With the first reference edge at 1.1 ns (`signoff sim`, div, at each
+corner, count_errors 0):
+
+| corner | 3.6 GHz, N = 14, 15, 17, 18 | 3.6 GHz, N = 16 | fastest ring, N = 14, 15, 17, 18 | fastest ring, N = 16 | first_pulse_ps |
+|---|---|---|---|---|---|
+| tt | -129 ps | +149 ps | +64 ps (4.72 GHz) | +276 ps | 276 |
+| slow | -129 ps | +149 ps | +24 ps (4.0 GHz) | +274 ps | 274 |
+| fast | -129 ps | +148 ps | -7 ps (5.94 GHz) | +161 ps | 161 |
+
+Hand runs of the tt deck with the first reference edge at 1.03, 1.17 and 1.24 ns (ngspice
+alone, count_errors 0) put e(N) between about -270 and +80 ps at 3.6 GHz and between -150 and
++135 ps at 4.72 GHz, within one period of the reference edge, except at N = 16, where it lands
+up to about 355 ps after it. At N = 16 the first prescaler cycle divides by four and at the
+other ratios by five. A second hold flop that also takes "S of 1 or more" would remove that
+period, but the counter's mode changes too close to the release to carry it, so it needs a
+static line from the counter. The hold flop's clock pair also loads the ring tap: at the slow
+corner `sel_margin_td` fell from 0.67 to 0.59. By design values the change adds about 1.6 mW.
+
+The same design with the power trims met the `div` bench at tt (`first_pulse_ps` 275.95,
+`sel_margin_td` 0.81). A run of the first loop form at tt and fast with it was started and
+stopped in its closed loop to free the machine for CI, so it has not run in a loop. The C++
+model still releases on the first ring edge after the reference edge. The circuits, the div
+bench's schedule and the behavioural stand-ins are kept as a patch against commit b5c13f2 in
+`doc/candidates/phase_alignment.patch`.

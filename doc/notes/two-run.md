@@ -162,6 +162,33 @@ point, which only the dither shows; the run was stopped before it. No transistor
 slow or fast corner reached the dither, so there are no `t1_t0`, `spur`, `select_width`,
 `select_cover` or `model_error_pct` figures from the two-run form.
 
+### Runs with the current logic
+
+These runs use the logic with the reference watch started after bias settle and the tracker
+changes of the logic notes, on the circuits of commit 58e76f9 (those of d93fb2a). Their
+parameter files come from `signoff sim` of the model bench at each corner on commit e89887a
+(stored DCDL codes 196, 99 and 325 at tt, slow and fast), given with `--params`, so
+`params_from_blocks = 1`. Each ran beside about eight other simulations, and from 11:30 UTC
+at the lowest priority beside CI.
+
+| run | corner | what | result |
+|---|---|---|---|
+| `tr_tt` | tt | bench's own start: settled band 3, medium 60, fine 28, DCDL 186; start fine 16 (12 units down), DCDL 196, halving from 2, model walk 195 ns to its first reversal | through bias settle, alignment and pull-in; acquisition from 258 ns; the halving steps ran fine 16 down to 0 and carried at about 460 ns to medium 59, fine 32; single steps after that |
+| `tr_slow` | slow | hand start of `slow-g12` (band 0, medium 46, fine 4, DCDL 99), halving from 4 | acquisition from 263 ns; fine 4 to 0 at 302 ns, carry at 333 ns to medium 45, fine 32, then single steps down, fine 20 at 602 ns without a reversal |
+| `tr_fast` | fast | bench's own start (band 7, medium 71, fine 3, DCDL 325), KLU | stopped at 86.45 ns while the ring started, NaN in the self-heating of `xoutbuf.xq4`, then a singular matrix |
+| `tr_fast2` | fast | the same with the default solver | passed the start-up and the clock edge at which `fast-g12` had gone to reference lost (the watch now waits for bias settle); acquisition from 263 ns, halving from 2, fine 3 to 0, carry at 352.8 ns to medium 70, fine 32; stopped by hand at about 360 ns to free the machine for CI |
+
+Every walk so far ran down through a carry: the transistors' trip point lies below the start
+at every corner, farther than the +8 ps that the start aims at. Single steps after a carry
+come every 20 to 25 ns, so a walk of this length cannot fit the loop bench's time. The cause is
+not settled. One candidate is the integration method: at the bench's 12.5 ps step, second-order
+Gear lengthens the open-loop ring period by 5.5 ps at the typical corner (the power note),
+about 2.5 times the error of the trapezoidal rule at that step, while the ring runs of the model
+bench, from which the start is computed, integrate with the trapezoidal rule at a fiftieth of
+the period (about 0.6 ps of error at the typical corner). A period 4.9 ps longer at the same
+codes moves T1 - T0 by about 80 ps at N = 16, several medium steps of walk. `slow-g12` and
+`tr_slow` start from codes set by hand from a Gear run, not from the model.
+
 ## Failures met
 
 **Trapezoidal integration fails at the slow corner's first select pulse.** Every slow run with
