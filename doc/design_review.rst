@@ -183,7 +183,8 @@ is missed; *risk* means a row can be missed at some corner, temperature or contr
      - blocks CI
      - The locked rows list the loop first, so its runs start at once.
      - The CI time of each landing: 85 minutes on 8 cores for commit dcd5afb, the typical
-       loop taking 4191 s of CPU.
+       loop taking 4191 s of CPU; 106 minutes for commit b5c13f2 (typical loop 4188 s of CPU),
+       with ``make lock`` and hand runs beside it.
    * - R15
      - Power stood at 56.8 mW against the plan's 45.7 mW, with no breakdown.
      - risk
@@ -247,4 +248,6 @@ is missed; *risk* means a row can be missed at some corner, temperature or contr
        gear and codes), which the bench relays against the run's end.
      - ``make lock`` on a fresh clone with an empty HOME: on commit 3e7c876 it stopped in its
        closed loop at 28.4 ns (the power trims on plain trapezoidal integration) and exited 2 after 25 minutes
-       without a plot; on commit 7642978 it locked (t1_t0 6.68 ps, spur -37.1 dBc, 56.8 mW), drew ``doc/lock_tt.png`` and exited 0 after 92 minutes of wall time (82 CPU minutes, next to a run of ``.ci/run``). The run with progress lines is recorded in the closing note of this landing.
+       without a plot; on commit 7642978 it locked (t1_t0 6.68 ps, spur -37.1 dBc, 56.8 mW), drew ``doc/lock_tt.png`` and exited 0 after 92 minutes of wall time (82 CPU minutes, next to a run of ``.ci/run``). On commit b5c13f2 it printed a progress line every 25 ns of its closed loop, locked (t1_t0
+       5.54 ps, spur -40.3 dBc, 55.2 mW), drew ``doc/lock_tt.png`` and exited 0 after 79 minutes
+       of wall time, next to a run of ``.ci/run``.
