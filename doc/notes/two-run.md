@@ -175,7 +175,7 @@ at the lowest priority beside CI.
 |---|---|---|---|
 | `tr_tt` | tt | bench's own start: settled band 3, medium 60, fine 28, DCDL 186; start fine 16 (12 units down), DCDL 196, halving from 2, model walk 195 ns to its first reversal | through bias settle, alignment and pull-in; acquisition from 258 ns; the halving steps ran fine 16 down to 0 and carried at about 460 ns to medium 59, fine 32; single steps down after that, fine 19 at 757 ns; ended at its 800 ns limit without a reversal (7630 s of CPU, two reference cycles with a wrong count) |
 | `tr_slow` | slow | hand start of `slow-g12` (band 0, medium 46, fine 4, DCDL 99), halving from 4 | acquisition from 263 ns; fine 4 to 0 at 302 ns, carry at 333 ns to medium 45, fine 32, then single steps down, fine 13 at 752 ns; ended at 800 ns without a reversal (7387 s of CPU, four reference cycles with a wrong count) |
-| `tr_tt_xmu` | tt | the deck of `tr_tt` (circuits of commit 4f024f5) with damped trapezoidal integration (`xmu=0.45`) in place of Gear, ngspice alone | from the same start the halving steps went up: fine 16 to 18 at the first decision and to 28 at 407 ns, the opposite way to `tr_tt`; still running when this note was written |
+| `tr_tt_xmu` | tt | the deck of `tr_tt` (circuits of commit 4f024f5) with damped trapezoidal integration (`xmu=0.45`) in place of Gear, ngspice alone | from the same start the halving steps went up: fine 16 to 18 at the first decision, 38 at 507 ns and 63 at 757 ns, the opposite way to `tr_tt`, and carried up at 788 ns to medium 61, fine 32, without a reversal (ended at 800 ns) |
 | `tr_fast` | fast | bench's own start (band 7, medium 71, fine 3, DCDL 325), KLU | stopped at 86.45 ns while the ring started, NaN in the self-heating of `xoutbuf.xq4`, then a singular matrix |
 | `tr_fast2` | fast | the same with the default solver | passed the start-up and the clock edge at which `fast-g12` had gone to reference lost (the watch now waits for bias settle); acquisition from 263 ns, halving from 2, fine 3 to 0, carry at 352.8 ns to medium 70, fine 32; stopped by hand at about 360 ns to free the machine for CI |
 
@@ -189,8 +189,11 @@ bench, from which the start is computed, integrate with the trapezoidal rule at 
 the period (about 0.6 ps of error at the typical corner). A period 4.9 ps longer at the same
 codes moves T1 - T0 by about 80 ps at N = 16, several medium steps of walk. `slow-g12` and
 `tr_slow` start from codes set by hand from a Gear run, not from the model. `tr_tt_xmu`, whose
-walk from the same start goes the other way, supports this, but it has not reached its
-dither, so the trip point under damped trapezoidal integration is not known yet. At the slow
+walk from the same start went the other way, over more than 47 fine units, supports this. It
+reached no reversal either, so the trip point under damped trapezoidal integration is not
+known, and the start lies far from it with either method: the model's start needs the
+transistor deck's own integration, or a short open-loop measurement of that deck at the start
+codes. At the slow
 corner damped trapezoidal integration stopped the first form at its first select pulses, so
 it is not yet a choice there.
 
