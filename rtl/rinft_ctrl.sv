@@ -1,8 +1,8 @@
 // Control logic of RINFT, from reset to tracking.
 module rinft_ctrl #(
-  parameter int BIAS_SETTLE_CYCLES = 8,    // each count 1 to 256
-  parameter int ALIGN_CYCLES       = 4,
-  parameter int PULL_IN_CYCLES     = 16
+  parameter int BIAS_SETTLE_CYCLES = 8,    // startcfg reset value, 1 to 255
+  parameter int ALIGN_CYCLES       = 4,    // 1 to 256
+  parameter int PULL_IN_CYCLES     = 16    // startcfg reset value, 1 to 255
 ) (
   input  logic         clk_ctl,
   input  logic         rst_n,
@@ -38,12 +38,15 @@ module rinft_ctrl #(
   assign reset_n = reset_sync[1];
 
   // REGISTERS
-  logic        enable, start, manual, short_window;
+  logic        enable, start, manual, short_window, dcdl_manual, free_run;
   logic [4:0]  n_code;
   logic [1:0]  gear_override;
   logic [2:0]  manual_band;
   logic [6:0]  manual_medium;
   logic [5:0]  manual_fine;
+  logic [8:0]  manual_dcdl;
+  logic        fine_write;
+  logic [7:0]  bias_cycles, pull_in_cycles;
   logic [6:0]  lock_threshold, loss_threshold;
   logic [15:0] count;
 
@@ -55,8 +58,12 @@ module rinft_ctrl #(
   logic [6:0]  medium_code;
   logic [5:0]  fine_code;
   logic [4:0]  dcdl_fine;
+  logic        track_enable;
 
-  regs registers (
+  regs #(
+    .BIAS_SETTLE_CYCLES (BIAS_SETTLE_CYCLES),
+    .PULL_IN_CYCLES     (PULL_IN_CYCLES)
+  ) registers (
     .clk            (clk_ctl),
     .rst_n          (reset_n),
     .reg_addr,
@@ -69,11 +76,18 @@ module rinft_ctrl #(
     .manual,
     .gear_override,
     .short_window,
+    .dcdl_manual,
+    .free_run,
     .manual_band,
     .manual_medium,
     .manual_fine,
+    .manual_dcdl,
+    .fine_write,
     .lock_threshold,
     .loss_threshold,
+    .bias_cycles,
+    .pull_in_cycles,
+    .tracking       (track_enable),
     .locked         (locked),
     .lock_lost      (lock_lost || lost),
     .cal_failed,
@@ -92,13 +106,11 @@ module rinft_ctrl #(
   logic       inject_state, manual_run;
   logic       start_band, start_medium, full_medium, search_stop;
   logic       tic_clear, tic_start, tic_done;
-  logic       track_enable, lock_loss, capture_failed, track_stuck, watch;
+  logic       lock_loss, capture_failed, track_stuck, watch;
   logic       search_medium_phase, search_done, search_failed, search_close;
 
   sequencer #(
-    .BIAS_SETTLE_CYCLES (BIAS_SETTLE_CYCLES),
-    .ALIGN_CYCLES       (ALIGN_CYCLES),
-    .PULL_IN_CYCLES     (PULL_IN_CYCLES)
+    .ALIGN_CYCLES (ALIGN_CYCLES)
   ) control (
     .clk          (clk_ctl),
     .rst_n        (reset_n),
@@ -106,6 +118,9 @@ module rinft_ctrl #(
     .start,
     .manual,
     .n_code,
+    .bias_cycles,
+    .pull_in_cycles,
+    .free_run,
     .manual_run,
     .state,
     .en,
@@ -188,6 +203,8 @@ module rinft_ctrl #(
     .clear      (tic_clear),
     .start      (tic_start),
     .early,
+    .load       (manual_run && dcdl_manual),
+    .load_code  (manual_dcdl),
     .coarse,
     .fine       (dcdl_fine),
     .fine_therm (dcdl_fine_therm),
@@ -202,22 +219,24 @@ module rinft_ctrl #(
 
   // TRACKING AND LOCK
   tracker track (
-    .clk           (clk_ctl),
-    .rst_n         (reset_n),
-    .enable        (track_enable),
+    .clk            (clk_ctl),
+    .rst_n          (reset_n),
+    .enable         (track_enable),
     .t1_valid,
     .t1_early,
-    .hold_acquire  (gear_override == 2'd1),
-    .freeze        (gear_override == 2'd2),
-    .locked        (lock_flag),
-    .medium_preset (manual_run ? manual_medium : search_medium),
-    .fine_preset   (manual_run ? manual_fine : 6'd32),
+    .hold_acquire   (gear_override == 2'd1),
+    .freeze         (gear_override == 2'd2),
+    .locked         (lock_flag),
+    .medium_preset  (manual_run ? manual_medium : search_medium),
+    .fine_preset    (manual_run ? manual_fine : 6'd32),
+    .fine_load      (fine_write),
+    .fine_load_code (manual_fine),
     .medium_code,
     .fine_code,
     .medium_therm,
     .fine_therm,
     .gear,
-    .stuck         (track_stuck)
+    .stuck          (track_stuck)
   );
 
   lock_det lock_detector (

@@ -1,9 +1,7 @@
 // Start-up sequencer of the loop, from bias enable to tracking.
 module sequencer #(
-  parameter int BIAS_SETTLE_CYCLES = 8,
-  parameter int ALIGN_CYCLES       = 4,    // load held high before its retimed release
-  parameter int PULL_IN_CYCLES     = 16,   // injection before the DCDL search
-  parameter int CHECK_RETRIES      = 3     // medium searches repeated after an outage
+  parameter int ALIGN_CYCLES  = 4,         // load held high before its retimed release
+  parameter int CHECK_RETRIES = 3          // medium searches repeated after an outage
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -11,6 +9,9 @@ module sequencer #(
   input  logic       start,
   input  logic       manual,
   input  logic [4:0] n_code,
+  input  logic [7:0] bias_cycles,      // 0 counts as 1
+  input  logic [7:0] pull_in_cycles,   // injection before the DCDL search, 0 counts as 1
+  input  logic       free_run,         // injection held off
   output logic       manual_run,       // manual codes in use
   output logic [3:0] state,
   output logic       en,
@@ -67,6 +68,10 @@ module sequencer #(
 
   assign n_valid = n_code >= 5'd14 && n_code <= 5'd18;
 
+  function automatic logic [7:0] last_cycle(input logic [7:0] cycles);
+    return cycles == 8'd0 ? 8'd0 : cycles - 1'b1;
+  endfunction
+
   // OUTPUTS OF THE STATE
   assign track_enable = state == ACQUIRE || state == TRACK;
   assign tic_start    = state == DCDL || track_enable;
@@ -87,7 +92,7 @@ module sequencer #(
     end else begin
       en     <= state != IDLE && state != FAILED;
       load   <= state == IDLE || state == BIAS || state == ALIGN || state == FAILED;
-      inject <= state == PULL_IN || state == DCDL || track_enable;
+      inject <= !free_run && (state == PULL_IN || state == DCDL || track_enable);
       watch  <= state != IDLE && state != BIAS && state != FAILED && state != REF_LOST;
     end
   end
@@ -129,7 +134,7 @@ module sequencer #(
         retries     <= 2'd0;
         if (n_valid) begin
           state <= BIAS;
-          timer <= 8'(BIAS_SETTLE_CYCLES - 1);
+          timer <= last_cycle(bias_cycles);
           m     <= n_code >= 5'd16;
           s     <= n_code >= 5'd16 ? 3'(n_code - 5'd16) : 3'(n_code - 5'd12);
         end else begin
@@ -183,7 +188,7 @@ module sequencer #(
           ALIGN:
             if (timer == 8'd0) begin
               state <= PULL_IN;
-              timer <= 8'(PULL_IN_CYCLES - 1);
+              timer <= last_cycle(pull_in_cycles);
             end
 
           PULL_IN:

@@ -5,6 +5,9 @@ module tic_ctrl (
   input  logic        clear,       // back to the reset state, synchronous
   input  logic        start,
   input  logic        early,       // held comparator decision, 1 when the interval is longer than the DCDL
+  // The first loop's wrapper leaves these two open, so they default to the search
+  input  logic        load = 1'b0, // take load_code instead of searching
+  input  logic [8:0]  load_code = 9'd0,
   output logic [3:0]  coarse,
   output logic [4:0]  fine,
   output logic [30:0] fine_therm,
@@ -57,7 +60,15 @@ module tic_ctrl (
       start_q  <= start;
       t1_valid <= 1'b0;
 
-      if (start && !start_q) begin
+      if (start && !start_q && load) begin
+        // A loaded code starts with a calibration cycle, where the search
+        // hands over to a T1 cycle, so the first T1 decision comes two cycles later.
+        {coarse, fine} <= load_code;
+        bit_index      <= 4'd0;
+        arm_t1         <= 1'b0;
+        searching      <= 1'b0;
+        done           <= 1'b1;
+      end else if (start && !start_q) begin
         // The fine MSB is on from the start, so it sits at 16 through the
         // coarse search and is the first fine trial when that search ends.
         {coarse, fine} <= 9'b1000_10000;

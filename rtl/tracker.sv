@@ -12,6 +12,8 @@ module tracker #(
   input  logic         locked,          // from the lock detector
   input  logic [6:0]   medium_preset,
   input  logic [5:0]   fine_preset,
+  input  logic         fine_load,       // fine step to fine_load_code while running
+  input  logic [5:0]   fine_load_code,
   output logic [6:0]   medium_code,
   output logic [5:0]   fine_code,
   output logic [126:0] medium_therm,
@@ -182,6 +184,10 @@ module tracker #(
       have_last    <= 1'b0;
       settle_count <= 2'd0;
       stuck        <= 1'b0;
+    end else if (fine_load) begin
+      // Medium code, gear and fraction are kept, and a decision at this edge is dropped
+      fine_state <= fine_load_code;
+      stuck      <= 1'b0;
     end else if (t1_valid && !freeze) begin
       if (settle_count != 2'd0) begin
         settle_count <= settle_count - 1'b1;

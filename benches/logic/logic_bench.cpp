@@ -19,6 +19,7 @@ constexpr unsigned kBand = 0x2;
 constexpr unsigned kFine = 0x3;
 constexpr unsigned kLockConfig = 0x4;
 constexpr unsigned kCount = 0x5;
+constexpr unsigned kStartConfig = 0x6;
 
 constexpr uint16_t kEnable = 1u << 0;
 constexpr uint16_t kStart = 1u << 6;
@@ -655,7 +656,7 @@ Result registers(const std::string &folder) {
   Loop loop(folder + "/nominal.params", 27.0);
 
   // Unused addresses
-  for (unsigned address = 0x6; address <= 0xf; ++address) {
+  for (unsigned address = 0x7; address <= 0xf; ++address) {
     loop.write(address, 0xffff);
     if (uint16_t value = loop.read(address))
       result.miss(format("address 0x%x reads 0x%04x", address, value));
@@ -667,6 +668,15 @@ Result registers(const std::string &folder) {
   if ((loop.read(kLockConfig) & 0x3fff) != 0x1555)
     result.miss(format("lockcfg reads 0x%04x after 0x1555 was written", loop.read(kLockConfig)));
   loop.write(kLockConfig, lock_config);
+
+  // Start counts read and write
+  uint16_t start_config = loop.read(kStartConfig);
+  if (start_config != 0x1008)
+    result.miss(format("startcfg reads 0x%04x after reset, expected 0x1008", start_config));
+  loop.write(kStartConfig, 0xa53c);
+  if (loop.read(kStartConfig) != 0xa53c)
+    result.miss(format("startcfg reads 0x%04x after 0xa53c was written", loop.read(kStartConfig)));
+  loop.write(kStartConfig, start_config);
 
   loop.start(n);
   if (loop.read(kCtrl) & kStart)

@@ -94,7 +94,7 @@ module rinft_ctrl_tb;
   `include "cases.svh"
 
   // REGISTER ACCESS
-  localparam int CTRL = 0, STATUS = 1, BAND = 2, FINE = 3, LOCKCFG = 4, COUNT = 5;
+  localparam int CTRL = 0, STATUS = 1, BAND = 2, FINE = 3, LOCKCFG = 4, COUNT = 5, STARTCFG = 6;
 
   task automatic write(input int address, input int data);
     @(negedge clk_ctl);
@@ -120,8 +120,14 @@ module rinft_ctrl_tb;
   endfunction
 
   function automatic int ctrl_word(input int n_value, input bit start, input bit manual = 0,
-                                   input int gear = 0, input bit short_window = 0);
-    return 1 | (n_value << 1) | (start << 6) | (manual << 7) | (gear << 8) | (short_window << 10);
+                                   input int gear = 0, input bit short_window = 0,
+                                   input bit dcdl_manual = 0, input bit free_run = 0);
+    return 1 | (n_value << 1) | (start << 6) | (manual << 7) | (gear << 8) | (short_window << 10) |
+           (dcdl_manual << 11) | (free_run << 12);
+  endfunction
+
+  function automatic int fine_word(input int coarse_value, input int dcdl_value, input int fine_value);
+    return (coarse_value << 11) | (dcdl_value << 6) | fine_value;
   endfunction
 
   function automatic int state();
@@ -140,6 +146,27 @@ module rinft_ctrl_tb;
       @(negedge clk_ctl);
       sample();
       visited[state()]++;
+      cycles++;
+    end
+  endtask
+
+  // Manual start from band 3, medium 25 and fine 20 with DCDL code 3, 14 (312 ps, T0 at N = 16)
+  task automatic manual_start(input int gear = 0, input bit free_run = 0);
+    n = 16;
+    write(CTRL, 0);
+    write(CTRL, ctrl_word(16, 0, 1, gear, 0, 1, free_run));
+    write(BAND, {1'b0, 7'd25, 5'd0, 3'd3});
+    write(FINE, fine_word(3, 14, 20));
+    write(CTRL, ctrl_word(16, 1, 1, gear, 0, 1, free_run));
+  endtask
+
+  // Cycles spent in each state from a start until acquisition, sampled between edges
+  task automatic states_to_acquire(input int limit, output int cycles);
+    foreach (visited[k]) visited[k] = 0;
+    cycles = 0;
+    while (dut.state != 7 && cycles < limit) begin
+      visited[dut.state]++;
+      @(negedge clk_ctl);
       cycles++;
     end
   endtask
@@ -174,11 +201,12 @@ module rinft_ctrl_tb;
     check(read(CTRL) == 16'h0020, $sformatf("ctrl %h after reset", read(CTRL)));
     check(read(STATUS) == 16'h0000, $sformatf("status %h after reset", read(STATUS)));
     check(read(LOCKCFG) == {2'd0, 7'd48, 7'd16}, $sformatf("lockcfg %h after reset", read(LOCKCFG)));
+    check(read(STARTCFG) == 16'h1008, $sformatf("startcfg %h after reset", read(STARTCFG)));
     end_case("reset");
 
     // Register map: unused addresses read 0, read-only fields ignore writes
     begin_case();
-    for (int address = 6; address < 16; address++) begin
+    for (int address = 7; address < 16; address++) begin
       write(address, 16'hffff);
       sample();
       check(read(address) == 0, $sformatf("address %0d reads %h", address, read(address)));
@@ -192,7 +220,7 @@ module rinft_ctrl_tb;
     write(CTRL, 16'hffbe);
     sample();
     value = read(CTRL);
-    check(value == 16'h07be, $sformatf("ctrl reads %h, expected 07be (start reads 0)", value));
+    check(value == 16'h1fbe, $sformatf("ctrl reads %h, expected 1fbe (start reads 0)", value));
     write(CTRL, 16'h0020);
     write(BAND, 16'h7f07);
     write(FINE, 16'hffff);
@@ -212,6 +240,10 @@ module rinft_ctrl_tb;
     sample();
     check(read(LOCKCFG) == 16'h3fff, $sformatf("lockcfg reads %h", read(LOCKCFG)));
     write(LOCKCFG, {2'd0, 7'd48, 7'd16});
+    write(STARTCFG, 16'ha53c);
+    sample();
+    check(read(STARTCFG) == 16'ha53c, $sformatf("startcfg reads %h", read(STARTCFG)));
+    write(STARTCFG, 16'h1008);
     end_case("register_map");
 
     // N outside 14 to 18 fails at once: no injection, no lock, loop held
@@ -481,6 +513,158 @@ module rinft_ctrl_tb;
     check(locked && !value[3] && !value[1], $sformatf("status %h after a start-up burst", value));
     startup_burst = 1'b0;
     end_case("startup_burst_in_bias_settle");
+
+    // Manual start with the written DCDL code: no search cycle, the code on the outputs at
+    // once, a calibration cycle first and the first T1 decision two cycles after the load
+    begin_case();
+    begin
+      int searching_cycles, dcdl_cycles, load_cycle;
+      manual_start();
+      searching_cycles = 0;
+      dcdl_cycles = 0;
+      cycles = 0;
+      while (!dut.comparator.done && cycles < 200) begin
+        @(posedge clk_ctl) #1;
+        cycles++;
+        if (dut.comparator.searching) searching_cycles++;
+        if (dut.state == 6) dcdl_cycles++;
+        check(!inject || dut.state >= 5, "inject before pull-in");
+      end
+      check(searching_cycles == 0, $sformatf("%0d search cycles with dcdl_manual", searching_cycles));
+      check(coarse == 3 && $countones(dcdl_fine_therm) == 14,
+            $sformatf("coarse %0d dcdl fine %0d at the load", coarse, $countones(dcdl_fine_therm)));
+      check(!arm_t1 && !dut.t1_valid, "first cycle after the load is not a calibration cycle");
+      @(posedge clk_ctl) #1;
+      if (dut.state == 6) dcdl_cycles++;
+      check(arm_t1 && !dut.t1_valid, "second cycle after the load is not a T1 cycle");
+      @(posedge clk_ctl) #1;
+      check(dut.t1_valid, "no T1 decision two cycles after the load");
+      check(dcdl_cycles == 2 && dut.state == 7, $sformatf("%0d cycles in the DCDL state", dcdl_cycles));
+      sample();
+      value = read(FINE);
+      check(value[14:11] == 3, $sformatf("fine register reads %h", value));
+      wait_lock(2000, cycles);
+      check(locked, "no lock from the written DCDL code");
+      check(visited[2] == 0 && visited[3] == 0, "a search ran in manual mode");
+    end
+    end_case("dcdl_manual_start");
+
+    // Without a write, the DCDL code after reset is the search's first trial
+    begin_case();
+    rst_n = 1'b0;
+    repeat (2) @(negedge clk_ctl);
+    rst_n = 1'b1;
+    repeat (4) @(negedge clk_ctl);
+    write(CTRL, ctrl_word(16, 1, 1, 0, 0, 1));
+    cycles = 0;
+    while (!dut.comparator.done && cycles < 200) begin
+      @(posedge clk_ctl) #1;
+      cycles++;
+      check(!dut.comparator.searching, "search with dcdl_manual");
+    end
+    check(coarse == 8 && $countones(dcdl_fine_therm) == 16,
+          $sformatf("coarse %0d dcdl fine %0d after reset", coarse, $countones(dcdl_fine_therm)));
+    write(CTRL, 0);
+    end_case("dcdl_manual_reset_code");
+
+    // Bias-settle and pull-in last as many cycles as startcfg gives, 0 counting as 1
+    begin_case();
+    begin
+      static int counts[4][2] = '{'{8, 16}, '{3, 5}, '{0, 0}, '{40, 255}};
+      foreach (counts[k]) begin
+        int bias_expected, pull_in_expected;
+        bias_expected = counts[k][0] == 0 ? 1 : counts[k][0];
+        pull_in_expected = counts[k][1] == 0 ? 1 : counts[k][1];
+        write(CTRL, 0);
+        write(STARTCFG, (counts[k][1] << 8) | counts[k][0]);
+        sample();
+        check(read(STARTCFG) == 16'((counts[k][1] << 8) | counts[k][0]),
+              $sformatf("startcfg reads %h", read(STARTCFG)));
+        manual_start();
+        states_to_acquire(1000, cycles);
+        check(visited[1] == bias_expected && visited[5] == pull_in_expected && visited[4] == 4,
+              $sformatf("counts %0d, %0d: bias settle %0d, align %0d, pull-in %0d cycles", counts[k][0],
+                        counts[k][1], visited[1], visited[4], visited[5]));
+      end
+      write(STARTCFG, 16'h1008);
+    end
+    end_case("start_counts");
+
+    // free_run holds inject low from pull-in through acquisition while the comparator
+    // calibrates on the free period; the frozen codes stay
+    begin_case();
+    manual_start(2, 1);
+    foreach (visited[k]) visited[k] = 0;
+    repeat (400) begin
+      @(negedge clk_ctl);
+      visited[dut.state]++;
+      check(!inject, "inject in free run");
+    end
+    check(visited[5] > 0 && visited[6] > 0 && visited[7] > 0 && visited[9] == 0,
+          $sformatf("free run visited pull-in %0d, DCDL %0d, acquisition %0d, failed %0d cycles",
+                    visited[5], visited[6], visited[7], visited[9]));
+    check($countones(medium_therm) == 25 && $countones(fine_therm) == 20 && band == 3,
+          "frozen codes moved in free run");
+    check(coarse == 3 && dcdl_ps() > period_ps() - 3.0 && dcdl_ps() < period_ps() + 3.0,
+          $sformatf("DCDL %.1f ps against a free period of %.1f ps", dcdl_ps(), period_ps()));
+    end_case("free_run_from_start");
+
+    // free_run set while tracking drops inject at once and holds it low, and clearing it
+    // brings injection back and the loop relocks
+    begin_case();
+    cold_start(16, 2000, cycles);
+    repeat (400) @(negedge clk_ctl);
+    check(locked && dut.state == 8, "not tracking before free run");
+    write(CTRL, ctrl_word(16, 0, 0, 2, 0, 0, 1));
+    check(inject, "inject dropped at the register edge");
+    @(negedge clk_ctl);
+    check(!inject, "inject one cycle after free run was set");
+    repeat (300) begin
+      @(negedge clk_ctl);
+      check(!inject && dut.state == 8, $sformatf("inject %0d state %0d in free run", inject, dut.state));
+    end
+    write(CTRL, ctrl_word(16, 0));
+    @(negedge clk_ctl);
+    check(inject, "no injection one cycle after free run was cleared");
+    repeat (2000) @(negedge clk_ctl);
+    check(locked && t1_minus_t0_ps() < 5.0 && t1_minus_t0_ps() > -5.0,
+          $sformatf("locked %0d, T1 - T0 %.2f ps after free run", locked, t1_minus_t0_ps()));
+    end_case("free_run_while_tracking");
+
+    // A fine write while tracking moves the fine code at the next edge, keeps medium, gear and the
+    // DCDL code, and the loop pulls the code back. Frozen, the code stays where it was put.
+    begin_case();
+    begin
+      int medium_before, fine_before;
+      logic [1:0] gear_before;
+      logic [8:0] dcdl_before;
+      manual_start();
+      wait_lock(2000, cycles);
+      repeat (400) @(negedge clk_ctl);
+      check(locked && dut.state == 8, "not tracking before the fine write");
+      fine_before = $countones(fine_therm);
+      dcdl_before = dut.registers.manual_dcdl;
+      write(FINE, fine_word(9, 9, fine_before > 32 ? fine_before - 30 : fine_before + 30));
+      medium_before = $countones(medium_therm);
+      gear_before = dut.gear;
+      @(negedge clk_ctl);
+      check($countones(fine_therm) == (fine_before > 32 ? fine_before - 30 : fine_before + 30),
+            $sformatf("fine %0d after a write of %0d", $countones(fine_therm),
+                      fine_before > 32 ? fine_before - 30 : fine_before + 30));
+      check($countones(medium_therm) == medium_before && dut.gear == gear_before, "medium or gear moved");
+      check(coarse == 3 && dut.registers.manual_dcdl == dcdl_before, "DCDL code taken while tracking");
+      repeat (1500) @(negedge clk_ctl);
+      check(locked && t1_minus_t0_ps() < 5.0 && t1_minus_t0_ps() > -5.0,
+            $sformatf("locked %0d, T1 - T0 %.2f ps after the fine step", locked, t1_minus_t0_ps()));
+      write(CTRL, ctrl_word(16, 0, 1, 2, 0, 1));
+      write(FINE, fine_word(0, 0, 10));
+      @(negedge clk_ctl);
+      check($countones(fine_therm) == 10, $sformatf("frozen fine %0d after a write of 10", $countones(fine_therm)));
+      repeat (200) @(negedge clk_ctl);
+      check($countones(fine_therm) == 10, "frozen fine moved after the write");
+      write(CTRL, 0);
+    end
+    end_case("fine_write_while_tracking");
 
     $display("rinft_ctrl_tb: %0d passed, %0d failed", passed, failed);
     $finish;

@@ -12,6 +12,8 @@ module tic_ctrl_tb;
   logic        clear = 1'b0;
   logic        start = 1'b0;
   logic        early = 1'b0;
+  logic        load = 1'b0;
+  logic [8:0]  load_code = 9'd0;
   logic [3:0]  coarse;
   logic [4:0]  fine;
   logic [30:0] fine_therm;
@@ -256,6 +258,35 @@ module tic_ctrl_tb;
     @(negedge clk);
     check(brackets(t0, coarse, fine), "search after clear does not bracket T0");
     end_case("clear");
+
+    // A loaded code skips the search: done at the start edge, a calibration cycle, then the
+    // first T1 decision two cycles after the start edge
+    begin_case();
+    @(negedge clk) clear = 1'b1;
+    @(negedge clk) clear = 1'b0;
+    load = 1'b1;
+    load_code = {4'd5, 5'd11};
+    t0 = dcdl_delay(4'd5, 5'd20);
+    t1 = 0.0;
+    start = 1'b1;
+    @(posedge clk) #1;
+    check({coarse, fine} == {4'd5, 5'd11} && done && !searching && !arm_t1 && !t1_valid,
+          $sformatf("start edge: code %h done %0d searching %0d arm_t1 %0d", {coarse, fine}, done,
+                    searching, arm_t1));
+    check($countones(fine_therm) == 11, "fine thermometer of the loaded code");
+    @(posedge clk) #1;
+    check({coarse, fine} == {4'd5, 5'd12} && arm_t1 && !t1_valid && !searching,
+          $sformatf("calibration cycle: code %h arm_t1 %0d t1_valid %0d", {coarse, fine}, arm_t1, t1_valid));
+    @(posedge clk) #1;
+    check({coarse, fine} == {4'd5, 5'd12} && !arm_t1 && t1_valid && !t1_early && !searching,
+          $sformatf("T1 cycle: code %h arm_t1 %0d t1_valid %0d", {coarse, fine}, arm_t1, t1_valid));
+    repeat (10) begin
+      @(posedge clk) #1;
+      check(!searching && done && coarse == 5, "searched after a loaded code");
+    end
+    @(negedge clk) start = 1'b0;
+    load = 1'b0;
+    end_case("loaded_code");
 
     $display("tic_ctrl_tb: %0d passed, %0d failed", passed, failed);
     $finish;

@@ -19,6 +19,8 @@ module tracker_tb;
   logic         locked = 1'b0;
   logic [6:0]   medium_preset = 7'd64;
   logic [5:0]   fine_preset = 6'd32;
+  logic         fine_load = 1'b0;
+  logic [5:0]   fine_load_code = 6'd0;
   logic [6:0]   medium_code;
   logic [5:0]   fine_code;
   logic [126:0] medium_therm;
@@ -37,7 +39,7 @@ module tracker_tb;
 
   tracker #(.SETTLE_DECISIONS(1)) settled (
     .clk, .rst_n, .enable, .t1_valid, .t1_early, .hold_acquire, .freeze, .locked, .medium_preset,
-    .fine_preset, .medium_code (settled_medium), .fine_code (settled_fine),
+    .fine_preset, .fine_load, .fine_load_code, .medium_code (settled_medium), .fine_code (settled_fine),
     .medium_therm (settled_medium_therm), .fine_therm (settled_fine_therm), .gear (settled_gear)
   );
 
@@ -70,6 +72,18 @@ module tracker_tb;
 
   task automatic decide_many(input bit up, input int count);
     repeat (count) decide(up);
+  endtask
+
+  // A fine load, with a decision at the same edge if asked
+  task automatic load_fine(input int code, input bit with_decision);
+    @(negedge clk);
+    fine_load = 1'b1;
+    fine_load_code = 6'(code);
+    t1_valid = with_decision;
+    t1_early = 1'b1;
+    @(negedge clk);
+    fine_load = 1'b0;
+    t1_valid = 1'b0;
   endtask
 
   task automatic preset(input int medium_value, input int fine_value, input bit hold);
@@ -206,6 +220,39 @@ module tracker_tb;
     decide(1);
     expect_codes(65, 32, GEAR_MEDIUM, "released");
     end_case("freeze");
+
+    // A fine load while running moves only the fine code, at once, frozen or not; before the
+    // tracker runs the presets stay
+    begin_case();
+    preset(64, 32, 0);
+    enable = 1'b0;
+    load_fine(9, 0);
+    expect_codes(64, 32, GEAR_MEDIUM, "load while disabled");
+    enable = 1'b1;
+    @(negedge clk);
+    decide(1);
+    decide(0);
+    for (int k = 0; k < 4; k++) decide(k % 2 == 0);
+    locked = 1'b1;
+    decide(1);
+    check(gear == GEAR_TRACK, "not in the tracking gear");
+    begin
+      int medium_before;
+      medium_before = medium_code;
+      load_fine(5, 1);
+      expect_codes(medium_before, 5, GEAR_TRACK, "load with a decision at the same edge");
+      decide_many(1, 40);
+      check(medium_code == medium_before && fine_code == 6 && gear == GEAR_TRACK,
+            $sformatf("tracking after the load: medium %0d fine %0d gear %0d", medium_code, fine_code, gear));
+      freeze = 1'b1;
+      load_fine(50, 0);
+      expect_codes(medium_before, 50, GEAR_TRACK, "load while frozen");
+      decide_many(0, 4);
+      expect_codes(medium_before, 50, GEAR_TRACK, "frozen after the load");
+      freeze = 1'b0;
+    end
+    locked = 1'b0;
+    end_case("fine_load");
 
     // In the tracking gear the fine code moves once per 32 net decisions
     begin_case();

@@ -26,7 +26,7 @@ reach phase alignment or a later state.
 | `lock_loss_dac_end` | `dac_end`, N = 16 | -40 to 125 C in 4 ms: lock held until medium and fine are both 0, dropped within 100 ns of that, and at 125 C still lost with lock lost set and the codes at 0 |
 | `reference_return` | `nominal`, N = 18 | reference stopped for 2 us after lock at -40 C, back at 125 C: lock pin low within four halved prescaler cycles of the last logic clock edge, reference lost in status, then the medium search with the bank kept, a count within 64 M / (4 N) of 64 M before phase alignment, and lock within 20 us of the return |
 | `enable_restart` | `nominal`, N = 16 | enable cleared through `ctrl` while locked: idle state and lock pin low for 2 us; enable and start again: bias settle and band search, lock within 20 us, tracking |
-| `registers` | `nominal`, N = 16 | addresses 0x6 to 0xf read 0, `lockcfg` reads back, start reads 0, writes to `count`, `status` and the DCDL code change nothing, code writes outside manual mode are not taken, a manual start with frozen codes runs the written codes without a search and locks once released, control words 0, 13, 19 and 31 are refused with calibration failed, and a valid start afterwards locks |
+| `registers` | `nominal`, N = 16 | addresses 0x7 to 0xf read 0, `lockcfg` and `startcfg` read back, start reads 0, writes to `count`, `status` and the DCDL code change nothing, code writes outside manual mode are not taken, a manual start with frozen codes runs the written codes without a search and locks once released, control words 0, 13, 19 and 31 are refused with calibration failed, and a valid start afterwards locks |
 
 The ramp polls the codes every 5 ns. T1 decisions come every 20 ns, so each code change between
 two polls is one decision, and a change of more than one fine unit that is not a carry (fine

@@ -171,3 +171,39 @@ read as an outage.
 **Fix.** `watch` now rises when bias settle ends, so `ref_watch` counts only once the ring runs at
 its full swing. The unit case `startup_burst_in_bias_settle` drives eight short `div_half`
 cycles 20 ns after `en` and fails with the old sequencer. The transistor runs were not repeated.
+
+## Start fields of the register port
+
+A testbench or a bring-up script can now set the whole start through the register port, so
+nothing has to be deposited into the logic. The new fields are:
+
+| register | field | bits | reset | function |
+|---|---|---|---|---|
+| `ctrl` (0x0) | `dcdl_manual` | 11 | 0 | a manual start loads the written DCDL code instead of searching |
+| `ctrl` (0x0) | `free_run` | 12 | 0 | `inject` held low in every state |
+| `fine` (0x3) | DCDL code {coarse, fine} | 14:6 | 0x110 | written in manual mode only |
+| `startcfg` (0x6) | bias-settle count | 7:0 | 8 | logic cycles, 0 counts as 1 |
+| `startcfg` (0x6) | pull-in count | 15:8 | 16 | logic cycles, 0 counts as 1 |
+
+The architecture puts the bias-settle count in `lockcfg`, but its two 7-bit thresholds leave no
+room for an 8-bit count, so both start counts went to a new register at 0x6. The parameters
+`BIAS_SETTLE_CYCLES` and `PULL_IN_CYCLES` now give only the reset values of `startcfg`, so they
+must lie within 1 to 255. `ALIGN_CYCLES` stays a parameter.
+
+- With `dcdl_manual`, `tic_ctrl` takes the written code at the edge where its start rises and
+  sets done at once. The next cycle is a calibration cycle (`arm_t1` low), so the first T1
+  decision comes two logic cycles after the load, and the sequencer leaves the DCDL state after
+  two cycles.
+- The DCDL field of 0x3 still reads the comparator's code, not the written one. The written
+  code shows there from the load until the first calibration step moves it.
+- `free_run` gates the `inject` flop, so the pin stays free of glitches and drops one logic
+  cycle after the write. Everything else runs, so the comparator keeps calibrating on the free
+  period and the tracker follows the T1 decisions unless gear override 2 freezes the codes. An
+  open-loop run therefore sets both.
+- In manual mode, a write to 0x3 while the tracker runs moves its fine code to the written value
+  at the next edge, frozen or not, which gives a fine step for a step response. Medium code,
+  gear and fraction are kept and a T1 decision at that edge is dropped. The DCDL part of such a
+  write is dropped as well, so the code stored for the next start survives the step.
+
+The synthesis check (`tests/rtl/synth_check.sh`) went from 2247 to 2344 cells on the typical
+library (34753 to 37019 um²), 28 of them new flops (346 to 374), and found no latch.
