@@ -237,6 +237,7 @@ Runs of this form, all hand runs of `benches/loop/run.py` on the schematic netli
 | s3 | slow | as d1 | 0, 45, 32 | 254.11 ns | 1453 s | passed the first select pulse, stopped on NaN in `outbuf` `xq4` at the second; power 56.3 mW over its last 80 ns |
 | s3diag | slow | as d1 | 0, 45, 32 | 254.11 ns | about as s3 | s3's deck with `outbuf`'s nodes saved; stopped at the same instant, `xq4` saturated by up to 0.56 V in every cycle |
 | t2 | tt | as d1 | 3, 60, 32 | 808 ns when stopped, waveform to 800 ns | 5963 s | start error +8.2 ps (DCDL search, 22 cycles); bias settle 128 ns, alignment 208 ns, pull-in 248 ns, DCDL search 408 ns, acquisition 518 ns; medium 60, 61, 62, fine 16, 0, carry to medium 61 with fine 32 (612 ns), single steps from 672 ns, fine 25 at 792 ns, no dither yet; power 56.8 mW over 720 to 800 ns |
+| s4 | slow | `outbuf` with the cascode fix, logic and loop bench of the working tree at 18:08 UTC, ahead of the last commit | 0, 45, 32 | 249.16 ns | 1273 s | `en` at 133 ns; stopped as the first select pulse rose, on NaN in the self-heating of `outbuf` `xq4`, with no `outbuf` npn above 0.4 V of forward bias |
 
 **Carry out of the first halving step (logic, run a1).** The medium gear reversed at 57, the
 acquisition gear stepped the fine code from 32 to 48 and then, with no reversal, to 64, which
@@ -259,3 +260,65 @@ itself was not measured.
 
 **Phase alignment not checked yet.** The counter's load retimed on the reference came in
 after run a1 started. Run a3 has it, but did not reach the pull-in before it had to stop.
+
+## Output buffer cascodes
+
+The cascode bases of `outbuf` sat at `vcc`. Through the collector resistance the internal
+base-collector junction of the conducting cascode forward biases by more than the load drop, so
+it reached 0.58 V at the slow corner and 0.47 V even at tt on the buffer's own bench, and 0.56 V
+in the slow loop run s3diag (R26 of the plan's design review). The input pair cannot take the
+slack instead. Its collectors sit one cascode VBE below the cascode base, and its base is the
+multiplexer tap, one follower VBE below the ring level, so its forward bias rises volt for volt
+as the cascode base comes down. At the slow corner with the old cascodes, a base 0.15 V down
+gave 0.43 V on the cascodes and 0.47 V on the input pair.
+
+The buffer now has:
+
+- cascodes of four emitters (`Nx=4`) instead of two, which halves their collector drop and
+  lowers their VBE, taking 0.05 V off the input pair;
+- cascode bases 0.1 V below `vcc`, from an rppd divider (1.45 and 34.8 kohm, 69 uA) with a
+  340 fF MIM capacitor on the base node. At 0.15 V the input pair still reached 0.42 V at the
+  slow corner. The divider is no tail, and it draws its current while `en` is low as well;
+- a tail of 46 copies of the bias diode instead of 50, so the swing is near 300 mV at tt and
+  the slow corner's larger swing stays inside the window.
+
+Figures from `benches/outbuf.sp`, the buffer alone driven through a copy of the multiplexer's
+load and follower and loaded with 50 fF a side, run with the corner lines of the loop deck
+(`CORNER_LIBS` in `benches/loop/loop_deck.py`) after its title (folders
+`/work/runs/outbuf/before_*` and `after_*`). VBC is the largest internal forward bias, VCE the
+largest of the buffer's four npn, and the current is that of the buffer's own `vcc` source,
+divider included.
+
+| corner | swing, mV | cascode VBC, V | input pair VBC, V | largest VCE, V | current, mA |
+|---|---:|---:|---:|---:|---:|
+| tt, before | 327 | 0.47 | 0.28 | 1.08 | 2.60 |
+| tt, after | 297 | 0.25 | 0.33 | 0.97 | 2.46 |
+| slow, before | 397 | 0.58 | 0.33 | 1.03 | 3.04 |
+| slow, after | 366 | 0.33 | 0.38 | 0.93 | 2.86 |
+| fast, before | 290 | 0.40 | 0.24 | 1.10 | 2.33 |
+| fast, after | 262 | 0.20 | 0.30 | 1.00 | 2.23 |
+
+The cascode base sits 108, 117 and 110 mV below `vcc` at tt, slow and fast, the divider's 100 mV
+plus the cascodes' base current. The differential 20 to 80 % edge stays at 13 to 16 ps.
+Crossings, run the same way: slow MOS and resistors at -40 °C give 227 mV and 0.28 V at most.
+Fast MOS and resistors at 125 °C and 2.625 V give 403 mV, 0.39 V on the input pair and 0.37 V on
+the cascodes. That crossing needed Gear integration (`/work/runs/outbuf/diag_fasthot`), because
+the bench's driver follower stopped the trapezoidal run at 0.17 ns with the old buffer as well.
+
+The swing still grows with temperature, because the tail mirrors the PTAT bias current and the
+rppd spread cancels between tail and load. A reference part taken from `vcc` through rppd
+flattens it: with 45 % of the diode current from `ibias` and the rest through a 29 kohm resistor
+from the cascode base node (`/work/runs/outbuf/exp/mix3_*`), the swing was 306, 306 and 315 mV
+at tt, slow and fast, with both junctions at 0.27 and 0.34 V at most. We did not keep it,
+because that part would keep the tail running while `en` is low, and `en` must gate every tail
+of the buffer. A flat swing needs a CTAT part derived from `ibias`.
+
+The slow loop run s4 (`benches/loop/run.py --corner slow --stop-ns 290 --no-model`, plain
+trapezoidal integration, `/work/runs/outbuf/loop_slow`) still stopped at the first select pulse.
+`inject` rose at 243.19 ns, and as `sel` rose through -0.03 V at 249.16 ns ngspice printed "The
+temperature limiting function received NaN" and then "Timestep too small; time = 2.49162e-07,
+timestep = 1.5625e-23: trouble with xtop.xoutbuf.xq4" (1273 s of CPU). None of the four `outbuf`
+npn exceeded 0.4 V of forward bias from 25 ns to the stop, while the input pairs of the ring
+stages and the multiplexer reached 0.55 V. So the saturated cascode did not cause the stop. That
+agrees with the two-run runs, in which the device named follows ngspice's device order, and
+`xq4` is the last npn of the netlist.

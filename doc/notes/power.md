@@ -187,3 +187,11 @@ the DCDL, so we leave them.
 - The ring's core at 1.5 mA a stage instead of 1.65 to 1.70 mA would save 1.6 mW, but it
   moves every band's period and the swing, so the ring, tune and model benches would all run
   again.
+
+## Output buffer bias
+
+The cascode fix of `outbuf` (Closing the loop, Output buffer cascodes) trims its tail from 50 to 46
+copies of the bias diode and adds a 69 uA base divider. On the buffer's own bench at the typical
+corner (`benches/outbuf.sp`, `/work/runs/outbuf/before_tt` and `after_tt`) its `vcc` current
+falls from 2.60 to 2.46 mA, 6.50 to 6.16 mW, so the chip total should fall by about 0.3 mW.
+`make power` has not been run on it.
