@@ -33,13 +33,16 @@ xmedium medium0 medium1 medium2 medium3 medium4 medium5 medium6 medium7 medium8 
 + medium88 medium89 medium90 medium91 medium92 medium93 medium94 medium95 medium96 medium97 medium98
 + medium99 medium100 medium101 medium102 medium103 medium104 medium105 medium106 medium107 medium108
 + medium109 medium110 medium111 medium112 medium113 medium114 medium115 medium116 medium117
-+ medium118 medium119 medium120 medium121 medium122 medium123 medium124 medium125 medium126 itune
-+ ib16 vdd 0 dac_medium
++ medium118 medium119 medium120 medium121 medium122 medium123 medium124 medium125 medium126 itune_dac
++ ib0 vdd 0 dac_medium
 xfine fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14
 + fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28
 + fine29 fine30 fine31 fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39 fine40 fine41 fine42
 + fine43 fine44 fine45 fine46 fine47 fine48 fine49 fine50 fine51 fine52 fine53 fine54 fine55 fine56
-+ fine57 fine58 fine59 fine60 fine61 fine62 itune ib17 vdd 0 dac_fine
++ fine57 fine58 fine59 fine60 fine61 fine62 itune_dac ib1 vdd 0 dac_fine
+
+* The ammeter reads the DACs' share of itune.
+vmitune itune itune_dac 0
 
 * STAGE LOADS
 * copies of the ring stage's tuning diodes
@@ -61,15 +64,11 @@ vmicc4 icc4 icc4_load 0
 xload_icc4 icc4_load icc4_load 0 0 sg13_lv_nmos w=7.5u l=0.5u as=2.55p ad=2.55p ps=15.68u pd=15.68u
 
 * BIAS LOADS
-* copies of the ring stage's ibias diode; ib16 and ib17 feed the DACs
+* copies of the ring stage's ibias diode; ib0 and ib1 feed the DACs, as in the ring bench and the top level
 vmib_on0 ib_on0 ib_on0_load 0
 xload_ib_on0 ib_on0_load ib_on0_load 0 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 vmib_on1 ib_on1 ib_on1_load 0
 xload_ib_on1 ib_on1_load ib_on1_load 0 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-vmib0 ib0 ib0_load 0
-xload_ib0 ib0_load ib0_load 0 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-vmib1 ib1 ib1_load 0
-xload_ib1 ib1_load ib1_load 0 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 vmib2 ib2 ib2_load 0
 xload_ib2 ib2_load ib2_load 0 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 vmib3 ib3 ib3_load 0
@@ -98,6 +97,10 @@ vmib14 ib14 ib14_load 0
 xload_ib14 ib14_load ib14_load 0 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 vmib15 ib15 ib15_load 0
 xload_ib15 ib15_load ib15_load 0 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+vmib16 ib16 ib16_load 0
+xload_ib16 ib16_load ib16_load 0 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+vmib17 ib17 ib17_load 0
+xload_ib17 ib17_load ib17_load 0 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * THERMOMETER INPUTS
 xdrive_medium0 medium0 medium_code vdd thermometer_bit k=0
@@ -297,13 +300,13 @@ define max2(a, b) (a + b + abs(a - b)) / 2
 
 * OPERATING POINT
 op
-let ib_ua = i(vmib0) * 1e6
+let ib_ua = i(vmib2) * 1e6
 let ib_on_ua = i(vmib_on0) * 1e6
 let ib_all = vector(18)
 let ib_all[0] = i(vmib_on0)
 let ib_all[1] = i(vmib_on1)
-let ib_all[2] = i(vmib0)
-let ib_all[3] = i(vmib1)
+let ib_all[2] = i(vmib16)
+let ib_all[3] = i(vmib17)
 let ib_all[4] = i(vmib2)
 let ib_all[5] = i(vmib3)
 let ib_all[6] = i(vmib4)
@@ -321,7 +324,7 @@ let ib_all[17] = i(vmib15)
 let ib_spread_pct = (vecmax(ib_all) - vecmin(ib_all)) / mean(ib_all) * 100
 let icc_ua = i(vmicc1) * 1e6
 let idp_ua = i(vmidp1) * 1e6
-let dac_port_v = v(ib16)
+let dac_port_v = v(ib0)
 let itune_v = v(itune)
 let vce_q1 = v(xbias.vb) - v(xbias.emit)
 let vce_q2 = v(xbias.pg2) - v(xbias.emit2)
@@ -331,6 +334,9 @@ let mos_cascode = max2(max2(v(xbias.pm) - v(xbias.vb), v(xbias.pg1) - v(xbias.pg
 let mos_start = max2(abs(v(vdd) - v(xbias.vb)), abs(v(xbias.gst) - v(xbias.vb)))
 let mos_max_v = max2(max2(mos_top, mos_cascode), mos_start)
 print ib_ua ib_on_ua ib_spread_pct icc_ua idp_ua dac_port_v itune_v vce_max_v mos_max_v
+let vdd_ma = -i(vvdd) * 1e3
+let vcc_ma = -i(vvcc) * 1e3
+print vdd_ma vcc_ma
 
 * MEDIUM CODE AT FINE 32
 dc vmedium 0 127 1
@@ -377,11 +383,34 @@ meas tran on_time when i(vmib_on0)=$&on_level rise=1
 meas tran icc_time when i(vmicc1)=$&icc_level rise=1 from=1.5u
 meas tran off_icc max i(vmicc1) from=1.3u to=1.49u
 meas tran off_idp max i(vmidp1) from=1.3u to=1.49u
-meas tran off_ib max i(vmib0) from=1.3u to=1.49u
+meas tran off_ib max i(vmib2) from=1.3u to=1.49u
 let start_us = on_time * 1e6
 let enable_ns = (icc_time - 1.5u) * 1e9
 let disabled_ua = max2(max2(off_icc, off_idp), off_ib) * 1e6
 print start_us enable_ns disabled_ua
+
+* SETTLING AFTER ENABLE
+* Every gated output and the DACs' share of itune must stay within 1 % of its mean over
+* 1.90 to 1.99 us. A failed meas keeps its old value, so each result is preset to -1 and
+* settle_en_ns is printed only when all of them came out.
+let en_level = 0.5 * v(vdd)[length(time) - 1]
+let en_time = -1
+meas tran en_time when v(en)=$&en_level rise=1 from=1.4u
+let settle_en = 0
+let en_measured = en_time gt 1.5u
+foreach port icc1 icc2 icc3 icc4 idp1 idp2 idp3 idp4 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15 ib16 ib17 itune
+  let final_en = -1
+  meas tran final_en avg i(vm$port) from=1.90u to=1.99u
+  let en_measured = en_measured + (final_en gt 0)
+  let late = (time gt en_time) * (time lt 1.99u) * (abs(i(vm$port) - final_en) gt 0.01 * final_en)
+  let settle_en = max2(settle_en, vecmax(late * time) - en_time)
+end
+let settle_en_ports = en_measured
+print settle_en_ports
+if settle_en_ports = 26
+  let settle_en_ns = max2(settle_en, 0) * 1e9
+  print settle_en_ns
+end
 * A step has settled once icc stays within half a fine step of its final value.
 let tolerance = 0.5e-6 * $fine_step
 let settle_max_ns = 0
@@ -430,7 +459,7 @@ print settle_max_ns
 * TEMPERATURE
 option temp=-40
 op
-let ib_ua_m40 = i(vmib0) * 1e6
+let ib_ua_m40 = i(vmib2) * 1e6
 let icc_ua_m40 = i(vmicc1) * 1e6
 let idp_ua_m40 = i(vmidp1) * 1e6
 let vce_q1 = v(xbias.vb) - v(xbias.emit)
@@ -446,7 +475,7 @@ print ib_ua_m40 icc_ua_m40 idp_ua_m40 vce_max_v_m40 mos_max_v_m40
 set ib_m40 = $&ib_ua_m40
 option temp=27
 op
-let ib_ua_27 = i(vmib0) * 1e6
+let ib_ua_27 = i(vmib2) * 1e6
 let icc_ua_27 = i(vmicc1) * 1e6
 let idp_ua_27 = i(vmidp1) * 1e6
 let vce_q1 = v(xbias.vb) - v(xbias.emit)
@@ -462,7 +491,7 @@ print ib_ua_27 icc_ua_27 idp_ua_27 vce_max_v_27 mos_max_v_27
 set ib_27 = $&ib_ua_27
 option temp=125
 op
-let ib_ua_125 = i(vmib0) * 1e6
+let ib_ua_125 = i(vmib2) * 1e6
 let icc_ua_125 = i(vmicc1) * 1e6
 let idp_ua_125 = i(vmidp1) * 1e6
 let vce_q1 = v(xbias.vb) - v(xbias.emit)

@@ -3,8 +3,9 @@
 The tuning path below is the first redesign for settling within 3 ns (design review R13). It
 was run at the typical corner only. Two more passes followed, and the third is described at the
 end of this note. None of them is in the product yet: `circuits/bias.sp`,
-`circuits/dac_medium.sp` and `circuits/dac_fine.sp` are still the first cut, whose tune bench
-figures are the "before" column below. A pass goes in once the tune and ring benches pass at
+`circuits/dac_medium.sp` and `circuits/dac_fine.sp` are still the first cut, apart from the
+enable path of `bias` (section Enable), and their tune bench figures are the "before" column
+below. A pass goes in once the tune and ring benches pass at
 the slow and fast corners and the loop has run on it.
 
 Figures in this note come from the `tune` bench (`signoff sim signoff/rinft.toml tune`) and
@@ -14,6 +15,102 @@ The PTAT core, its start-up and the always-on outputs are unchanged: an npn pair
 emitters across a 1.17 kohm `rppd`, with a two-high pMOS mirror on `vcc`, gives 48 uA a
 branch at 27 C, and `emit` carries that current to every nMOS feed. Everything below the core
 runs on `vdd`.
+
+## Enable
+
+`en` gates every output but `ib_on0`, `ib_on1` and the DAC feeds `ib0` and `ib1`. While `en`
+is low, a pMOS pair at each gated output steers its current into a dump diode that copies the
+load (`ib_dump`, `icc_dump`, `idp_dump`). The mirror lines `psw`, `itune` and `pdp`, the mirror
+drains and the DAC input lines therefore stay at their operating points, and enabling only
+closes the output switches. Every tail then sits within 1 % of its final value 1.1 to 1.8 ns
+after `en` crosses half the supply.
+
+| part | devices | reason |
+|---|---|---|
+| `en_n`, `en_buf` | two inverters, 2/0.13 and 4/0.13 | each drives 224 um of switch gate in about 1 ns |
+| output and dump switches | pMOS 4/0.13, m = 2 for `ib` and `icc`, m = 4 for `idp` | well on the mirror drain, so no body effect at 0.5 to 0.7 V of drive |
+| dumps | 16, 4 and 4 copies of the ring stage's `ibias`, `icc` and `idp` diodes | hold the mirror drains at the level of the loads |
+
+`en_n` falls ahead of `en_buf`, so an output switch closes before its dump opens, and no
+mirror drain floats on enable. The output switch drops 56 to 63 mV on `ib`, 150 to 170 mV on
+`icc` and 110 to 120 mV on `idp` over the corners, which leaves at least 0.43 V across
+the l = 1 um mirror devices (`ib`, slow). The lost drain voltage costs 0.4 to 1.0 % of output
+current through channel-length modulation, so `ib_spread_pct` (which includes the unswitched
+`ib_on` outputs) now reads 0.44 to 0.48 %.
+
+The first cut pulled `psw`, `itune` and `pdp` to `vdd` while disabled, and the DAC inputs,
+fed from gated outputs, fell to 0 V. On `en` the mirrors' own 50 to 75 uA had to slew several
+pF of gate by about 0.45 V, and the DAC input lines had to recharge from 0 V. The tails took
+112 to 128 ns to settle, which in the loop showed up as a ring period that drifted for about
+100 ns after `en`.
+
+The tune bench now feeds its DACs from `ib0` and `ib1`, as the ring bench and `rinft.sp` do,
+and reads the DACs' share of `itune` through an ammeter. Its figure `settle_en_ns` is the time
+from `en` crossing half the supply until every gated output (`icc1` to `icc4`, `idp1` to
+`idp4`, `ib2` to `ib17`) and the DAC current stay within 1 % of their means over 1.90 to
+1.99 us. The bench prints it only when all 26 measures succeeded (`settle_en_ports` = 26).
+
+Figures from the tune bench (`signoff sim signoff/rinft.toml tune --corner C`). The "before"
+columns are the same bench on the first cut's bias netlist, run by hand from the signoff deck
+(hand runs `before_hand/tune_tt`, `_slow` and `_fast`; signoff runs `tune_tt`, `tune_slow` and
+`tune_fast` after):
+
+| figure | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| `settle_en_ns` | 118.4 | 1.34 | 128.1 | 1.83 | 112.5 | 1.08 |
+| `enable_ns` (90 % of `icc`) | 88.2 | 0.69 | 92.4 | 0.90 | 84.8 | 0.56 |
+| `disabled_ua` | 0.010 | 0.0006 | 0.065 | 0.0010 | 0.0081 | 0.0007 |
+| `vdd_ma`, `en` high | 1.844 | 1.835 | 2.130 | 2.121 | 1.665 | 1.658 |
+| `icc_ua` | 37.41 | 37.04 | 42.17 | 41.79 | 34.73 | 34.37 |
+| `idp_ua` | 114.8 | 114.0 | 134.1 | 133.2 | 102.8 | 102.0 |
+| `ib_ua` | 50.24 | 50.02 | 58.01 | 57.73 | 45.37 | 45.18 |
+| `medium_step_ua` | 0.450 | 0.445 | 0.503 | 0.497 | 0.420 | 0.416 |
+
+The ring rows hold at every corner (`signoff sim signoff/rinft.toml ring --corner C`). The
+"before" column is the worst corner of the README results table (signoff run of 13:18 UTC on
+the first cut):
+
+| row | limit | before, worst corner | tt | slow | fast |
+|---|---|---|---|---|---|
+| `band_floor` | <= 2.8 GHz | 2.571 (fast) | 2.093 | 1.735 | 2.553 |
+| `band_ceiling` | >= 3.6 GHz | 3.780 (slow) | 4.695 | 3.764 | 5.906 |
+| `band_overlap` | >= 3 % | 51.09 (slow) | 54.99 | 51.20 | 59.60 |
+| `fine_step` | <= 0.11 ps | 0.0637 (slow) | 0.0541 | 0.0644 | 0.0453 |
+| `fine_span` | >= 2 | 2.143 (fast) | 2.158 | 2.199 | 2.147 |
+
+`band_ceiling` falls by 16 MHz at the slow corner, in line with the 1 % of lost tail current.
+
+The ring follows. Two hand runs of the ring bench's deck at tt (band 3, medium 60, fine 0) raise
+`en` at 2 ns, release the ring through its select input at 5 ns and run to 90 ns (runs
+`ringen/new` and `ringen/old`). With the steered outputs the period is within 0.5 ps of its
+final 313.3 ps from 7.6 ns after `en`, and within 0.2 ps from 26 ns. With the first cut the ring
+first oscillates 19 ns after `en`, and 88 ns after `en` its period is still 16 ps below that
+value and rising by 1 ps a ns.
+
+The code-step settling figures move by under 1 ns and `fine_span_medium` not at all, because
+the lines and DACs are the first cut's.
+
+Costs:
+
+- The bias grows from 51 to 103 devices, about 4 % of the loop deck. The loop's CPU per
+  simulated ns has not been measured with it.
+- Running power falls by 0.01 mW. With `en` low, however, the bias and DACs now draw their
+  running current (1.84 mA from `vdd` at tt) where the first cut drew 0.29 mA (operating
+  point at tt, hand run). The specification limits power only while running.
+
+### Design failures of this change
+
+- **nMOS output switches.** With their gates at `vdd` and their sources on loads at 0.55 to
+  0.65 V, the `ib` switches had about 0.55 V of drive against a threshold raised by the body
+  effect. At the slow corner the `ib` mirror drains rose to 1.03 V and `ib` fell from 58 to
+  42 uA (hand run of the tune deck). pMOS switches in wells on the mirror drains take their
+  drive from the drain and hold at every corner.
+- **Dump opened before the output closed.** With the nMOS switches, the dump switches on
+  `en_n` opened one inverter delay before the output switches on `en_buf` closed. The mirror
+  drains floated toward `vdd` and their overlap kicked the lines, and settling took 13 to
+  20 ns (tt, hand run). The pMOS pair on `en_n` and `en_buf` has the safe order.
+- **Small inverters.** Inverters of 1/0.13 and 2/0.13 slewed the switch gates over about 2 ns,
+  and settling took 2.5 ns (tt) and 3.6 ns (slow). Twice their width halved it.
 
 ## Tuning path
 
