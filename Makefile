@@ -32,7 +32,7 @@ test: meas
 	$(MAKE) -C model test BUILD=$(abspath $(BUILD))/model
 	python3 benches/model/test_measure.py
 	python3 benches/power/test_power.py
-	python3 benches/loop/two_run.py --self-test
+	python3 benches/loop/run.py --self-test
 	tests/rtl/run.sh
 	benches/behavioural/run.sh $(abspath $(BUILD))/behavioural
 
@@ -73,9 +73,10 @@ lock:
 	/usr/bin/python3 doc/plot_lock.py $(LOOP_TT)/closed/t1t0.txt doc/lock_tt.png --title "loop bench, typical corner (make lock)"
 	@grep -q '^locked = 1' $(LOOP_TT)/figures.txt || { echo "lock: the loop did not lock" >&2; exit 1; }
 
-# WHOLE TRANSISTOR LOOP WITH RINFT_CTRL FROM A SUPPLY RAMP
-# About 800 ns at the typical corner, two hours of CPU; its runs are recorded in doc/notes.
-.PHONY: lock-ctrl lock-corners loop-two-run
+# LOOP BENCH WITH RINFT_CTRL, STARTED THROUGH THE REGISTER PORT
+# The whole loop at the typical corner, the two-run form at the slow and fast corners; hand runs
+# take the corner's libraries from the bench and its model parameters from their own block runs.
+.PHONY: lock-ctrl lock-corners
 lock-ctrl:
 	mkdir -p $(abspath $(BUILD))/lock-ctrl/$(CORNER)
 	python3 benches/loop/run.py --corner $(CORNER) --dir $(abspath $(BUILD))/lock-ctrl/$(CORNER)
@@ -83,11 +84,6 @@ lock-ctrl:
 lock-corners:
 	$(MAKE) lock-ctrl CORNER=slow
 	$(MAKE) lock-ctrl CORNER=fast
-
-# TWO-RUN FORM: MODEL SETTLING RUN, THEN TRANSISTORS FROM T1 - T0 = +8 PS
-loop-two-run:
-	mkdir -p $(abspath $(BUILD))/two-run/$(CORNER)
-	python3 benches/loop/two_run.py --corner $(CORNER) --dir $(abspath $(BUILD))/two-run/$(CORNER)
 
 # MODEL BENCH MEASUREMENT TESTS
 .PHONY: model-bench-test
@@ -103,7 +99,6 @@ power:
 
 test-power:
 	python3 benches/power/test_power.py
-	python3 benches/loop/two_run.py --self-test
 
 clean:
 	rm -rf $(BUILD)

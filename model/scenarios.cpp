@@ -488,12 +488,76 @@ void run_walk(const Params& params, const ControlFactory& control, const std::st
     print(out, "walk_cycles", std::to_string(listed));
 }
 
+// WRITES
+// The transistor loop bench's start, replayed: the same register writes at the same logic
+// cycles, with the ring moved so that T1 - T0 at the start codes is the transistors' own.
+
+void run_writes(const Params& params, const ControlFactory& control, const std::string& path, std::ostream& out)
+{
+    KeyFile file(path);
+    ReplayStart start = read_start(file);
+    int count = file.integer("writes", 1, 64);
+    struct Write {
+        long cycle;
+        unsigned address;
+        uint16_t data;
+    };
+    std::vector<Write> writes;
+    for (int k = 0; k < count; ++k) {
+        std::string key = "write." + std::to_string(k);
+        std::vector<double> words = file.numbers(key, 3);
+        for (double word : words)
+            if (word < 0 || word != std::floor(word))
+                throw InputError(file.where(key) + ": expected whole numbers 'cycle address data'");
+        if (words[1] > 15 || words[2] > 0xffff || (!writes.empty() && words[0] <= writes.back().cycle))
+            throw InputError(file.where(key) + ": out of range or out of order");
+        writes.push_back({static_cast<long>(words[0]), static_cast<unsigned>(words[1]), static_cast<uint16_t>(words[2])});
+    }
+    file.finish();
+
+    Loop loop(params, control());
+    print(out, "writes_offset_ps", offset_ring(loop, start));
+
+    long rises = 0;
+    loop.on_clock = [&] { ++rises; };
+    double from_ps = -1.0;
+    long listed = 0;
+    loop.on_cycle = [&](const Cycle& cycle) {
+        if (from_ps >= 0 && listed < start.cycles)
+            print_cycle(out, listed++, from_ps, cycle, loop.outputs());
+    };
+
+    double limit_ps = loop.reference_period_ps() * (writes.back().cycle + 8) * 2;
+    for (const Write& write : writes) {
+        while (rises < write.cycle && loop.time_ps() < limit_ps)
+            loop.advance(1.0);
+        if (rises < write.cycle)
+            throw ScenarioError("writes: the logic clock stopped before cycle " + std::to_string(write.cycle));
+        if (from_ps < 0 && write.address == reg_ctrl && (write.data & 1 << 6)) {
+            from_ps = loop.time_ps();
+            print(out, "writes_start_ns", number(from_ps * 1e-3, 3));
+        }
+        loop.write(write.address, write.data);
+    }
+    if (from_ps < 0)
+        throw ScenarioError("writes: no write sets start");
+
+    long polls = replay_polls(loop, start.cycles);
+    for (long poll = 0; poll < polls && listed < start.cycles; ++poll)
+        loop.advance(poll_ns);
+    if (listed < start.cycles)
+        throw ScenarioError("writes: only " + std::to_string(listed) + " of " + std::to_string(start.cycles)
+                            + " count cycles within the limit");
+    check_band("writes", loop, start);
+    print(out, "writes_cycles", std::to_string(listed));
+}
+
 // COMMAND LINE
 
 int run_command(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err,
                 const ControlFactory& control)
 {
-    const std::string usage = "usage: rinft_model PARAMS cold N | bandwidth | ramp | jitter | replay FILE | walk FILE";
+    const std::string usage = "usage: rinft_model PARAMS cold N | bandwidth | ramp | jitter | replay FILE | walk FILE | writes FILE";
     try {
         if (arguments.size() < 2)
             throw ScenarioError(usage);
@@ -525,6 +589,9 @@ int run_command(const std::vector<std::string>& arguments, std::ostream& out, st
         } else if (scenario == "walk") {
             argument_count(1);
             run_walk(params, control, arguments[2], out);
+        } else if (scenario == "writes") {
+            argument_count(1);
+            run_writes(params, control, arguments[2], out);
         } else {
             throw ScenarioError("unknown scenario '" + scenario + "'; " + usage);
         }

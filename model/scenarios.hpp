@@ -43,6 +43,7 @@ void run_ramp(const Params& params, const ControlFactory& control, std::ostream&
 void run_jitter(const Params& params, const ControlFactory& control, std::ostream& out);
 void run_replay(const Params& params, const ControlFactory& control, const std::string& path, std::ostream& out);
 void run_walk(const Params& params, const ControlFactory& control, const std::string& path, std::ostream& out);
+void run_writes(const Params& params, const ControlFactory& control, const std::string& path, std::ostream& out);
 
 int run_command(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err,
                 const ControlFactory& control = make_rinft_ctrl);

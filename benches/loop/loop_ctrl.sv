@@ -1,10 +1,7 @@
 `timescale 1ps/1ps
 // Bench-side wrapper of rinft_ctrl for the closed transistor loop, with a register writer and run monitor.
 module loop_ctrl #(
-  parameter int DITHER_CYCLES = 10,    // logic cycles kept after the first reversal at single steps
-  parameter int CYCLE_LIMIT   = 130,   // logic cycles after reset by which the dither must start
-  parameter int MEDIUM_WALK   = 10,    // medium codes from the preset that mean the loop runs away
-  parameter int REPORT_PS     = 50000  // progress line interval
+  parameter int REPORT_PS = 50000      // progress line interval
 ) (
   input  logic [3:0]  in,              // {rst_n, early, div_half, clk_ctl}
   output logic [5:0]  out8,
@@ -31,7 +28,7 @@ module loop_ctrl #(
   //   237-238   tracker gear (status[9:8])
   //   239-242   sequencer state (status[7:4])
   //   243       dither: the fine code has reversed at single steps
-  //   244       finish: the dither has lasted DITHER_CYCLES
+  //   244       finish: the dither has lasted its cycles, or finish_cycle came
   //   245       abort: the run cannot lock, see the log line
 
   logic clk_ctl, div_half, early, rst_n;
@@ -108,6 +105,48 @@ module loop_ctrl #(
     $fclose(file);
     if (writes == 0)
       $fatal(1, "loop_ctrl: writes.txt holds no write");
+  end
+
+  // MONITOR SETTINGS
+  // monitor.txt holds "key value" lines: dither_cycles (logic cycles kept after the first
+  // reversal at single steps), cycle_limit (logic cycles after reset by which the dither must
+  // start), medium_walk (medium codes from the start that mean the loop runs away) and
+  // finish_cycle (0, or the logic cycle at which the run ends whatever the codes do).
+  int dither_cycles_kept, cycle_limit, medium_walk, finish_cycle;
+
+  initial begin
+    int    file, fields, value, seen;
+    string key;
+
+    seen = 0;
+    file = $fopen("monitor.txt", "r");
+    if (file == 0)
+      $fatal(1, "loop_ctrl: cannot open monitor.txt in the working folder");
+    forever begin
+      fields = $fscanf(file, "%s %d\n", key, value);
+      if (fields <= 0)
+        break;
+      if (fields != 2 || value < 0)
+        $fatal(1, "loop_ctrl: monitor.txt has a line that is not 'key value'");
+      if (key == "dither_cycles") begin
+        dither_cycles_kept = value;
+        seen |= 1;
+      end else if (key == "cycle_limit") begin
+        cycle_limit = value;
+        seen |= 2;
+      end else if (key == "medium_walk") begin
+        medium_walk = value;
+        seen |= 4;
+      end else if (key == "finish_cycle") begin
+        finish_cycle = value;
+        seen |= 8;
+      end else begin
+        $fatal(1, "loop_ctrl: monitor.txt key %s is unknown", key);
+      end
+    end
+    $fclose(file);
+    if (seen != 15)
+      $fatal(1, "loop_ctrl: monitor.txt must give dither_cycles, cycle_limit, medium_walk and finish_cycle");
   end
 
   int cycle;                           // logic cycles since reset
@@ -211,11 +250,16 @@ module loop_ctrl #(
 
       if (dither && !finish) begin
         dither_cycles <= dither_cycles + 1;
-        if (dither_cycles + 1 >= DITHER_CYCLES) begin
+        if (dither_cycles + 1 >= dither_cycles_kept) begin
           finish <= 1'b1;
           $display("loop_ctrl: %0t ps finish", $time);
           $fflush();
         end
+      end
+      if (finish_cycle != 0 && cycle >= finish_cycle && !finish) begin
+        finish <= 1'b1;
+        $display("loop_ctrl: %0t ps finish at cycle %0d", $time, cycle);
+        $fflush();
       end
 
       if (!abort && !finish) begin
@@ -227,11 +271,11 @@ module loop_ctrl #(
           abort <= 1'b1;
           $display("loop_ctrl: %0t ps abort: the ring stopped (no div_half edge in a logic cycle)", $time);
           $fflush();
-        end else if (!dither && cycle >= CYCLE_LIMIT) begin
+        end else if (!dither && cycle >= cycle_limit) begin
           abort <= 1'b1;
-          $display("loop_ctrl: %0t ps abort: no dither within %0d logic cycles", $time, CYCLE_LIMIT);
+          $display("loop_ctrl: %0t ps abort: no dither within %0d logic cycles", $time, cycle_limit);
           $fflush();
-        end else if (started && (medium_code > medium_start + MEDIUM_WALK || medium_code + MEDIUM_WALK < medium_start)) begin
+        end else if (started && (medium_code > medium_start + medium_walk || medium_code + medium_walk < medium_start)) begin
           abort <= 1'b1;
           $display("loop_ctrl: %0t ps abort: medium code %0d runs away from %0d", $time, medium_code, medium_start);
           $fflush();
@@ -262,106 +306,6 @@ module loop_ctrl #(
                $time / 1000, state, gear, medium_code, fine_code, dcdl);
       $fflush();
       next_report = next_report + REPORT_PS;
-    end
-  end
-
-  // PRELOAD
-  // Short runs started near lock put preload.txt in the working folder, one
-  // "key value" line per setting, every key below required. The codes and the
-  // logic state are deposited into rinft_ctrl's registers as the sequence
-  // reaches each state, so the bias settle, phase alignment and pull-in are
-  // the product's own with shorter counts, and the DCDL search and the medium
-  // gear are skipped. Deposits come 1 ps after the clock edge, once every
-  // nonblocking update of that edge has landed.
-  initial begin : preload
-    localparam int KEYS = 13;
-    string names [KEYS];
-    int    values [KEYS];
-    bit    seen [KEYS];
-    int    file, fields, value, index;
-    string key;
-
-    names = '{"bias_cycles", "align_cycles", "pull_in_cycles", "n", "band", "medium", "fine",
-              "coarse", "dcdl_fine", "gear", "step", "gear_override", "short_window"};
-    file = $fopen("preload.txt", "r");
-    if (file != 0) begin
-      forever begin
-        fields = $fscanf(file, "%s %d\n", key, value);
-        if (fields <= 0)
-          break;
-        if (fields != 2)
-          $fatal(1, "loop_ctrl: preload.txt has a line that is not 'key value'");
-        index = -1;
-        for (int k = 0; k < KEYS; k++)
-          if (names[k] == key)
-            index = k;
-        if (index < 0 || seen[index])
-          $fatal(1, "loop_ctrl: preload.txt key %s is unknown or repeated", key);
-        values[index] = value;
-        seen[index] = 1'b1;
-      end
-      $fclose(file);
-      for (int k = 0; k < KEYS; k++)
-        if (!seen[k])
-          $fatal(1, "loop_ctrl: preload.txt has no %s", names[k]);
-      if (values[0] < 1 || values[0] > 256 || values[1] < 1 || values[1] > 256 ||
-          values[2] < 1 || values[2] > 256 || values[3] < 14 || values[3] > 18 ||
-          values[4] < 0 || values[4] > 7 || values[5] < 0 || values[5] > 127 ||
-          values[6] < 0 || values[6] > 63 || values[7] < 0 || values[7] > 15 ||
-          values[8] < 0 || values[8] > 31 || !(values[9] == 1 || values[9] == 3) ||
-          values[10] < 1 || values[10] > 16 || values[11] < 0 || values[11] > 2 ||
-          values[12] < 0 || values[12] > 1)
-        $fatal(1, "loop_ctrl: preload.txt has a value out of range");
-
-      // Registers and bias settle, as a manual start would leave them
-      @(posedge ctrl.reset_n);
-      #1;
-      ctrl.registers.enable        = 1'b1;
-      ctrl.registers.n_code        = 5'(values[3]);
-      ctrl.registers.manual        = 1'b1;
-      ctrl.registers.gear_override = 2'(values[11]);
-      ctrl.registers.short_window  = values[12][0];
-      ctrl.registers.manual_band   = 3'(values[4]);
-      ctrl.registers.manual_medium = 7'(values[5]);
-      ctrl.registers.manual_fine   = 6'(values[6]);
-      ctrl.control.manual_run      = 1'b1;
-      ctrl.control.m               = values[3] >= 16;
-      ctrl.control.s               = 3'(values[3] >= 16 ? values[3] - 16 : values[3] - 12);
-      ctrl.control.state           = 4'd1;
-      ctrl.control.timer           = 8'(values[0] - 1);
-      $display("loop_ctrl: %0t ps preload bias settle, band %0d medium %0d fine %0d",
-               $time, values[4], values[5], values[6]);
-      $fflush();
-
-      wait (ctrl.state == 4'd4);
-      #1;
-      ctrl.control.timer = 8'(values[1] - 1);
-      wait (ctrl.state == 4'd5);
-      #1;
-      ctrl.control.timer = 8'(values[2] - 1);
-
-      // Acquisition from the DCDL code given, calibration cycle first
-      wait (ctrl.state == 4'd6);
-      #1;
-      ctrl.control.state          = 4'd7;
-      ctrl.comparator.start_q     = 1'b1;
-      ctrl.comparator.searching   = 1'b0;
-      ctrl.comparator.done        = 1'b1;
-      ctrl.comparator.coarse      = 4'(values[7]);
-      ctrl.comparator.fine        = 5'(values[8]);
-      ctrl.comparator.arm_t1      = 1'b0;
-      ctrl.track.running          = 1'b1;
-      ctrl.track.medium_state     = 7'(values[5]);
-      ctrl.track.fine_state       = 6'(values[6]);
-      ctrl.track.gear             = 2'(values[9]);
-      ctrl.track.step             = 5'(values[10]);
-      ctrl.track.fraction         = 5'd16;
-      ctrl.track.after_carry      = 1'b0;
-      ctrl.track.have_last        = 1'b0;
-      ctrl.track.settle_count     = 2'd0;
-      $display("loop_ctrl: %0t ps preload acquisition, dcdl %0d, gear %0d step %0d",
-               $time, values[7] * 32 + values[8], values[9], values[10]);
-      $fflush();
     end
   end
 

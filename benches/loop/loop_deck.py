@@ -122,6 +122,7 @@ def wave_lines():
     lines.append("let dither = v(dither)")
     lines.append("let finish = v(finish)")
     lines.append("let abort = v(abort)")
+    lines.append("let inject = v(inject)")
     lines.append("let locked = v(locked)")
     lines.append("let gear = (v(gear0) + 2*v(gear1))/vdd_level")
     lines.append("let state = (v(state0) + 2*v(state1) + 4*v(state2) + 8*v(state3))/vdd_level")
@@ -137,7 +138,7 @@ def wave_lines():
     lines.append("set wr_singlescale")
     lines.append("set wr_vecnames")
     lines.append("wrdata loop_wave.txt out ref sel ringin clk early arm medium fine dcdl band gear state"
-                " dither finish abort locked vcc_current vdd_current e1 e2")
+                " dither finish abort locked inject vcc_current vdd_current e1 e2")
     return lines
 
 
@@ -149,6 +150,7 @@ def deck(args):
         # outbuf's cascode npn to NaN as the first select pulse rose (runs t1 and s2), where the
         # default solver runs on.
         text.append(".option klu")
+    text += getattr(args, "options", [])
     text += cell_lines(args)
     text.append(f".include {ROOT / 'circuits' / 'ring.sp'}")
     text.append(f".include {ROOT / 'circuits' / 'rinft.sp'}")
@@ -232,6 +234,17 @@ def deck(args):
             text.append(f'  echo "vce_over {device} $&vce_one"')
             text.append("end")
         text.append('echo "vce_max_v = $&vce_max_v"')
+        # Forward base-collector bias, from the reset release on
+        text.append("let vbc_max_v = -10")
+        for device in args.npn:
+            text.append(f"let vbc_one = vecmax(@{device}[vbc] * (time ge {args.reset_ns}e-9) - 10 * (time lt {args.reset_ns}e-9))")
+            text.append("if vbc_one > vbc_max_v")
+            text.append("  let vbc_max_v = vbc_one")
+            text.append("end")
+            text.append("if vbc_one > 0.4")
+            text.append(f'  echo "vbc_over {device} $&vbc_one"')
+            text.append("end")
+        text.append('echo "vbc_max_v = $&vbc_max_v"')
         text.append('echo "vce_start_max_v = $&vce_start_max_v"')
     text.append("rusage all")
     text.append(".endc")

@@ -1,5 +1,9 @@
 # Two-run form of the loop bench
 
+This note records the earlier two-run form (`benches/loop/two_run.py`), whose wrapper deposited
+the logic state through hierarchical references. It was replaced by the one loop bench with its
+start written through the register port (the loop bench note); its runs stay here for the record.
+
 The whole transistor loop at one corner, with the product's sequence from the supply ramp to
 the dither, simulates 850 to 950 ns at 8 to 10 s of CPU a ns. That is over the 30 minutes a
 corner that the specification allows the whole loop, so two runs can take its place there
