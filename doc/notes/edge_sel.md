@@ -63,7 +63,11 @@ integration methods at the bench's step.
 
 ## Release on the reference
 
-Two designs were tried, and neither is in the product yet: `circuits/counter.sp` still takes `load` directly and `presc45` runs free while the counter is held, because neither loop form has run with a retimed release.
+Three designs were tried. The third, the held prescaler with a direct release at S = 0, meets
+the div bench at every N and corner, but it is kept as a candidate patch
+(`doc/candidates/phase_alignment.patch`) and is not in the circuits: no loop has run with it, the
+loop form that CI judges would need a run with it before it lands, and the C++ model still
+releases on the first ring edge after the reference edge.
 
 The counter takes `load` through a static flop clocked by `ref_cmos`, so it leaves its held
 state on the first prescaler edge after a reference edge rather than after a logic clock edge.
@@ -140,3 +144,70 @@ stopped in its closed loop to free the machine for CI, so it has not run in a lo
 model still releases on the first ring edge after the reference edge. The circuits, the div
 bench's schedule and the behavioural stand-ins are kept as a patch against commit b5c13f2 in
 `doc/candidates/phase_alignment.patch`.
+
+### Direct release with no swallow cycle
+
+**Cause.** The held state stands in for the counter's cycle 00, and the released prescaler cycle
+is the counter's cycle 10. Every ratio with S of 1 or more would divide cycle 00 by five, so
+from the first `q` rise to e(N) it takes N - 5 ring periods. With S = 0 (N = 16 here) every
+cycle divides by four and the same stretch takes N - 4 periods, so e(N) lands one period later
+against the same release. The prescaler cannot make a cycle of three, and the mode line
+cannot add the period either, because the counter's mode changes within a ring period of the
+release.
+
+**Fix.** The release at S = 0 comes one period sooner instead. The counter gates `held` with its
+own decode of S into two outputs. `hold` carries it when S is 1 or more and goes to the hold
+flip-flop as before. `hold_direct` carries it when S is 0 and reaches the second flip-flop's OR
+without that flip-flop, through a second `cmos2cml` (`xhold_direct_conv`, 0.2 mA, on the spare
+bias output `ib10`). The other output stays low. Both outputs fall through one nMOS on
+`held_b`, so their release edges match. At S = 0 the second flip-flop's master samples the
+unretimed edge itself. A hold that comes right at its clock edge then moves the release by one
+period, as at the hold flip-flop, and the master has half a period to settle before the first
+and third flip-flops take Q2.
+
+| cell | port | direction | function |
+|---|---|---|---|
+| `counter` | `hold` | out | retimed `load` when S is 1 or more, else low |
+| `counter` | `hold_direct` | out | retimed `load` when S is 0, else low |
+| `presc45` | `direct_p`, `direct_n` | in | `hold_direct` at CML level, ORed into the second flip-flop (`direct_n` unused) |
+
+With the first reference edge at 1.1 ns (`signoff sim`, div, every corner, count_errors 0 at
+each), e(N) now lands at the same place at every N:
+
+| corner | 3.6 GHz, N = 14 to 18 | fastest ring, N = 14 to 18 | first_pulse_ps | sel_margin_td | run |
+|---|---|---|---|---|---|
+| tt | -129 ps | +64 ps (4.72 GHz) | 129.19 | 0.81 | div_tt |
+| slow | +149 ps | +24 ps (4.0 GHz) | 148.77 | 0.60 | div_slow |
+| fast | -129 ps | -7 ps (5.94 GHz) | 129.49 | 0.88 | div_fast |
+
+The figures at each corner spread by less than 0.2 ps over N. At the slow corner and 3.6 GHz the
+release now comes one ring edge later than with the second design at every N (+149 ps against
+-129 ps). The two gates added on `held_b` load its minimum inverter, so `held_b` rises 61 ps
+later and `hold` crosses at CML level 75 ps later than with the second design (hand runs
+check/mine and check/cand, the slow deck at N = 14 and 3.6 GHz). That moves every window of
+one period later by as much at this corner, and the bench's reference phase crosses a
+sampling edge of the hold flip-flop. A wider inverter on `held_b` would take the delay back.
+
+Hand runs of the same decks (ngspice alone, N = 16, and N = 17 where given, count_errors 0 in
+every run) moved the first reference edge. N = 17 landed within 0.1 ps of N = 16 in each run.
+
+| corner, ring | 1.03 ns | 1.10 ns (bench) | 1.135 ns | 1.17 ns | 1.24 ns | window from the flips |
+|---|---|---|---|---|---|---|
+| tt, 3.6 GHz | -59 ps | -129 ps | | -199 ps | +9 ps | -269 to +79 ps at most |
+| tt, 4.72 GHz | -78 ps | +64 ps | | -6 ps | | -148 to +134 ps at most |
+| slow, 4.0 GHz | +94 ps | +24 ps | -11 ps | +204 ps | +134 ps | -46 to +239 ps at most |
+| fast, 5.94 GHz | +63 ps | -7 ps | | +91 ps | +21 ps | -77 to +161 ps at most |
+
+Between two flips e(N) moves exactly as the reference edge does, and at a flip it moves by one
+period, so the pair of points around each flip bounds the window of one period. Every window
+lies within one period of the reference edge, but with little to spare at the extremes: 9 ps
+at tt and 3.6 GHz below the edge, 7 ps at fast and 5.94 GHz and 11 ps at slow and 4.0 GHz
+after it. The delay from `ref` to the release is fixed in time while the period changes with
+corner and frequency, so no single delay centres all of these windows. The slow corner at 3.6
+GHz and the fast corner at 3.6 GHz were run at the bench's phase only. The hand runs are in
+the run folders sweep, sweep_slow and sweep_fast.
+
+By design values the change adds 0.2 mA at vcc and the converter's divider and bias, about
+0.7 mW, so the held prescaler now costs about 2.3 mW in all (the hold flip-flop 1.0 mW and two
+converters at about 0.65 mW each). At S = 0 the hold flip-flop and its converter idle, and at S
+of 1 or more the direct converter does.
