@@ -146,7 +146,6 @@ def stop_ns_of(cycles):
 
 def run_ngspice(folder, stop_ns, name):
     """Runs one deck in its folder and relays the wrapper's progress lines."""
-    before = children_cpu()
     lines = []
     with open(folder / "ngspice.log", "w") as logfile:
         process = subprocess.Popen(["ngspice", "-b", "loop.cir"], cwd=folder, stdout=subprocess.PIPE,
@@ -165,8 +164,11 @@ def run_ngspice(folder, stop_ns, name):
                     log(f"{name}: {match.group(1)} of {stop_ns:.0f} ns simulated, {match.group(2)}")
                 elif "write" not in text:
                     log(f"{name}: {text}")
-        status = process.wait()
-    cpu = children_cpu() - before
+        # wait4 gives this ngspice's own CPU; the other workers' children end at other times
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        status = process.returncode
+    cpu = usage.ru_utime + usage.ru_stime
     text = (folder / "ngspice.log").read_text(errors="replace")
     if status != 0:
         raise BenchError(f"ngspice failed in {folder} (exit {status})")
@@ -251,10 +253,19 @@ def open_loop(args, codes, index):
     writes = start_writes(band, medium, fine, gear=GEAR_FREEZE, free_run=True, pull_in=1)
     finish = acquisition_cycle(BIAS_CYCLES, 1, SEARCH_CYCLES) + CALIBRATION_CYCLES
     stop_ns = stop_ns_of(finish + 2)
-    write_run(args, folder, writes, stop_ns, {"dither_cycles": 1, "cycle_limit": 100000, "medium_walk": 127,
-                                              "finish_cycle": finish})
-    log(f"open loop {index}: band {band} medium {medium} fine {fine}, about {stop_ns:.0f} ns")
-    run = run_ngspice(folder, stop_ns, f"open loop {index}")
+    if args.reuse_open:
+        # A hand run may measure again the open-loop runs of an earlier run of the same deck
+        folder = pathlib.Path(args.reuse_open).resolve() / f"open{index}"
+        if (folder / "writes.txt").read_text() != "".join(f"{c} {a:x} {d:04x}\n" for c, a, d in writes):
+            raise BenchError(f"{folder} holds another open-loop start")
+        text = (folder / "ngspice.log").read_text(errors="replace")
+        cpu = float(re.search(r"^Total analysis time \(seconds\) = (\S+)", text, re.M).group(1))
+        run = {"cpu": cpu, "text": text, "lines": [], "end_ns": logged_figure(text, "end_ns") * 1e9}
+    else:
+        write_run(args, folder, writes, stop_ns, {"dither_cycles": 1, "cycle_limit": 100000, "medium_walk": 127,
+                                                  "finish_cycle": finish})
+        log(f"open loop {index}: band {band} medium {medium} fine {fine}, about {stop_ns:.0f} ns")
+        run = run_ngspice(folder, stop_ns, f"open loop {index}")
     names, data = read_wave(folder / "loop_wave.txt")
     end = data[-1][0]
     window_s = CALIBRATION_CYCLES * 10e-9
@@ -389,8 +400,8 @@ def fitted_params(params, folder, corner, open_result):
 
 
 def model_period(values, temp, band, medium, fine):
-    """The model ring's free period: the band's period at medium 64 and fine 32, moved by the DAC steps,
-    linear in temperature between the points."""
+    """The model ring's free period: the band's period at medium 64 and fine 32, lengthened by the DAC
+    steps above them, linear in temperature between the points."""
     def at(key):
         temps = [float(word) for word in values["temps_c"]]
         points = [float(values[f"{key}.{point:g}"][0]) if key != "period_ps" else float(values[f"period_ps.{point:g}"][band])
@@ -399,7 +410,7 @@ def model_period(values, temp, band, medium, fine):
             if temp <= high or high == temps[-1]:
                 return low_value + (high_value - low_value) * (temp - low) / (high - low)
         return points[0]
-    return at("period_ps") - (medium - 64) * at("medium_step_ps") - (fine - 32) * at("fine_step_ps")
+    return at("period_ps") + (medium - 64) * at("medium_step_ps") + (fine - 32) * at("fine_step_ps")
 
 
 def replay_writes(args, binary, params, folder, writes, codes, start_t1t0_ps, cycles):
@@ -458,11 +469,13 @@ def print_common(args, folder, run):
         log(f"VCE above 1.6 V at some time in the run: {', '.join(over)}")
 
 
-def loop_figures(args, wave, window):
+def loop_figures(args, wave, window, own_lock=False):
     figures, message, _ = run_meas(args, "loop", "--wave", str(wave), "--n", str(N), "--window", str(window),
                                    "--gate", "dither")
     if message:
         log(message)
+    if own_lock and "locked" in figures:
+        print(f"tracking_locked = {figures.pop('locked'):.4f}")
     for name in ["locked", "t1t0_ps", "t1t0_mean_ps", "t1t0_pp_ps", "select_width_periods", "select_margin_ps",
                  "select_end_margin_ps", "setup_ns", "hold_ns", "quiet_ns", "spur_dbc", "period_ps", "count_errors",
                  "compared", "judged"]:
@@ -479,13 +492,13 @@ def start_from_open(results):
     low, high = sorted(results, key=lambda result: result["codes"][1])
     band = low["codes"][0]
     medium_span = high["codes"][1] - low["codes"][1]
-    medium_ps = (low["t0_ps"] - high["t0_ps"]) / medium_span
+    medium_ps = (high["t0_ps"] - low["t0_ps"]) / medium_span
     if medium_ps <= 0:
-        raise BenchError(f"the period does not fall with the medium code ({low['t0_ps']:.2f}, {high['t0_ps']:.2f} ps)")
+        raise BenchError(f"the period does not rise with the medium code ({low['t0_ps']:.2f}, {high['t0_ps']:.2f} ps)")
     fine_ps = medium_ps / 30.0
     target_ps = REFERENCE_PS / N
     start_t0 = target_ps - START_T1T0_PS / N
-    medium_exact = low["codes"][1] + (low["t0_ps"] - start_t0) / medium_ps
+    medium_exact = low["codes"][1] + (start_t0 - low["t0_ps"]) / medium_ps
     medium = math.floor(medium_exact)
     fine = 32 + round((medium_exact - medium) * medium_ps / fine_ps)
     if fine > 63:
@@ -626,7 +639,7 @@ def two_runs(args, pool, parameters):
     cut.write_text(" ".join(names) + "\n" + "\n".join(
         " ".join(f"{value:.9g}" for value in row[:gate] + [1.2 if row[0] >= begin_s else 0.0] + row[gate + 1:])
         for row in data if row[0] <= step_ns * 1e-9) + "\n")
-    loop = loop_figures(args, cut, TRACK_CYCLES // 2)
+    loop = loop_figures(args, cut, TRACK_CYCLES // 2, own_lock=True)
     t1t0 = [row["t1t0_ps"] for row in tracking if not math.isnan(row["t1t0_ps"])]
     if t1t0:
         print(f"start_t1t0_ps = {sum(t1t0) / len(t1t0):.2f}")
@@ -682,20 +695,20 @@ def self_test():
     cases = ROOT / "tests" / "cases" / "loop"
     values = read_params(cases / "model.params")
     # Band 3 at 27 C is 317.3 ps at medium 64 and fine 32; 1.08 and 0.04 ps a code.
-    checks = [("model period", round(model_period(values, 27, 3, 60, 16), 4), 322.26),
+    checks = [("model period", round(model_period(values, 27, 3, 60, 16), 4), 312.34),
               ("model period between points", round(model_period(values, 76, 3, 64, 32), 4), 321.6)]
-    low = {"codes": (3, 60, 32), "t0_ps": 313.0, "dcdl": 180.0}
-    high = {"codes": (3, 62, 32), "t0_ps": 311.0, "dcdl": 179.0}
+    low = {"codes": (3, 60, 32), "t0_ps": 309.5, "dcdl": 179.0}
+    high = {"codes": (3, 62, 32), "t0_ps": 311.5, "dcdl": 180.0}
     # 1 ps a medium code; the start period is 312.5 - 1.25 = 311.25 ps, medium 61.75, 22.5 fine units over 61.
-    checks.append(("start codes", start_from_open([high, low]), ((3, 61, 54), 179, 1.0)))
+    checks.append(("start codes", start_from_open([high, low]), ((3, 61, 54), 180, 1.0)))
     open_result = {"codes": (3, 60, 16), "t0_ps": 320.0, "dcdl": 7 * 32 + 16.0}
     folder = pathlib.Path(os.environ.get("TMPDIR", "/tmp")) / f"loop_self_test_{os.getpid()}"
     folder.mkdir(parents=True, exist_ok=True)
     try:
         path, ring, dcdl = fitted_params(cases / "model.params", folder, "tt", open_result)
         fitted = read_params(path)
-        checks += [("ring offset", round(ring, 4), -2.26),
-                   ("fitted period", round(float(fitted["period_ps.27"][3]), 4), 315.04),
+        checks += [("ring offset", round(ring, 4), 7.66),
+                   ("fitted period", round(float(fitted["period_ps.27"][3]), 4), 324.96),
                    ("DCDL offset", round(dcdl, 4), 27.15)]
     finally:
         shutil.rmtree(folder, ignore_errors=True)
@@ -733,6 +746,8 @@ def main():
     parser.add_argument("--form", choices=("whole", "two-run"), help="the corner's own form unless given")
     parser.add_argument("--params", help="model parameter file of a named model bench run at this corner, "
                         "in place of the block runs beside the loop (hand runs)")
+    parser.add_argument("--reuse-open", help="run folder of an earlier run whose open-loop runs are measured again "
+                        "in place of new ones (hand runs)")
     parser.add_argument("--self-test", action="store_true", help="run the known-answer checks alone")
     args = parser.parse_args()
     if args.self_test:
