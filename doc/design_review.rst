@@ -208,17 +208,16 @@ is missed; *risk* means a row can be missed at some corner, temperature or contr
      - The whole typical loop does not fit the 30 minutes a corner.
      - blocks CI if it grows
      - With ``rinft_ctrl``'s sequence the whole typical run is about 800 ns, 120 to 130 CPU
-       minutes, over the bench's limit. The two-run form (``benches/loop/two_run.py``) is built
-       for every corner.
-     - Not covered yet: no transistor run of the two-run form reached its acquisition
-       (doc/notes/two-run.md). CI keeps the first form at the typical corner, 59 to 78 CPU
+       minutes, over the bench's limit. The loop bench writes short counts and the DCDL code
+       through the register port, and takes the two-run form at the slow and fast corners
+       (R24, R25).
+     - Not covered yet (R25). CI keeps the first form at the typical corner, 59 to 78 CPU
        minutes.
    * - R19
      - An interpolated balance code passes ``t1_t0`` by construction.
      - misses ``t1_t0``, ``spur``
-     - The two-run form's transistor run starts at T1 - T0 = +8 ps and walks to the
-       transistors' own trip point; no code is interpolated.
-     - Built, not yet run to its dither; ``two_run_form`` stands in the pending list.
+     - Replaced by R24. The walk to the transistors' own trip point cost over 500 ns a run.
+     - See R24.
    * - R20
      - Halving steps after a carry overshoot balance by up to 14 fine units.
      - misses ``ramp_t1_t0``
@@ -251,3 +250,81 @@ is missed; *risk* means a row can be missed at some corner, temperature or contr
        without a plot; on commit 7642978 it locked (t1_t0 6.68 ps, spur -37.1 dBc, 56.8 mW), drew ``doc/lock_tt.png`` and exited 0 after 92 minutes of wall time (82 CPU minutes, next to a run of ``.ci/run``). On commit b5c13f2 it printed a progress line every 25 ns of its closed loop, locked (t1_t0
        5.54 ps, spur -40.3 dBc, 55.2 mW), drew ``doc/lock_tt.png`` and exited 0 after 79 minutes
        of wall time, next to a run of ``.ci/run``.
+   * - R23
+     - A transistor start computed from a run with another integration setting lands tens of
+       ps of T1 - T0 from lock (Gear at 12.5 ps lengthens the period by 5.5 ps, 88 ps of
+       T1 - T0 at N = 16).
+     - blocks ``lock_corners``
+     - The loop bench states one integration setting a corner and takes the ring period and
+       the stored DCDL code from open-loop runs of its own deck with that setting
+       (``free_run`` and gear override 2 through the register port). At the slow and fast
+       corners the model's ring and DCDL are fitted to that run before the settling run.
+     - ``open0_t0_ps``, ``open0_dcdl`` and ``start_t1t0_ps`` of the loop bench; hand runs of
+       this form in the loop bench note. Not in CI yet.
+   * - R24
+     - Walking the slow and fast transistor runs to their own trip point cost over 500 ns a
+       run, and no figure came out.
+     - blocks CI
+     - Ten reference cycles of single-step tracking from the settling run's codes, then a fine
+       step of 16 units toward mid-range through the ``fine`` register, whose following code
+       changes must oppose it.
+     - ``step_units``, ``step_moves`` and ``step_opposed`` of the loop bench at slow and fast;
+       hand runs in the loop bench note. Not in CI yet.
+   * - R25
+     - CI took 105 of its 120 minutes, and the loop it judges drives the blocks from a
+       bench-side copy of the first tracker.
+     - blocks CI
+     - One loop bench with ``rinft_ctrl`` whose start is written through the register port
+       alone (``benches/loop/run.py``); the two-run wrapper and its deposits are removed.
+     - Not met: the bench's first runs take about 85 minutes a corner (two open-loop runs of
+       about 380 ns at 6.7 to 7.8 CPU-s a ns before the closed run), so CI still judges the
+       first form; ``rinft_ctrl_loop`` in the pending list.
+   * - R26
+     - ``outbuf``'s cascodes forward-bias by 0.54 V at the slow corner, and the trapezoidal
+       rule stops there.
+     - risk
+     - Cascode bases 0.1 V below ``vcc`` from an rppd divider and four-emitter cascodes: 0.33 V
+       at most on the cascodes and 0.38 V on the input pair at the slow corner. The rule still
+       stops at the slow corner's first select pulse, so that corner integrates with Gear.
+     - ``benches/outbuf.sp`` at tt, slow and fast; ``vbc_max_v`` of the loop bench. The ring
+       stages' input pairs reach 0.55 V at the slow corner (``ring_vbc``), and the buffer's
+       swing spreads from 262 to 366 mV (``outbuf_swing``), both pending.
+   * - R27
+     - The third settling pass triples the DACs, and 3 ns does not remove the partly settled
+       comparison either.
+     - risk, CI
+     - The 3 ns target is retired. The DAC units stay two devices each. The bias steers its
+       gated outputs into dump diodes, so the tails settle within 2 ns of ``en``.
+     - ``settle_en_ns`` of the tune bench (1.3, 1.8 and 1.1 ns at tt, slow and fast) and the
+       ring rows at every corner, ``signoff sim`` hand runs. The loop deck's CPU a ns with the
+       new bias is not measured yet.
+   * - R28
+     - CI's typical loop still ends while slewing.
+     - misses ``t1_t0``
+     - The loop bench's typical run goes on to the dither and ten logic cycles of it.
+     - Not met in CI: CI still judges the first form (``rinft_ctrl_loop``).
+   * - R29
+     - Bias settle, alignment and pull-in cost 35 to 45 CPU-minutes before a decision counts.
+     - blocks CI
+     - Bias-settle and pull-in counts written through ``startcfg``, tails that settle within
+       2 ns of ``en``, the trapezoidal rule at the typical and fast corners, and every run
+       printing its simulated ns and CPU.
+     - The loop bench's ``sim_ns``, ``cpu_s`` and ``cpu_s_per_ns``. Phase alignment, which
+       would shorten the pull-in, is kept as a candidate (R21).
+   * - R30
+     - A DCDL code from the model's linear fit lies about ten codes from the transistor
+       DCDL's own, and the ten cycles then follow the DCDL error.
+     - blocks ``lock_corners``
+     - The stored code comes from the deck's own open-loop run, and the model's DCDL offset is
+       moved onto it before the settling run.
+     - ``start_dcdl`` against ``dcdl_calibrated_min`` and ``dcdl_calibrated_max`` of the loop
+       bench at slow and fast.
+   * - R31
+     - A fine step compared at F = 5 measures only the DAC gain, and a step of +16 from fine
+       47 or above wraps.
+     - misses ``model_agreement``
+     - Gear override 1 holds single steps. The typical corner compares the whole acquisition
+       and the slow and fast corners the eight cycles after a step toward mid-range, less the
+       pre-step mean, each against the model's replay of the same register writes
+       (``rinft_model PARAMS writes FILE``).
+     - ``model_error_pct`` of the loop bench at every corner; not in CI yet.

@@ -83,16 +83,24 @@ T1 decisions after a carry, because the product's tuning currents still settle i
 The transistor loop that CI runs (`benches/loop/first_loop.py`) is still the first one. It drives
 the blocks from the first loop's bench-side logic (`benches/loop/loop_logic.sv`), finds its
 presets in open-loop runs and solves an operating point with hints. It integrates with the
-trapezoidal rule damped by `xmu=0.45`: plain trapezoidal integration stopped at a select pulse
-after a small converter change, and Gear lengthens the ring period by 5.5 ps at the bench's
-12.5 ps step (`doc/notes/power.md`). At the slow corner its hints now solve, but the closed loop
-still stops at the first select pulses. Two forms with `rinft_ctrl` in d_cosim start from a
-supply ramp and have not reached the dither yet. The whole loop (`benches/loop/run.py`,
-`make lock-ctrl`) ran 808 ns at the typical corner through alignment, pull-in, DCDL search and
-acquisition, and the model's replay followed every code change within 0.2 ns; a whole run needs
-about 1.1 us and over two hours of CPU. The two-run form (`benches/loop/two_run.py`,
-`make loop-two-run`) passed the start-up at every corner and walked through a carry toward the
-trip point. The loop-closing and two-run notes in `doc/notes/` give each run and failure, and
+trapezoidal rule damped by `xmu=0.45`. At the slow corner its closed loop stops at the first
+select pulses.
+
+The loop bench that is to replace it (`benches/loop/run.py`, `make lock-ctrl`) runs `rinft_ctrl`
+in d_cosim and writes the whole start through the register port, as bring-up code would: manual
+band, medium, fine and DCDL codes, gear override, and the bias-settle and pull-in counts of the
+new `startcfg` register. Its open-loop runs are the same deck with `free_run` set, so the ring
+period and the stored DCDL code come from the deck itself with its own integration setting. At
+the typical corner it runs the whole loop from 20 ps of T1 - T0 away to the dither; at the slow
+and fast corners the model, fitted to the deck's open-loop run, settles and gives the codes of a
+short transistor run with a fine step toward mid-range. The model replays the same register
+writes for `model_agreement`. Its first runs take about 85 minutes a corner, over the loop
+bench's 60, so CI does not run it yet (the loop bench note in `doc/notes/`).
+
+The output buffer's cascodes now sit 0.1 V below `vcc`, so none of its npns forward-biases by
+more than 0.4 V at any corner (`benches/outbuf.sp`). The bias steers its gated outputs into dump
+diodes while `en` is low, so every tail settles within 2 ns of `en` instead of about 120 ns. The
+loop-closing, loop bench and two-run notes in `doc/notes/` give each run and failure, and
 `signoff/pending` lists every figure that is not met yet with its best value.
 
 Power by block and supply comes from `make power` (`doc/power.md`): 55.20 mW at the typical
@@ -123,9 +131,8 @@ make check    # the unit tests, then signoff run signoff/rinft.toml whole
 | `make logic-bench` | the logic bench in the model |
 | `make reset` | the reset test of `rinft_ctrl` in Icarus |
 | `make logic-synth` | a Yosys synthesis check of `rinft_ctrl` |
-| `make lock-ctrl CORNER=tt` | the whole transistor loop with `rinft_ctrl` from a supply ramp |
+| `make lock-ctrl CORNER=tt` | the loop bench with `rinft_ctrl` at one corner: the whole loop at tt, two runs at slow and fast |
 | `make lock-corners` | the same at the slow and fast corners |
-| `make loop-two-run CORNER=slow` | the two-run form of the loop at one corner |
 | `make power` | the power breakdown by block and supply, `doc/power.md` |
 | `make tables` | the gm/ID and delay tables that the circuits are sized from |
 
