@@ -8,6 +8,7 @@ module tracker #(
   input  logic         t1_valid,
   input  logic         t1_early,        // 1 when T1 > T0, so the period must grow
   input  logic         hold_acquire,    // never enter the tracking gear
+  input  logic         single_start,    // start in single fine steps instead of the medium gear
   input  logic         freeze,          // ignore every decision
   input  logic         locked,          // from the lock detector
   input  logic [6:0]   medium_preset,
@@ -177,9 +178,9 @@ module tracker #(
       medium_state <= medium_preset;
       fine_state   <= fine_preset;
       fraction     <= FRACTION_MID;
-      step         <= FIRST_STEP;
+      step         <= single_start ? 5'd1 : FIRST_STEP;
       after_carry  <= 1'b0;
-      gear         <= GEAR_MEDIUM;
+      gear         <= single_start ? GEAR_SINGLE : GEAR_MEDIUM;
       last_up      <= 1'b0;
       have_last    <= 1'b0;
       settle_count <= 2'd0;

@@ -35,14 +35,15 @@ INTEGRATION = {"tt": [".options method=trap xmu=0.45"], "fast": [".options metho
 ADDR_CTRL, ADDR_BAND, ADDR_FINE, ADDR_STARTCFG = 0x0, 0x2, 0x3, 0x6
 CTRL_ENABLE, CTRL_START, CTRL_MANUAL = 1 << 0, 1 << 6, 1 << 7
 CTRL_DCDL_MANUAL, CTRL_FREE_RUN = 1 << 11, 1 << 12
-GEAR_HOLD, GEAR_FREEZE = 1, 2          # gear override: no tracking gear, or every decision ignored
+GEAR_HOLD, GEAR_FREEZE, GEAR_SINGLE = 1, 2, 3   # gear override: no tracking gear, every decision ignored,
+                                                # or single fine steps from the first decision
 FIRST_WRITE = 3                        # the logic's reset synchroniser holds the registers two cycles
 START_CYCLE = FIRST_WRITE + 4
 
 # SEQUENCE COUNTS, IN LOGIC CYCLES
 BIAS_CYCLES = 3
 ALIGN_CYCLES = 4                       # rinft_ctrl's parameter
-PULL_IN_CYCLES = {"whole": 12, "two-run": 6}
+PULL_IN_CYCLES = {"whole": 12, "two-run": 8}
 SEARCH_CYCLES = 10
 CALIBRATION_CYCLES = 8                 # open-loop cycles after the search: four code updates
 
@@ -103,9 +104,9 @@ def start_writes(band, medium, fine, dcdl=None, gear=GEAR_HOLD, free_run=False, 
 
 
 def acquisition_cycle(bias, pull_in, search=0):
-    """Wrapper cycle of the first acquisition cycle: start register, bias settle, alignment, pull-in,
-    then the DCDL search or its one-cycle load."""
-    return START_CYCLE + 2 + bias + ALIGN_CYCLES + pull_in + (search or 1)
+    """Wrapper cycle of the first acquisition cycle: the start write and its pulse, bias settle,
+    alignment, pull-in, then the DCDL search or the two cycles of its load (run fast2)."""
+    return START_CYCLE + 3 + bias + ALIGN_CYCLES + pull_in + (search or 2)
 
 
 def write_spiceinit(folder):
@@ -605,7 +606,7 @@ def two_runs(args, pool, parameters):
     step_cycle = acquire + TRACK_CYCLES // 2 + 1
     step_fine = fine + STEP_UNITS if fine < 32 else fine - STEP_UNITS
     finish = step_cycle + AFTER_STEP_CYCLES // 2 + 2
-    writes = start_writes(band, medium, fine, dcdl=dcdl, pull_in=pull_in)
+    writes = start_writes(band, medium, fine, dcdl=dcdl, gear=GEAR_SINGLE, pull_in=pull_in)
     writes.append((step_cycle, ADDR_FINE, step_fine))
     stop_ns = stop_ns_of(finish + 2)
     run_folder = args.dir / "closed"

@@ -15,6 +15,7 @@ module tracker_tb;
   logic         t1_valid = 1'b0;
   logic         t1_early = 1'b0;
   logic         hold_acquire = 1'b1;
+  logic         single_start = 1'b0;
   logic         freeze = 1'b0;
   logic         locked = 1'b0;
   logic [6:0]   medium_preset = 7'd64;
@@ -38,8 +39,8 @@ module tracker_tb;
   logic [1:0]   settled_gear;
 
   tracker #(.SETTLE_DECISIONS(1)) settled (
-    .clk, .rst_n, .enable, .t1_valid, .t1_early, .hold_acquire, .freeze, .locked, .medium_preset,
-    .fine_preset, .fine_load, .fine_load_code, .medium_code (settled_medium), .fine_code (settled_fine),
+    .clk, .rst_n, .enable, .t1_valid, .t1_early, .hold_acquire, .single_start, .freeze, .locked,
+    .medium_preset, .fine_preset, .fine_load, .fine_load_code, .medium_code (settled_medium), .fine_code (settled_fine),
     .medium_therm (settled_medium_therm), .fine_therm (settled_fine_therm), .gear (settled_gear)
   );
 
@@ -253,6 +254,26 @@ module tracker_tb;
     end
     locked = 1'b0;
     end_case("fine_load");
+
+    // Single steps from the first decision, for a start near lock
+    begin_case();
+    single_start = 1'b1;
+    preset(70, 20, 1'b1);
+    @(negedge clk);
+    expect_codes(70, 20, GEAR_SINGLE, "single start");
+    decide(1'b1);
+    expect_codes(70, 21, GEAR_SINGLE, "first decision up");
+    decide(1'b1);
+    decide(1'b0);
+    expect_codes(70, 21, GEAR_SINGLE, "reversal");
+    locked = 1'b1;
+    decide_many(1'b0, 4);
+    expect_codes(70, 17, GEAR_SINGLE, "held in single steps while locked");
+    single_start = 1'b0;
+    preset(70, 20, 1'b1);
+    @(negedge clk);
+    expect_codes(70, 20, GEAR_MEDIUM, "medium gear without it");
+    end_case("single_start");
 
     // In the tracking gear the fine code moves once per 32 net decisions
     begin_case();

@@ -205,5 +205,11 @@ must lie within 1 to 255. `ALIGN_CYCLES` stays a parameter.
   gear and fraction are kept and a T1 decision at that edge is dropped. The DCDL part of such a
   write is dropped as well, so the code stored for the next start survives the step.
 
+- Gear override 3 starts the tracker in single fine steps instead of the medium gear and holds
+  it there, as override 1 does. A start written near lock then takes single steps from its
+  first decision. The first two-run transistor run at the fast corner (loop bench note, run
+  fast2) started with override 1, and its first decision stepped the medium code and swung
+  T1 - T0 from +1.7 to -15 ps.
+
 The synthesis check (`tests/rtl/synth_check.sh`) went from 2247 to 2344 cells on the typical
 library (34753 to 37019 um²), 28 of them new flops (346 to 374), and found no latch.
