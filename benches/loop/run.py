@@ -52,11 +52,12 @@ RESET_NS = 25.0                        # power-on reset, released once the refer
 POWER_WINDOW_NS = 80.0
 
 # WHOLE LOOP
-# The start lies this far from the open-loop balance. Its reversal and the halving steps take
-# about ten decisions, the single steps and the dither ten more.
+# The start lies this far from the open-loop balance. T1 - T0 answers a code step over 30 to
+# 40 ns of injection, longer than the 20 ns between decisions, so the halving steps overshoot
+# and reach single steps only after about twenty decisions (run tt2).
 START_T1T0_PS = 20.0
 DITHER_CYCLES = 10                     # logic cycles kept after the first single-step reversal
-WHOLE_CYCLE_LIMIT = 70                 # logic cycles after reset by which the dither must start
+WHOLE_CYCLE_LIMIT = 95                 # logic cycles after reset by which the dither must start
 MEDIUM_WALK = 4
 WINDOW = 8                             # compared reference cycles judged in the dither, at least
 
@@ -420,6 +421,7 @@ def replay_writes(args, binary, params, folder, writes, codes, start_t1t0_ps, cy
              f"temperature_c = {os.environ.get('SIGNOFF_TEMP', CORNER_TEMP_C[args.corner])}",
              f"reference_cycles = {cycles}", f"writes = {len(writes)}"]
     lines += [f"write.{index} = {cycle} {address} {data}" for index, (cycle, address, data) in enumerate(writes)]
+    folder.mkdir(parents=True, exist_ok=True)
     path = folder / "model_writes.txt"
     path.write_text("\n".join(lines) + "\n")
     figures, text = model_figures(binary, params, "writes", str(path))
