@@ -185,6 +185,17 @@ def run_ngspice(folder, stop_ns, name):
     return {"cpu": cpu, "text": text, "lines": lines, "end_ns": end_ns}
 
 
+def earlier_run(folder):
+    """A closed run already in the folder, for --measure-only; its CPU is ngspice's own analysis time."""
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    lines = [line[line.index("loop_ctrl:") + len("loop_ctrl:"):].strip()
+             for line in text.splitlines() if "loop_ctrl:" in line]
+    match = re.search(r"^Total analysis time \(seconds\) = (\S+)", text, re.M)
+    if not match:
+        raise BenchError(f"{folder} holds no finished run")
+    return {"cpu": float(match.group(1)), "text": text, "lines": lines, "end_ns": logged_figure(text, "end_ns") * 1e9}
+
+
 def logged_figure(text, name):
     match = re.search(rf"^{name} = (\S+)", text, re.M)
     if not match:
@@ -477,8 +488,12 @@ def loop_figures(args, wave, window, own_lock=False):
                                    "--gate", "dither")
     if message:
         log(message)
-    if own_lock and "locked" in figures:
-        print(f"tracking_locked = {figures.pop('locked'):.4f}")
+    if own_lock:
+        # The bench judges lock and counts over the ten cycles itself; the measurement's own
+        # count runs from the start of the wave
+        if "locked" in figures:
+            print(f"tracking_locked = {figures.pop('locked'):.4f}")
+        figures.pop("count_errors", None)
     for name in ["locked", "t1t0_ps", "t1t0_mean_ps", "t1t0_pp_ps", "select_width_periods", "select_margin_ps",
                  "select_end_margin_ps", "setup_ns", "hold_ns", "quiet_ns", "spur_dbc", "period_ps", "count_errors",
                  "compared", "judged"]:
@@ -527,10 +542,13 @@ def whole_loop(args, pool, parameters):
     writes = start_writes(band, medium, fine, dcdl=dcdl, pull_in=pull_in)
     stop_ns = stop_ns_of(WHOLE_CYCLE_LIMIT + DITHER_CYCLES + 2)
     folder = args.dir / "closed"
-    write_run(args, folder, writes, stop_ns, {"dither_cycles": DITHER_CYCLES, "cycle_limit": WHOLE_CYCLE_LIMIT,
-                                              "medium_walk": MEDIUM_WALK, "finish_cycle": 0})
-    log(f"closed loop: band {band} medium {medium} fine {fine} dcdl {dcdl}, at most {stop_ns:.0f} ns")
-    run = run_ngspice(folder, stop_ns, "closed loop")
+    if args.measure_only:
+        run = earlier_run(folder)
+    else:
+        write_run(args, folder, writes, stop_ns, {"dither_cycles": DITHER_CYCLES, "cycle_limit": WHOLE_CYCLE_LIMIT,
+                                                  "medium_walk": MEDIUM_WALK, "finish_cycle": 0})
+        log(f"closed loop: band {band} medium {medium} fine {fine} dcdl {dcdl}, at most {stop_ns:.0f} ns")
+        run = run_ngspice(folder, stop_ns, "closed loop")
     print_run("closed", run)
     print_common(args, folder, run)
     aborted = next((line for line in run["lines"] if "abort:" in line), None)
@@ -607,16 +625,19 @@ def two_runs(args, pool, parameters):
     acquire = acquisition_cycle(BIAS_CYCLES, pull_in)
     step_cycle = acquire + TRACK_CYCLES // 2 + 1
     step_fine = fine + STEP_UNITS if fine < 32 else fine - STEP_UNITS
-    finish = step_cycle + AFTER_STEP_CYCLES // 2 + 2
+    finish = step_cycle + AFTER_STEP_CYCLES // 2 + 4
     writes = start_writes(band, medium, fine, dcdl=dcdl, gear=GEAR_SINGLE, pull_in=pull_in)
     writes.append((step_cycle, ADDR_FINE, step_fine))
     stop_ns = stop_ns_of(finish + 2)
     run_folder = args.dir / "closed"
-    write_run(args, run_folder, writes, stop_ns, {"dither_cycles": 100000, "cycle_limit": 100000,
-                                                  "medium_walk": MEDIUM_WALK, "finish_cycle": finish})
-    log(f"transistor run: band {band} medium {medium} fine {fine} dcdl {dcdl}, step to fine {step_fine} "
-        f"at cycle {step_cycle}, {stop_ns:.0f} ns")
-    run = run_ngspice(run_folder, stop_ns, "transistor run")
+    if args.measure_only:
+        run = earlier_run(run_folder)
+    else:
+        write_run(args, run_folder, writes, stop_ns, {"dither_cycles": 100000, "cycle_limit": 100000,
+                                                      "medium_walk": MEDIUM_WALK, "finish_cycle": finish})
+        log(f"transistor run: band {band} medium {medium} fine {fine} dcdl {dcdl}, step to fine {step_fine} "
+            f"at cycle {step_cycle}, {stop_ns:.0f} ns")
+        run = run_ngspice(run_folder, stop_ns, "transistor run")
     print_run("closed", run)
     print_common(args, run_folder, run)
 
@@ -624,10 +645,22 @@ def two_runs(args, pool, parameters):
     times = write_times(run["lines"])
     step_ns = next(time_ns for time_ns, address, data in times if address == ADDR_FINE and data == step_fine)
     tracking = [row for row in rows if row["state"] >= 6.5 and row["time_ns"] < step_ns]
-    after = [row for row in rows if row["time_ns"] >= step_ns][:AFTER_STEP_CYCLES + 2]
     if len(tracking) < TRACK_CYCLES:
         raise BenchError(f"only {len(tracking)} reference cycles of tracking before the step")
     tracking = tracking[-TRACK_CYCLES:]
+
+    # The step as made: the tracker may have moved the code since the start, and the write
+    # reaches the tracker two logic cycles after the write edge
+    fine_before = round(tracking[-1]["fine"])
+    landed = next((row for row in rows if row["time_ns"] > step_ns
+                   and abs(round(row["fine"]) - fine_before) >= STEP_UNITS // 2), None)
+    if landed is None:
+        raise BenchError("the fine step never reached the fine code")
+    step_units = round(landed["fine"]) - fine_before
+    print(f"step_units = {step_units}")
+    after = [row for row in rows if row["time_ns"] >= landed["time_ns"]][:AFTER_STEP_CYCLES]
+    if len(after) < AFTER_STEP_CYCLES:
+        raise BenchError(f"only {len(after)} reference cycles after the step")
     count_errors = sum(1 for row in tracking + after if round(row["count"]) != N)
     print(f"count_errors = {count_errors}")
     dcdl_settled = [round(row["dcdl"]) for row in tracking]
@@ -642,27 +675,20 @@ def two_runs(args, pool, parameters):
     cut.write_text(" ".join(names) + "\n" + "\n".join(
         " ".join(f"{value:.9g}" for value in row[:gate] + [1.2 if row[0] >= begin_s else 0.0] + row[gate + 1:])
         for row in data if row[0] <= step_ns * 1e-9) + "\n")
-    loop = loop_figures(args, cut, TRACK_CYCLES // 2, own_lock=True)
+    # Ten reference cycles hold four or five compared ones, as the gate falls
+    loop = loop_figures(args, cut, TRACK_CYCLES // 2 - 1, own_lock=True)
     t1t0 = [row["t1t0_ps"] for row in tracking if not math.isnan(row["t1t0_ps"])]
     if t1t0:
         print(f"start_t1t0_ps = {sum(t1t0) / len(t1t0):.2f}")
 
-    # The step as made: the tracker may have moved the code since the start
-    fine_before = round(tracking[-1]["fine"])
-    fine_after = next((round(row["fine"]) for row in rows if row["time_ns"] > step_ns + 12.0), fine_before)
-    step_units = fine_after - fine_before
-    print(f"step_units = {step_units}")
-    if abs(step_units) < STEP_UNITS // 2:
-        raise BenchError(f"the fine step moved the code by {step_units} units only")
-
     # Decisions after the step must oppose it
-    codes_after = [round(row["fine"]) for row in rows if row["time_ns"] > step_ns + 12.0]
+    codes_after = [round(row["fine"]) for row in rows if row["time_ns"] >= landed["time_ns"]]
     moves = [b - a for a, b in zip(codes_after, codes_after[1:]) if b != a and abs(b - a) < 8]
     toward = 1 if step_units > 0 else -1
     opposed = bool(moves) and all(move * toward < 0 for move in moves)
     print(f"step_moves = {len(moves)}")
     print(f"step_opposed = {1 if opposed else 0}")
-    locked = int(count_errors == 0 and opposed and loop.get("count_errors", 1) == 0)
+    locked = int(count_errors == 0 and opposed)
     print(f"locked = {locked}")
 
     # The model's replay of the same writes over the cycles after the step, less the pre-step mean
@@ -675,7 +701,7 @@ def two_runs(args, pool, parameters):
                               len([row for row in rows if row["time_ns"] >= start_ns]) + 4)
         model_step = step_ns - start_ns
         model_before = [row["t1t0_ps"] for row in model if model_step - TRACK_CYCLES * 5 <= row["time_ns"] < model_step]
-        transistor_after, model_after = paired(after[:AFTER_STEP_CYCLES], model, start_ns)
+        transistor_after, model_after = paired(after, model, start_ns)
         transistor_mean = sum(t1t0) / len(t1t0)
         model_mean = sum(model_before) / len(model_before)
         step_ps = abs(step_units) * N * float(read_params(fitted)[f"fine_step_ps.{CORNER_TEMP_C[args.corner]:g}"][0])
@@ -751,6 +777,8 @@ def main():
                         "in place of the block runs beside the loop (hand runs)")
     parser.add_argument("--reuse-open", help="run folder of an earlier run whose open-loop runs are measured again "
                         "in place of new ones (hand runs)")
+    parser.add_argument("--measure-only", action="store_true",
+                        help="take the figures again from the closed run already in the folder (hand runs)")
     parser.add_argument("--self-test", action="store_true", help="run the known-answer checks alone")
     args = parser.parse_args()
     if args.self_test:
