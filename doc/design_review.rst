@@ -259,8 +259,9 @@ is missed; *risk* means a row can be missed at some corner, temperature or contr
        the stored DCDL code from open-loop runs of its own deck with that setting
        (``free_run`` and gear override 2 through the register port). At the slow and fast
        corners the model's ring and DCDL are fitted to that run before the settling run.
-     - ``open0_t0_ps``, ``open0_dcdl`` and ``start_t1t0_ps`` of the loop bench; hand runs of
-       this form in the loop bench note. Not in CI yet.
+     - ``open0_t0_ps``, ``open0_dcdl`` and ``start_t1t0_ps`` of the loop bench. Hand runs: the
+       typical start landed at +18.0 ps against the 20 aimed at (run tt2), the slow and fast
+       runs started at -1.7 and +0.2 ps (runs slow3 and fast3). Not in CI yet.
    * - R24
      - Walking the slow and fast transistor runs to their own trip point cost over 500 ns a
        run, and no figure came out.
@@ -268,8 +269,9 @@ is missed; *risk* means a row can be missed at some corner, temperature or contr
      - Ten reference cycles of single-step tracking from the settling run's codes, then a fine
        step of 16 units toward mid-range through the ``fine`` register, whose following code
        changes must oppose it.
-     - ``step_units``, ``step_moves`` and ``step_opposed`` of the loop bench at slow and fast;
-       hand runs in the loop bench note. Not in CI yet.
+     - ``step_units``, ``step_moves`` and ``step_opposed`` of the loop bench at slow and fast.
+       Hand runs slow3 and fast3: both code changes after the step opposed it at each corner,
+       with 0 count errors. Not in CI yet.
    * - R25
      - CI took 105 of its 120 minutes, and the loop it judges drives the blocks from a
        bench-side copy of the first tracker.
@@ -318,7 +320,8 @@ is missed; *risk* means a row can be missed at some corner, temperature or contr
      - The stored code comes from the deck's own open-loop run, and the model's DCDL offset is
        moved onto it before the settling run.
      - ``start_dcdl`` against ``dcdl_calibrated_min`` and ``dcdl_calibrated_max`` of the loop
-       bench at slow and fast.
+       bench: 53 against 52 to 53 at slow (run slow3), 312 against 310 to 311 at fast (run
+       fast3), by hand.
    * - R31
      - A fine step compared at F = 5 measures only the DAC gain, and a step of +16 from fine
        47 or above wraps.
@@ -327,4 +330,6 @@ is missed; *risk* means a row can be missed at some corner, temperature or contr
        and the slow and fast corners the eight cycles after a step toward mid-range, less the
        pre-step mean, each against the model's replay of the same register writes
        (``rinft_model PARAMS writes FILE``).
-     - ``model_error_pct`` of the loop bench at every corner; not in CI yet.
+     - ``model_error_pct`` of the loop bench at every corner: 27.0 % at slow and 27.4 % at fast
+       (runs slow3 and fast3), 89 % for the typical acquisition of run tt2, all over the 20 %
+       limit; not in CI yet.

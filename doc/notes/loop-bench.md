@@ -99,6 +99,8 @@ own; those of reused open-loop runs are ngspice's own analysis time.
 | fast2 | fast | transistor run from the fitted settling run (band 7, medium 71, fine 22, DCDL 312), gear override 1, pull-in 6 | T1 - T0 fell from +20 to +1.7 ps over the pull-in; the tracker began in the medium gear, stepped medium to 72 and halved from 16; the step write came two cycles early, after eight cycles of tracking; 383 ns, 2034 CPU-s (5.3 s a ns), 57.1 mW |
 | slow1 | slow | one open-loop run (band 0, medium 45, fine 32), Gear, and the block runs | T0 314.52 ps, stored DCDL code 54, 383 ns, 3502 CPU-s (9.1 s a ns) |
 | slow2 | slow | transistor run from slow1 (band 0, medium 43, fine 40, DCDL 53), gear override 1 | stopped by hand at about 200 ns: it carried the medium-gear start of fast2 |
+| fast3 | fast | fast2 again with gear override 3, pull-in 8 and the step counted from the DCDL load's two cycles; figures taken again with `--measure-only` after the step fixes below | T1 - T0 +3.0 ps at the end of the pull-in, +0.23 ps mean over the ten cycles; single steps 22 to 26; `t1t0_ps` 0.52, `spur_dbc` -54.7, `select_width_periods` 0.487, `select_margin_ps` 71.1, 0 count errors; calibration at DCDL 310 and 311 against the start's 312; the step landed as +13 units (the tracker had moved four), T1 - T0 went to -8.4 ps and both code changes after it went down, so `locked` = 1; against the model's replay of the same writes the eight cycles after the step differ by 2.48 ps rms over a 9.04 ps step, `model_error_pct` 27.4; 423 ns, 2108 CPU-s (5.0 s a ns), 57.1 mW, vbc_max_v 0.50 V |
+| slow3 | slow | slow2 again as fast3 was run (gear override 3, pull-in 8), figures taken again with `--measure-only` | T1 - T0 -1.70 ps mean over the ten cycles; single steps 40 to 44; `t1t0_ps` 2.07, `spur_dbc` -49.2, `select_width_periods` 0.477, `select_margin_ps` 55.3, 0 count errors; calibration at DCDL 52 and 53 against the start's 53; the step landed as -19 units, T1 - T0 rose to +7.6 ps and both code changes after it went up, so `locked` = 1; against the model's replay the eight cycles after the step differ by 3.35 ps rms over a 12.41 ps step, `model_error_pct` 27.0; 423 ns, 3086 CPU-s (7.3 s a ns, Gear), vbc_max_v 0.61 V in the ring's input pairs |
 
 Failures met:
 
@@ -119,14 +121,28 @@ Failures met:
   decisions to reach single steps. The whole run's limit is now 95 logic cycles. The model shows
   the same lag but made one more medium step from a T1 - T0 within 0.3 ps of zero, so the
   acquisition comparison of the typical corner turns on one near-zero decision.
+- **The step read too soon (bench, run fast3).** The bench read the step's size 12 ns after the
+  write, before the tracker had taken it, and found one unit. The write reaches the tracker two
+  logic cycles after its edge. Fix: the step is read where the fine code first moves by half the
+  step or more, and the eight compared cycles count from there.
 - **Per-run CPU (bench).** The CPU of the children of the bench's process counted the block runs
   that ended during an open-loop run (13.4 s a ns in run tt1). Each ngspice's own figure now
   comes from `wait4`.
 
 The stored DCDL code of the slow open-loop run (54) lies far from the code that the model bench's
-comparator run stores at that corner (99), because the comparator there is driven by the tic
-bench's own sources, not by the deck's converters. The transistor run at slow prints whether
-its calibration stays within one code of it.
+comparator run stores at that corner (99), which is the comparator driven by the tic bench's own
+sources, not by the deck's converters. The transistor run from the deck's own code calibrated
+within one code of it (run slow3), as R30 asks; at the fast corner the calibration stepped two
+codes down from the settling run's 312 (run fast3).
+
+Both two-run transistor runs meet `t1_t0`, `spur`, `select_width` and `select_cover` over their
+ten cycles, count N in every cycle and answer the step with decisions of the right sign. Their
+`model_error_pct` of 27 % misses the 20 % limit at both corners. At the slow corner, less their
+pre-step means, the transistors' T1 - T0 over the eight cycles was -1.7, 0.5, 3.9, 7.6, 7.4, 8.2,
+7.8 and 9.2 ps and the model's 2.4, 5.4, 7.1, 8.1, 8.6, 8.9, 8.9 and 8.7 ps: the transistors
+answer the step one to two reference cycles later, which points at the fine DAC's settling after
+a jump of 19 units, against the model's fitted settling. The typical whole loop has not reached
+its dither yet.
 
 Budget. Two open-loop runs of 378 ns at 6.7 s a ns and a closed run of about 800 ns at 5.4 s a
 ns put the typical corner at about 85 CPU minutes before its model replay, and the slow corner,
