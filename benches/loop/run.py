@@ -323,14 +323,15 @@ def start_parameters(args, pool):
             os.environ[key] = value
 
     def extract():
-        before = children_cpu()
         with open(folder / "params.out", "w") as out, open(folder / "params.err", "w") as err:
-            status = subprocess.run([sys.executable, str(ROOT / "benches" / "model" / "run.py"), "--only-params",
-                                     "--jobs", "1", "--dir", str(folder)], stdout=out, stderr=err).returncode
+            process = subprocess.Popen([sys.executable, str(ROOT / "benches" / "model" / "run.py"), "--only-params",
+                                        "--jobs", "1", "--dir", str(folder)], stdout=out, stderr=err)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = status = os.waitstatus_to_exitcode(status)
         if status != 0:
             message = (folder / "params.err").read_text(errors="replace").strip().splitlines()
             raise BenchError("the model bench's parameter extraction failed: " + (message[-1] if message else f"exit {status}"))
-        return folder / "rinft_params.txt", children_cpu() - before
+        return folder / "rinft_params.txt", usage.ru_utime + usage.ru_stime
 
     return pool.submit(extract)
 
