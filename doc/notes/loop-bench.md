@@ -95,6 +95,7 @@ own; those of reused open-loop runs are ngspice's own analysis time.
 | tt1 | tt | two open-loop runs (band 3, medium 60 and 62, fine 32), the model bench's block runs beside them | T0 309.90 and 312.28 ps, stored DCDL codes 152.5 and 153.5, 378 ns and about 2520 CPU-s each (6.7 s a ns); the bench then stopped: it took the period to fall with the medium code |
 | tt2 | tt | the closed run from tt1's open-loop runs and parameter file: start band 3, medium 61, fine 36, DCDL 153, pull-in 12 | start T1 - T0 +18.0 ps; medium 61, 62, 63, then halving steps that overshot (fine 36, 20, 4, 0, 8, 16, 24, 20, 16, 12, 8, 4, 6, 8, 10, 12, 14, 13) and reached single steps at 722 ns; the wrapper ended the run at 728 ns at its limit of 70 logic cycles, before the dither; 3919 CPU-s (5.4 s a ns), 55.2 mW, vbc_max_v 0.49 V |
 | tt2 replay | tt | the model's replay of tt2's writes (`rinft_model writes`), run afterwards by hand | the model stepped the medium code once more (to 64), carried back and crawled in single steps; rms difference 16.1 ps over 78 cycles, `model_error_pct` 89 % |
+| tt3 | tt | tt2 again with the 95-cycle limit (same deck, open-loop runs and start) | the same path as tt2 to 728 ns, then single steps, the dither from 778 ns and the end at 878 ns: `locked` 1, `t1t0_ps` 2.47 (mean -2.14, peak-to-peak 0.67), `spur_dbc` -46.0, `select_width_periods` 0.480, `select_margin_ps` 67.9, 55.21 mW, vbc_max_v 0.49 V; 47 reference cycles without N periods, all before the acquisition; against the model's replay 14.9 ps rms over 108 cycles, `model_error_pct` 82.9; 878 ns, 4554 CPU-s (5.2 s a ns) |
 | fast1 | fast | one open-loop run (band 7, medium 71, fine 16) and the block runs | T0 312.17 ps, stored DCDL code 310.5, 383 ns, 2989 CPU-s (7.8 s a ns) |
 | fast2 | fast | transistor run from the fitted settling run (band 7, medium 71, fine 22, DCDL 312), gear override 1, pull-in 6 | T1 - T0 fell from +20 to +1.7 ps over the pull-in; the tracker began in the medium gear, stepped medium to 72 and halved from 16; the step write came two cycles early, after eight cycles of tracking; 383 ns, 2034 CPU-s (5.3 s a ns), 57.1 mW |
 | slow1 | slow | one open-loop run (band 0, medium 45, fine 32), Gear, and the block runs | T0 314.52 ps, stored DCDL code 54, 383 ns, 3502 CPU-s (9.1 s a ns) |
@@ -141,8 +142,8 @@ ten cycles, count N in every cycle and answer the step with decisions of the rig
 pre-step means, the transistors' T1 - T0 over the eight cycles was -1.7, 0.5, 3.9, 7.6, 7.4, 8.2,
 7.8 and 9.2 ps and the model's 2.4, 5.4, 7.1, 8.1, 8.6, 8.9, 8.9 and 8.7 ps: the transistors
 answer the step one to two reference cycles later, which points at the fine DAC's settling after
-a jump of 19 units, against the model's fitted settling. The typical whole loop has not reached
-its dither yet.
+a jump of 19 units, against the model's fitted settling. The typical whole loop reached its dither in run tt3, 878 ns after
+its supply ramp, with its figures met but `model_error_pct` at 83 %.
 
 Budget. Two open-loop runs of 378 ns at 6.7 s a ns and a closed run of about 800 ns at 5.4 s a
 ns put the typical corner at about 85 CPU minutes before its model replay, and the slow corner,
