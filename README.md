@@ -98,8 +98,10 @@ writes for `model_agreement`. Its first runs take about 85 minutes a corner, ove
 bench's 60, so CI does not run it yet (the loop bench note in `doc/notes/`).
 
 The output buffer's cascodes now sit 0.1 V below `vcc`, so none of its npns forward-biases by
-more than 0.4 V at any corner (`benches/outbuf.sp`). The bias steers its gated outputs into dump
-diodes while `en` is low, so every tail settles within 2 ns of `en` instead of about 120 ns. The
+more than 0.4 V at any corner (hand runs of `benches/outbuf.sp` on the schematic at tt, slow and
+fast). The bias steers its gated outputs into dump diodes while `en` is low, so every tail settles
+within 2 ns of `en` instead of about 120 ns (`settle_en_ns` of the tune bench, `signoff sim` on the
+schematic at tt, slow and fast; the bias note). The
 loop-closing, loop bench and two-run notes in `doc/notes/` give each run and failure, and
 `signoff/pending` lists every figure that is not met yet with its best value.
 
