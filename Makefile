@@ -3,6 +3,7 @@
 SHELL := /bin/bash
 BUILD ?= build
 CONFIG := signoff/rinft.toml
+TIC_CONFIG := signoff/tic.toml
 export PDK ?= ihp-sg13g2
 
 .PHONY: all tables meas logic test check signoff lock bench loop-behavioural clean
@@ -37,8 +38,11 @@ test: meas
 	benches/behavioural/run.sh $(abspath $(BUILD))/behavioural
 
 # THE README'S TEST COMMAND
-check: test
+# Every configuration in signoff/: the models and schematics of the whole IP with the drawn
+# blocks extracted, then the drawn comparator blocks alone.
+check: test extracted
 	signoff run $(CONFIG)
+	signoff run $(TIC_CONFIG)
 
 # ONE BENCH AT ONE CORNER, e.g. make bench BENCH=ring CORNER=tt
 CORNER ?= tt
@@ -99,6 +103,44 @@ power:
 
 test-power:
 	python3 benches/power/test_power.py
+
+# DRAWN BLOCKS
+# gdstk scripts write the GDS under build/, never into the repository.
+LAYOUT_CELLS := dcdl bbpd
+.PHONY: layout extracted layout-plot lvs-klayout
+layout: $(foreach cell,$(LAYOUT_CELLS),$(BUILD)/gds/$(cell).gds)
+
+$(BUILD)/gds/%.gds: layout/%.py
+	mkdir -p $(dir $@)
+	python3 $< $@
+
+# Magic's extraction through signoff, with each set of parallel devices merged into one device
+# with m, as the schematic has them. The tic bench on the unmerged DCDL ran past its 15 minutes.
+# Magic's own netlist is asked for with the configuration's extracted path left empty.
+extracted: layout
+	signoff extract -D extracted= $(TIC_CONFIG) $(LAYOUT_CELLS) --to $(BUILD)/magic
+	mkdir -p $(BUILD)/pex
+	$(foreach cell,$(LAYOUT_CELLS),python3 layout/reduce.py $(BUILD)/magic/$(cell).spice $(BUILD)/pex/$(cell).spice &&) true
+
+# Debian's python3-matplotlib draws the plots, with gdstk installed beside it.
+layout-plot: layout
+	/usr/bin/python3 -c 'import gdstk' 2>/dev/null || /usr/bin/python3 -m pip install --break-system-packages gdstk
+	$(foreach cell,$(LAYOUT_CELLS),/usr/bin/python3 doc/plot_layout.py $(BUILD)/gds/$(cell).gds doc/layout_$(cell).png &&) true
+
+# The kit's own KLayout LVS deck, once on each drawn block; its result is recorded in the notes.
+# The deck reads MOS devices only as M lines, without comments after ';', so each schematic is
+# given to it in that form.
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
+KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
+lvs-klayout: layout
+	status=0; for cell in $(LAYOUT_CELLS); do \
+	  dir=$(abspath $(BUILD))/lvs-klayout/$$cell; mkdir -p $$dir; \
+	  sed -e 's/ *;.*//' -e 's/^x\([^ ]*\) \(.*sg13_lv_[np]mos\)/M\1 \2/' circuits/$$cell.sp > $$dir/$$cell.cdl; \
+	  $(PYTHON_EXE) $(KIT_LVS) --layout=$(abspath $(BUILD))/gds/$$cell.gds --netlist=$$dir/$$cell.cdl \
+	    --topcell=$$cell --run_mode=deep --run_dir=$$dir > $$dir/run.log 2>&1 || status=1; \
+	  echo "lvs-klayout: $$cell: $$(grep -m1 -o 'Comparison mode: [^|]*' $$dir/run.log || echo 'no outcome in run.log')"; \
+	done; exit $$status
 
 clean:
 	rm -rf $(BUILD)

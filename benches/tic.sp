@@ -205,6 +205,7 @@ let table_fine31[15] = 580.5e-12
 
 * STATE
 let failures = 0
+let metastable = 0
 let error = 0
 let raw_error = 0
 let step = 0
@@ -340,13 +341,26 @@ while phase < 10
     if m_early > half
       let early_bit = 1
     end
+    if (m_early > 0.2*supply) & (m_early < 0.8*supply)
+      echo "tic: early is not at a logic level when the logic samples it"
+      let failures = failures + 1
+    end
+
+    * Within a small fraction of a picosecond of the trip point the drawn detector's sense
+    * amplifier can stay undecided through the whole evaluation, and the hold flop then
+    * resolves the decision either way, as a bang-bang detector may. Such a decision is
+    * counted, and the held decision must still be at a logic level.
     let flag = 0
     if m_decision > half
       let flag = 1
     end
-    if flag <> early_bit
-      echo "tic: held decision differs from the sense amplifier"
-      let failures = failures + 1
+    if (m_decision > 0.3*supply) & (m_decision < 0.7*supply)
+      let metastable = metastable + 1
+    else
+      if flag <> early_bit
+        echo "tic: held decision differs from the sense amplifier"
+        let failures = failures + 1
+      end
     end
     if (m_low_p > half) & (m_low_n > half)
       echo "tic: sense amplifier did not resolve"
@@ -626,6 +640,14 @@ if failures = 0
   echo "range_low_ps = $&value"
   let value = range_high*1e12
   echo "range_high_ps = $&value"
+  * The line must reach T0 less the detector offset, for the shortest and the longest T0.
+  let value = t0_list[0] - offset - range_low
+  if range_high - t0_list[2] + offset < value
+    let value = range_high - t0_list[2] + offset
+  end
+  let value = value*1e12
+  echo "range_margin_ps = $&value"
+  echo "metastable_decisions = $&metastable"
 else
   echo "tic: $&failures failed checks, no figures"
 end

@@ -10,22 +10,18 @@ xdrive1_n tap1 line0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps
 xdrive1_p tap1 line0 vdd vdd sg13_lv_pmos w=3.7u l=0.13u ng=1 as=1.258p ad=1.258p ps=8.08u pd=8.08u ; sets the cell step, 2.3 ps at tt and 3.1 ps at slow
 xsense1_n line1 tap1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; small gate beside the tap load
 xsense1_p line1 tap1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the nMOS for equal edges
-cwtap1 tap1 vss 12f ; wire estimate
 xdrive2_n tap2 line1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as drive1
 xdrive2_p tap2 line1 vdd vdd sg13_lv_pmos w=3.7u l=0.13u ng=1 as=1.258p ad=1.258p ps=8.08u pd=8.08u ; as drive1
 xsense2_n line2 tap2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as sense1
 xsense2_p line2 tap2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as sense1
-cwtap2 tap2 vss 12f ; wire estimate
 xdrive3_n tap3 line2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as drive1
 xdrive3_p tap3 line2 vdd vdd sg13_lv_pmos w=3.7u l=0.13u ng=1 as=1.258p ad=1.258p ps=8.08u pd=8.08u ; as drive1
 xsense3_n line3 tap3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as sense1
 xsense3_p line3 tap3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as sense1
-cwtap3 tap3 vss 12f ; wire estimate
 xdrive4_n tap4 line3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as drive1
 xdrive4_p tap4 line3 vdd vdd sg13_lv_pmos w=3.7u l=0.13u ng=1 as=1.258p ad=1.258p ps=8.08u pd=8.08u ; as drive1
 xsense4_n line4 tap4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as sense1
 xsense4_p line4 tap4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as sense1
-cwtap4 tap4 vss 12f ; wire estimate
 xoutput_n out line4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; clock edge into the bbpd sense amplifier
 xoutput_p out line4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the nMOS for equal edges
 
@@ -121,22 +117,18 @@ xfixed_drive1_n fixed_tap1 fixed0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34
 xfixed_drive1_p fixed_tap1 fixed0 vdd vdd sg13_lv_pmos w=3.7u l=0.13u ng=1 as=1.258p ad=1.258p ps=8.08u pd=8.08u ; matches the line
 xfixed_sense1_n fixed1 fixed_tap1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches the line
 xfixed_sense1_p fixed1 fixed_tap1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches the line
-cwfixed_tap1 fixed_tap1 vss 12f ; wire estimate
 xfixed_drive2_n fixed_tap2 fixed1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as fixed_drive1
 xfixed_drive2_p fixed_tap2 fixed1 vdd vdd sg13_lv_pmos w=3.7u l=0.13u ng=1 as=1.258p ad=1.258p ps=8.08u pd=8.08u ; as fixed_drive1
 xfixed_sense2_n fixed2 fixed_tap2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as fixed_sense1
 xfixed_sense2_p fixed2 fixed_tap2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as fixed_sense1
-cwfixed_tap2 fixed_tap2 vss 12f ; wire estimate
 xfixed_drive3_n fixed_tap3 fixed2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as fixed_drive1
 xfixed_drive3_p fixed_tap3 fixed2 vdd vdd sg13_lv_pmos w=3.7u l=0.13u ng=1 as=1.258p ad=1.258p ps=8.08u pd=8.08u ; as fixed_drive1
 xfixed_sense3_n fixed3 fixed_tap3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as fixed_sense1
 xfixed_sense3_p fixed3 fixed_tap3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as fixed_sense1
-cwfixed_tap3 fixed_tap3 vss 12f ; wire estimate
 xfixed_drive4_n fixed_tap4 fixed3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as fixed_drive1
 xfixed_drive4_p fixed_tap4 fixed3 vdd vdd sg13_lv_pmos w=3.7u l=0.13u ng=1 as=1.258p ad=1.258p ps=8.08u pd=8.08u ; as fixed_drive1
 xfixed_sense4_n fixed4 fixed_tap4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as fixed_sense1
 xfixed_sense4_p fixed4 fixed_tap4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as fixed_sense1
-cwfixed_tap4 fixed_tap4 vss 12f ; wire estimate
 xfixed_output_n fix_out fixed4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the bbpd data input
 xfixed_output_p fix_out fixed4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matches the line
 xfixed_dummy1 fixed_tap1 vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u m=63 ; drains of the 63 switches on tap1, held off

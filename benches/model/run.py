@@ -273,19 +273,22 @@ def comparator_figures(bench, temp, interval_ps=TARGET_PS):
     coarse_step = (delay[(15, 0)] - delay[(0, 0)]) / 15
     if coarse_step <= 0:
         raise BenchError("the DCDL delay does not grow with the coarse code")
-    # Coarse code whose fine range holds the interval near its middle
-    coarse = max(0, min(15, round((interval_ps - delay[(0, 0)] - 15 * 2.3) / coarse_step)))
-    run_delays([(coarse, 0), (coarse, 31)])
-    fine_step = (delay[(coarse, 31)] - delay[(coarse, 0)]) / 31
-    if fine_step <= 0:
-        raise BenchError("the DCDL delay does not grow with the fine code")
-
     def line(code):
         return delay[(coarse, 0)] + code * fine_step
 
-    # The detector's own offset, from one trip point found coarsely
-    middle = 15
-    offset = trip_point(bench, temp, coarse, middle, line(middle) - 10, line(middle) + 40, 1.0) - line(middle)
+    # Coarse code whose fine range holds the interval less the detector's offset near its
+    # middle. The offset, from one trip point found coarsely, moves the choice by a coarse
+    # code or two on the extracted detector, so the code is chosen again once it is known.
+    offset, fine_step, middle = 0.0, 2.3, 15
+    for _ in range(3):
+        coarse = max(0, min(15, round((interval_ps - offset - delay[(0, 0)] - middle * fine_step) / coarse_step)))
+        run_delays([(coarse, 0), (coarse, 31)])
+        fine_step = (delay[(coarse, 31)] - delay[(coarse, 0)]) / 31
+        if fine_step <= 0:
+            raise BenchError("the DCDL delay does not grow with the fine code")
+        offset = trip_point(bench, temp, coarse, middle, line(middle) - 10, line(middle) + 40, 1.0) - line(middle)
+        if 0 <= (interval_ps - offset - delay[(coarse, 0)]) // fine_step < 31:
+            break
 
     # The stored T0 dithers between the two fine codes whose trip points bracket the interval;
     # both trip points are found finely.
