@@ -29,13 +29,18 @@ own netlist with that key left empty (`-D extracted=`).
 
 ## Results
 
-Trial runs in a copy of the working tree with the final layouts, each ngspice on one thread:
+Trial runs in a copy of the working tree with the final layouts (folders under
+`/work/runs/layout/trial` of this session's machine), each ngspice on one thread:
 
 | run | figures |
 |---|---|
 | `signoff run signoff/tic.toml -j 3` (trial `tic_run1`) | SIGNOFF PASS: DRC 0 errors and LVS match for both blocks, wiring 377.2 fF (dcdl) and 63.8 fF (bbpd), `dcdl.step_ps` 2.64 / 3.743 / 1.906 ps and `bbpd.wrong_decisions` 0 / 0 / 0 at tt / slow / fast, the layout fault caught by LVS |
 | `signoff sim signoff/rinft.toml tic --corner tt --samples 0` on the extracted blocks (trial `tic_tt_red2`) | dcdl_step_ps 2.611, error_ps 2.175, raw_error_ps 73.25, detector_offset_ps 45.49, decision_delay_ps 335.5, range 140.71 to 625.0 ps, range_margin_ps 93.8 |
 | the same on the schematics (bench run `tic_tt`) | 2.456, 2.343, 31.24, 25.59, 167.6, 127.57 to 587.02 ps, 126.84 |
+| `signoff sim signoff/rinft.toml tic --corner tt -j 4`, 20 mismatch samples on the extracted blocks (trial `tic_tt_mc2`) | comparator_mismatch 1.55 to 3.12 ps over the samples |
+| `signoff sim signoff/rinft.toml model --corner tt` on the extracted blocks (trial `model_tt2`) | every model row met; dcdl_fine_ps 2.519, detector_offset_ps 46.81, stored_code 114 |
+| `signoff sim signoff/rinft.toml loop --corner tt` on the extracted blocks (trial `loop_tt`, CI's first loop form) | locked, t1t0_ps 5.93, spur_dbc -38.2, select_width_periods 0.496, select_margin_ps 71.9, 54.67 mW, 500 ns closed loop in 3344 CPU-s (3980 with its open-loop runs) |
+| the same loop in `.ci/run` of commit 8cf238f, on the schematics | 6.26 ps, -38.1 dBc, 0.497, 72.0 ps, 54.66 mW, 2912 CPU-s (3493) |
 
 The drawn detector's wiring moves its switching point by 16 ps at tt and 22 ps at slow,
 mostly through the sense-node wiring (detector layout note), and slows its decision from 168
@@ -75,15 +80,39 @@ switches with open drains).
   UTC the detector bench saw the held decision move the switching point by 5.7 and 0.94 ps.
   Cause: heavy sense-node wiring (14 fF, 2.9 fF of it coupling to the hit inverters). Fix:
   the sense routing and the hit and write devices were redrawn (detector layout note).
-- **Undecided sense amplifier.** The tic bench stopped on "held decision differs from the
-  sense amplifier" on the layout of 00:38 at tt (trial `tic_tt_red`) and, on the final
-  layout, in mismatch sample 9 at tt (trial `tic_tt_mc`, the 83rd of 87 comparisons, in the
-  bisection of a trip point). Both sense nodes sat near 0.5 V (0.58 and 0.48 V) at the end
-  of the evaluation, the decision latch at 0.61 V, and `early` at 6 mV when the logic sampled
-  it. The schematic never showed this in any tic run. Within a small fraction of a picosecond
-  of the trip point either decision is right for a bang-bang detector, as long as the logic
-  samples a logic level, so the bench now counts a comparison whose decision latch is between
-  30 and 70 % of vdd as metastable (`metastable_decisions`) instead of failing it, and fails
-  any comparison whose `early` is between 20 and 80 % of vdd when the logic samples it, which
-  it did not check before. Why the drawn sense amplifier stays undecided for the whole
-  evaluation is not found yet (`bbpd_metastable` in the pending list).
+- **Model bench's coarse code.** On the extracted blocks the model bench stopped with
+  "312.5 ps lies outside the fine range of coarse code 5" (trial `model_tt`). It chose the
+  coarse code for the interval alone, while the line must reach the interval less the
+  detector's offset, which grew from 25 to 47 ps. Fix: the bench chooses the coarse code
+  again once it has measured the offset; on the schematics the first choice stands, as
+  before.
+- **Slow decisions near the trip point.** The tic bench stopped on "held decision differs
+  from the sense amplifier" on the detector layout of 00:38 at tt (trial `tic_tt_red`) and,
+  on the final layout, in mismatch sample 9 at tt (trial `tic_tt_mc`, the 83rd of 87
+  comparisons, in the bisection of a trip point). The decision latch sat at 0.61 V when the
+  bench checked it, while `early` was at 6 mV when the logic sampled it. The schematic never
+  showed this in any tic run.
+
+  A hand deck of the detector alone (tt, 2 ps step, about 35 CPU minutes of sweeps) found
+  the cause. The sense amplifier has no second stable state: a forced sweep of sense_p
+  crosses zero current once, regeneratively, at 0.591 V, on both netlists. It is a slow
+  metastability. The sense-node wiring, above all 1.90 fF between sense_n and sense_p and
+  about 1 fF from each hit node, raises the sense amplifier's effective time constant from
+  63 to 129 ps, and the skew window that is still undecided 850 ps after the clock edge
+  grows from 5e-5 to 0.21 ps, which the bench's bisection to 0.2 ps often reaches. The hit
+  inverters then sit near their threshold, both write nMOS half on, and the decision latch,
+  with its weak keepers and 4.91 fF between `decision` and `decision_bar`, leaves its own
+  metastable point with about 370 ps an e-fold. Stronger keepers (0.4/0.13 and 0.6/0.13)
+  with less decision and sense-node coupling shrink the window at 2.5 ns from 0.014-0.033 ps
+  to about 1e-5 ps in that deck; neither is in the product yet.
+
+  Either decision is right for a bang-bang detector that close to its trip point, as long as
+  the logic samples a logic level. The bench therefore counts a comparison whose decision
+  latch is between 30 and 70 % of vdd as metastable (`metastable_decisions`) instead of
+  failing it, and fails any comparison whose `early` is between 20 and 80 % of vdd when the
+  logic samples it, which it did not check before. On the final layout the count was 0 in
+  the nominal tt run and 0 to 9 in the 20 mismatch samples (trial `tic_tt_mc2`). The repair
+  stands in the pending list as `bbpd_metastable`.
+- **Input pair stress.** The same deck shows drain_b kicked to 1.56 V at the rising edge of
+  `a` (1.49 V on the schematic), 1.41 V across input_b against the 1.32 V allowed
+  (`bbpd_input_stress` in the pending list).
