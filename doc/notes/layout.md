@@ -113,6 +113,16 @@ switches with open drains).
   logic samples it, which it did not check before. On the final layout the count was 0 in
   the nominal tt run and 0 to 9 in the 20 mismatch samples (trial `tic_tt_mc2`). The repair
   stands in the pending list as `bbpd_metastable`.
+
+  A first repair is kept as `doc/candidates/bbpd_keepers.patch`: the stronger keepers and a
+  redrawn channel that cuts decision to decision_bar from 4.91 to 1.74 fF, sense_n to
+  sense_p from 1.90 to 1.24 fF and each hit node to its sense node from 1.00 to 0.68 fF. In a
+  copy of the tree it passed DRC, LVS, the detector bench at every corner and the tic bench
+  at tt with no metastable decision. It stays out of the product because the held decision
+  then moves the switching point by 2.3 ps at the slow corner, leaving 0.07 ps at the 1 ps
+  tests, and because it has not run under mismatch or in the loop. With the stronger
+  keepers, the hit nodes' coupling to the sense nodes is what moves the switching point with
+  the held decision (1.3 ps at slow without it, in a deck with that coupling taken out).
 - **Input pair stress.** The same deck shows drain_b kicked to 1.56 V at the rising edge of
   `a` (1.49 V on the schematic), 1.41 V across input_b against the 1.32 V allowed
   (`bbpd_input_stress` in the pending list).
