@@ -2,8 +2,9 @@
 
 The configuration `signoff/tic.toml` judges the DCDL and the bang-bang detector each alone,
 on its extracted netlist once it is drawn. Two decks do this, `benches/drawn/dcdl.sp` (bench
-`dcdl`) and `benches/drawn/bbpd.sp` (bench `bbpd`). Until the layouts exist, both run on the
-schematic netlists with `--schematic`. Both keep the tic bench's settings (`reltol=1e-4`,
+`dcdl`) and `benches/drawn/bbpd.sp` (bench `bbpd`). signoff runs them on the extracted
+netlists; the tables below are schematic runs (`--schematic`) made while the layouts were
+drawn, and the drawn comparator note gives the figures on the final layouts. Both keep the tic bench's settings (`reltol=1e-4`,
 `rshunt=1e9`, one thread) and its reference and logic clock timing.
 
 ## DCDL bench

@@ -55,12 +55,14 @@ summed over every coupling of the net. The schematic carried 12 fF on each tap b
 - Without the offset cells, the taps of the two paths agree within 0.02 fF. Taps 2 to 4 carry
   6.8 fF more on the line, all of it the wiring of the 15 offset cells (0.45 fF a cell, nearly
   all to vdd in the cap row). The offset comes out roughly a fifth larger than in the
-  schematic, so the lowest D - F must be checked again on the extracted netlist.
+  schematic. The DCDL bench on the extracted netlist gives a lowest D - F of 140.7 ps at tt
+  and 192.1 ps at slow, against 127.5 and 171.4 ps on the schematic (drawn comparator note).
 - Each cell node carries 0.68 fF of wiring, 0.36 to 0.39 fF of it to vdd in the cap row. A
   lone `sg13_lv_pmos` 0.3/0.6 with source, drain and bulk on 1.2 V measures 2.19 fF at 0 V on
   the gate and 0.64 fF at 1.2 V (one-device ngspice deck, tt, AC at 1 MHz). The wiring is
   therefore a third of an inverted cell and more near vdd, and the fine step will grow. The
-  step must be measured again on the extracted netlist. Fine and coarse cells carry the same
+  largest step is 2.64 / 3.74 / 1.91 ps at tt / slow / fast on the extracted netlist, against
+  2.41 / 3.20 / 1.82 ps on the schematic (drawn comparator note). Fine and coarse cells carry the same
   wiring within 3%, so the coarse-to-fine ratio holds.
 - The mutual capacitance is 0.04 fF between `in` and `fix_in` and 0.06 fF between `out` and
   `fix_out`.
