@@ -3,8 +3,10 @@
 The DCDL and the bang-bang detector are the drawn blocks of this release. Each is drawn by a
 short gdstk script (`layout/dcdl.py`, `layout/bbpd.py`, notes in the DCDL layout and detector
 layout notes), checked by the kit's KLayout DRC deck and by Magic and netgen through signoff,
-and extracted. The extracted netlists then take the schematic's place in every bench of the
-models configuration that holds these blocks (tic, model and loop).
+and extracted. `signoff/tic.toml` judges each block alone on its extracted netlist. The
+benches of the models configuration that hold these blocks (tic, model and loop) still
+simulate their schematics, because with the extracted blocks the slow corner failed (CI run
+below).
 
 ## Flow
 
@@ -18,12 +20,28 @@ models configuration that holds these blocks (tic, model and loop).
 
 `make check` runs `make extracted` first and then `signoff run` on both configurations.
 
+## The extracted blocks in the models configuration
+
+With `layout` and `extracted` keys for both blocks in `signoff/parts/tic.toml`, `.ci/run` on a
+clean clone of commit 61d70a1 failed: the tic bench at the slow corner stopped on a comparison
+whose `early` was between 20 and 80 % of vdd when the logic sampled it, and the model bench at
+the slow corner stopped on its own check of the same kind ("compare_2_15_377.376_125: the held
+decision is not at a logic level", in the search of the detector offset). Every other row of
+the tic and model benches passed at tt and fast (comparator_mismatch 3.12 ps over its 20
+samples), and the loop at tt locked with the trial's figures below (t1t0 5.93 ps, spur
+-38.2 dBc, 54.67 mW, 3698 CPU-s closed loop and 4449 with its open-loop runs, beside the
+hand runs). Both failures are the drawn detector's slow decisions near its trip point (below), which
+at the slow corner reach the logic's sample. The keys are therefore taken out again, and the
+models configuration simulates both blocks' schematics until the detector is repaired
+(`extracted_in_models` in the pending list). That run was stopped during the faults, after
+the rows, so `signoff/tic.toml` did not run in it.
+
 Magic extracts every drawn switched cell of the DCDL as a device of its own, 657 devices where
 the schematic has 119 lines with `m`. The tic bench on that netlist ran past its 15 minutes
 (trial run `tic_tt_ext1`), about seven times the schematic's cost. The reduced netlist keeps
 every capacitor and each net's summed junction areas and perimeters, and merges only devices
 with the same nets and the same parameters, so it is the same circuit for the simulator. The
-configurations sign off on it through their `extracted` key, and signoff checks that it
+drawn comparator's configuration signs off on it through its `extracted` key, and signoff checks that it
 matches the schematic and holds Magic's capacitance. `make extracted` asks signoff for Magic's
 own netlist with that key left empty (`-D extracted=`).
 
