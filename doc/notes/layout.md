@@ -34,7 +34,11 @@ hand runs). Both failures are the drawn detector's slow decisions near its trip 
 at the slow corner reach the logic's sample. The keys are therefore taken out again, and the
 models configuration simulates both blocks' schematics until the detector is repaired
 (`extracted_in_models` in the pending list). That run was stopped during the faults, after
-the rows, so `signoff/tic.toml` did not run in it.
+the rows, so `signoff/tic.toml` did not run in it. On the schematics, with the bench's new
+check, the tic bench gave dcdl_step 3.242 / 1.784 ps and comparator_error 2.598 / 1.640 ps at
+slow / fast, comparator_mismatch 1.27 to 2.88 ps over its 20 samples at tt, and no metastable
+decision in any of these runs, and the model bench met every row at slow (trial runs
+`s_tic_slow`, `s_tic_fast`, `s_tic_tt_mc`, `s_model_slow`).
 
 Magic extracts every drawn switched cell of the DCDL as a device of its own, 657 devices where
 the schematic has 119 lines with `m`. The tic bench on that netlist ran past its 15 minutes
