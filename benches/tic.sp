@@ -346,21 +346,18 @@ while phase < 10
       let failures = failures + 1
     end
 
-    * Within a small fraction of a picosecond of the trip point the drawn detector's sense
-    * amplifier can stay undecided through the whole evaluation, and the hold flop then
-    * resolves the decision either way, as a bang-bang detector may. Such a decision is
-    * counted, and the held decision must still be at a logic level.
+    * A decision latch still between 30 and 70 % of vdd at the check is counted as a slow
+    * decision; the drawn detector showed them near its trip point.
     let flag = 0
     if m_decision > half
       let flag = 1
     end
     if (m_decision > 0.3*supply) & (m_decision < 0.7*supply)
       let metastable = metastable + 1
-    else
-      if flag <> early_bit
-        echo "tic: held decision differs from the sense amplifier"
-        let failures = failures + 1
-      end
+    end
+    if flag <> early_bit
+      echo "tic: held decision differs from the sense amplifier"
+      let failures = failures + 1
     end
     if (m_low_p > half) & (m_low_n > half)
       echo "tic: sense amplifier did not resolve"

@@ -265,6 +265,7 @@ def comparator_figures(bench, temp, interval_ps=TARGET_PS):
     delay = {}
 
     def run_delays(codes):
+        codes = [code for code in codes if code not in delay]
         results = bench.runner.map(
             lambda code: comparison(bench, temp, interval_ps, code[0], code[1], True), codes)
         delay.update(zip(codes, results))

@@ -72,7 +72,8 @@ Every block is a first-cut transistor circuit. The DCDL and the bang-bang detect
 (`layout/`, gdstk on the kit's layers, 307.0 x 18.9 um and 27.7 x 13.8 um), pass the kit's
 KLayout DRC deck and LVS, and `signoff/tic.toml` judges each alone on its extracted netlist.
 The benches of `signoff/rinft.toml` still simulate their schematics: with the extracted blocks
-the tic, model and loop benches met every row at the typical corner, but at the slow corner
+the tic, model and loop benches met every row at the typical corner (`.ci/run` of commit
+61d70a1, transistors with the extracted layout of both blocks), but at the slow corner
 the drawn detector, which decides slowly near its trip point, left its held decision short of
 a logic level in the tic and model benches (`extracted_in_models` and `bbpd_metastable` in
 `signoff/pending`). The drawn comparator note in `doc/notes/` gives the flow and the figures

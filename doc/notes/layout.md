@@ -128,13 +128,14 @@ switches with open drains).
   with less decision and sense-node coupling shrink the window at 2.5 ns from 0.014-0.033 ps
   to about 1e-5 ps in that deck; neither is in the product yet.
 
-  Either decision is right for a bang-bang detector that close to its trip point, as long as
-  the logic samples a logic level. The bench therefore counts a comparison whose decision
-  latch is between 30 and 70 % of vdd as metastable (`metastable_decisions`) instead of
-  failing it, and fails any comparison whose `early` is between 20 and 80 % of vdd when the
-  logic samples it, which it did not check before. On the final layout the count was 0 in
-  the nominal tt run and 0 to 9 in the 20 mismatch samples (trial `tic_tt_mc2`). The repair
-  stands in the pending list as `bbpd_metastable`.
+  The bench now also fails any comparison whose `early` is between 20 and 80 % of vdd when
+  the logic samples it, which it did not check before, and counts a comparison whose decision
+  latch is between 30 and 70 % of vdd at its check as `metastable_decisions`. In
+  commits 3e6f1c6 to 253b685 such a comparison was counted instead of being held to the
+  check that the held decision equals the latch's; that loosened the check and is undone, so
+  the bench fails it as before. On the final layout the count was 0 in the nominal tt run
+  and 0 to 9 in the 20 mismatch samples (trial `tic_tt_mc2`, with the loosened check). The
+  repair stands in the pending list as `bbpd_metastable`.
 
   A first repair is kept as `doc/candidates/bbpd_keepers.patch`: the stronger keepers and a
   redrawn channel that cuts decision to decision_bar from 4.91 to 1.74 fF, sense_n to
