@@ -149,3 +149,18 @@ switches with open drains).
 - **Input pair stress.** The same deck shows drain_b kicked to 1.56 V at the rising edge of
   `a` (1.49 V on the schematic), 1.41 V across input_b against the 1.32 V allowed
   (`bbpd_input_stress` in the pending list).
+
+## Detector repair: lower hit threshold (session of 22 Dec)
+
+Attempt: doc/candidates/bbpd_keepers.patch, and in addition the hit inverters skewed to a low
+threshold (nMOS 0.3 to 0.5 um, pMOS 0.6 to 0.3 um, in circuits/bbpd.sp and layout/bbpd.py), so
+that neither write nMOS turns on while both sense nodes sit near the sense amplifier's 0.59 V
+metastable point. In a clone of d944ccc with both changes (trial folder `/work/trial/main` of
+that machine), `make extracted` and `signoff run signoff/tic.toml -j 3` gave DRC 0, LVS match
+and the layout fault caught, but `bbpd_drawn_decisions` failed at the slow corner: after a
+held 0 the decision flips at a skew of -57.27 ps and after a held 1 at -52.86 ps, 4.4 ps
+apart, so the test skews at 1.2 ps after a held 1 were decided wrongly (2 wrong decisions). At
+tt and fast there were none (switching points -37.61 and -28.07 ps). The held decision moves
+the switching point twice as far as with the keepers alone (2.3 ps): the weaker hit pMOS
+writes later, while the sense amplifier is still near balance, so the lower threshold does not
+cut the path from the held decision back to the sense nodes. Not kept.
