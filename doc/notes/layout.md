@@ -156,11 +156,13 @@ Attempt: doc/candidates/bbpd_keepers.patch, and in addition the hit inverters sk
 threshold (nMOS 0.3 to 0.5 um, pMOS 0.6 to 0.3 um, in circuits/bbpd.sp and layout/bbpd.py), so
 that neither write nMOS turns on while both sense nodes sit near the sense amplifier's 0.59 V
 metastable point. In a clone of d944ccc with both changes (trial folder `/work/trial/main` of
-that machine), `make extracted` and `signoff run signoff/tic.toml -j 3` gave DRC 0, LVS match
-and the layout fault caught, but `bbpd_drawn_decisions` failed at the slow corner: after a
+that machine), `make extracted` and `signoff run signoff/tic.toml -j 3`, whose detector bench
+runs on the extracted netlist, gave DRC 0, LVS match and the layout fault caught, but
+`bbpd_drawn_decisions` failed at the slow corner: after a
 held 0 the decision flips at a skew of -57.27 ps and after a held 1 at -52.86 ps, 4.4 ps
 apart, so the test skews at 1.2 ps after a held 1 were decided wrongly (2 wrong decisions). At
 tt and fast there were none (switching points -37.61 and -28.07 ps). The held decision moves
-the switching point twice as far as with the keepers alone (2.3 ps): the weaker hit pMOS
-writes later, while the sense amplifier is still near balance, so the lower threshold does not
-cut the path from the held decision back to the sense nodes. Not kept.
+the switching point about twice as far as with the keepers alone (2.3 ps, in the last
+session's trial). No waveform of this run was read, so the cause is not known; one guess not
+yet checked is that the weaker hit pMOS writes later, while the sense amplifier is still near
+balance. Not kept.
