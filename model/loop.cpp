@@ -267,11 +267,11 @@ bool Loop::prescaler_edge() const
     return false;
 }
 
-// DCDL = offset + coarse dC + fine units dF
+// DCDL = offset + coarse dC + fine units dF, each at the die's temperature
 double Loop::dcdl_delay_ps() const
 {
-    return params_.dcdl_offset_ps + outputs_.coarse * params_.dcdl_coarse_ps
-         + outputs_.dcdl_fine * params_.dcdl_fine_ps;
+    const TemperaturePoint& point = ring_.point();
+    return point.dcdl_offset_ps + outputs_.coarse * point.dcdl_coarse_ps + outputs_.dcdl_fine * point.dcdl_fine_ps;
 }
 
 void Loop::start_cycle(double time_ps)

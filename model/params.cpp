@@ -172,7 +172,8 @@ Params read_params(const std::string& path)
         if (dot == std::string::npos)
             continue;
         std::string name = key.substr(0, dot);
-        if (name != "period_ps" && name != "medium_step_ps" && name != "fine_step_ps")
+        if (name != "period_ps" && name != "medium_step_ps" && name != "fine_step_ps" && name != "dcdl_offset_ps"
+            && name != "dcdl_coarse_ps" && name != "dcdl_fine_ps")
             continue;
         std::string suffix = key.substr(dot + 1);
         char* end = nullptr;
@@ -199,6 +200,9 @@ Params read_params(const std::string& path)
         }
         point.medium_step_ps = positive(file, temperature_key("medium_step_ps", suffix));
         point.fine_step_ps = positive(file, temperature_key("fine_step_ps", suffix));
+        point.dcdl_offset_ps = file.number(temperature_key("dcdl_offset_ps", suffix));
+        point.dcdl_coarse_ps = positive(file, temperature_key("dcdl_coarse_ps", suffix));
+        point.dcdl_fine_ps = positive(file, temperature_key("dcdl_fine_ps", suffix));
 
         // The shortest period of every band, at codes 0 and 0
         for (int band = 0; band < bands; ++band)
@@ -211,9 +215,6 @@ Params read_params(const std::string& path)
     // TUNING AND COMPARATOR
     params.medium_settle_ns = not_negative(file, "medium_settle_ns");
     params.fine_settle_ns = not_negative(file, "fine_settle_ns");
-    params.dcdl_fine_ps = positive(file, "dcdl_fine_ps");
-    params.dcdl_coarse_ps = positive(file, "dcdl_coarse_ps");
-    params.dcdl_offset_ps = file.number("dcdl_offset_ps");
     params.comparator_offset_ps = file.number("comparator_offset_ps");
     params.injection_extra_ps = file.number("injection_extra_ps");
 
@@ -244,6 +245,9 @@ TemperaturePoint Params::at(double celsius) const
         point.period_ps[band] = blend(low.period_ps[band], high.period_ps[band]);
     point.medium_step_ps = blend(low.medium_step_ps, high.medium_step_ps);
     point.fine_step_ps = blend(low.fine_step_ps, high.fine_step_ps);
+    point.dcdl_offset_ps = blend(low.dcdl_offset_ps, high.dcdl_offset_ps);
+    point.dcdl_coarse_ps = blend(low.dcdl_coarse_ps, high.dcdl_coarse_ps);
+    point.dcdl_fine_ps = blend(low.dcdl_fine_ps, high.dcdl_fine_ps);
     return point;
 }
 

@@ -56,6 +56,9 @@ struct TemperaturePoint {
     std::array<double, bands> period_ps;   // at medium 64, fine 32
     double medium_step_ps;
     double fine_step_ps;
+    double dcdl_offset_ps;                 // interval the comparator matches at DCDL code 0
+    double dcdl_coarse_ps;
+    double dcdl_fine_ps;
 };
 
 struct Params {
@@ -64,9 +67,6 @@ struct Params {
     std::vector<TemperaturePoint> points;   // ascending in temperature
     double medium_settle_ns;
     double fine_settle_ns;
-    double dcdl_fine_ps;
-    double dcdl_coarse_ps;
-    double dcdl_offset_ps;
     double comparator_offset_ps;
     double injection_extra_ps;
     double ring_jitter_fs_per_cycle;

@@ -19,6 +19,7 @@ public:
     double period_at(int band, double medium, double fine) const;
 
     double temperature() const { return point_.celsius; }
+    const TemperaturePoint& point() const { return point_; }
     double medium_step() const { return point_.medium_step_ps; }
     double fine_step() const { return point_.fine_step_ps; }
     int band() const { return band_; }

@@ -49,17 +49,18 @@ void print(std::ostream& out, const std::string& name, double value, int decimal
 
 // Input-referred rms at the detector: the DCDL step as quantisation, and the ring's white
 // jitter over T1 (N - 1 periods to the reference edge) and the stored T0 (one period).
-double detector_rms_ps(const Params& params, int n)
+double detector_rms_ps(const Params& params, Loop& loop, int n)
 {
     double ring_ps = params.ring_jitter_fs_per_cycle * 1e-3;
-    return std::sqrt(params.dcdl_fine_ps * params.dcdl_fine_ps / 12 + n * ring_ps * ring_ps);
+    double dcdl_ps = loop.ring().point().dcdl_fine_ps;
+    return std::sqrt(dcdl_ps * dcdl_ps / 12 + n * ring_ps * ring_ps);
 }
 
 // T1 - T0 moves by N dF / 2^F a decision in the tracking gear.
 double tracking_bandwidth_hz(const Params& params, Loop& loop, int n, double decision_rate_hz)
 {
     double step_ps = n * loop.ring().fine_step() / (1 << tracking_fraction_bits);
-    return bang_bang_bandwidth_hz(step_ps, detector_rms_ps(params, n), decision_rate_hz);
+    return bang_bang_bandwidth_hz(step_ps, detector_rms_ps(params, loop, n), decision_rate_hz);
 }
 
 Loop locked_loop(const Params& params, const ControlFactory& control, double temperature_c, int n)
@@ -155,7 +156,7 @@ void run_bandwidth(const Params& params, const ControlFactory& control, std::ost
     uint16_t lock_config = loop.read(reg_lockcfg);
     loop.write(reg_lockcfg, static_cast<uint16_t>((lock_config & 0x7f) | 127 << 7));
     loop.advance(tracking_settle_ns);
-    double step_t1t0_ps = params.dcdl_fine_ps + 4 * n * loop.ring().fine_step();
+    double step_t1t0_ps = loop.ring().point().dcdl_fine_ps + 4 * n * loop.ring().fine_step();
 
     std::vector<std::pair<double, double>> samples;   // time, T1 - T0 of compared T1 cycles
     loop.on_cycle = [&samples](const Cycle& cycle) {
@@ -216,45 +217,102 @@ void run_bandwidth(const Params& params, const ControlFactory& control, std::ost
 }
 
 // TEMPERATURE RAMP
-// Lock at -40 C, then -40 to 125 C and back in 2 ms, with the logic tracking throughout.
+// Lock at one end of the range, then to the other end and back in 2 ms, with the logic
+// tracking throughout.
 
-void run_ramp(const Params& params, const ControlFactory& control, std::ostream& out)
+namespace {
+
+struct RampFigures {
+    double worst_ps = 0.0;             // largest |T1 - T0| of an injected cycle
+    long lock_losses = 0;
+    long carries = 0;
+    long dcdl_carries = 0;             // coarse DCDL code steps
+    int medium_low = 0, medium_high = 0;
+    int dcdl_fine_low = 0, dcdl_fine_high = 0;
+    std::string dcdl_start, dcdl_turn, dcdl_end;
+    bool locked_at_end = false;
+};
+
+std::string dcdl_code(const Loop& loop)
 {
-    const int n = typical_count;
-    const double cold_c = -40.0;
-    const double hot_c = 125.0;
+    return std::to_string(loop.outputs().coarse) + " " + std::to_string(loop.outputs().dcdl_fine);
+}
+
+RampFigures ramp(const Params& params, const ControlFactory& control, int n, double from_c, double to_c)
+{
     const double ramp_ns = 2e6;
     const long ramp_steps = 40000;
     const double rest_ns = 2000.0;
 
-    Loop loop = locked_loop(params, control, cold_c, n);
+    Loop loop = locked_loop(params, control, from_c, n);
 
-    double worst = 0.0;
-    int medium_low = loop.outputs().medium;
-    int medium_high = medium_low;
-    loop.on_cycle = [&](const Cycle& cycle) {
+    RampFigures figures;
+    figures.medium_low = figures.medium_high = loop.outputs().medium;
+    figures.dcdl_fine_low = figures.dcdl_fine_high = loop.outputs().dcdl_fine;
+    figures.dcdl_start = dcdl_code(loop);
+    loop.on_cycle = [&figures](const Cycle& cycle) {
         if (cycle.inject)
-            worst = std::max(worst, std::fabs(cycle.t1_t0_ps()));
+            figures.worst_ps = std::max(figures.worst_ps, std::fabs(cycle.t1_t0_ps()));
     };
     long losses = loop.lock_losses();
     long carries = loop.carries();
+    int coarse = loop.outputs().coarse;
 
     loop.advance(rest_ns);
     for (long step = 1; step <= ramp_steps; ++step) {
         double fraction = 2.0 * step / ramp_steps;
-        double rise = fraction <= 1.0 ? fraction : 2.0 - fraction;
-        loop.set_temperature(cold_c + (hot_c - cold_c) * rise);
+        double out = fraction <= 1.0 ? fraction : 2.0 - fraction;
+        loop.set_temperature(from_c + (to_c - from_c) * out);
         loop.advance(ramp_ns / ramp_steps);
-        medium_low = std::min(medium_low, loop.outputs().medium);
-        medium_high = std::max(medium_high, loop.outputs().medium);
+
+        const ControlOutputs& codes = loop.outputs();
+        figures.medium_low = std::min(figures.medium_low, codes.medium);
+        figures.medium_high = std::max(figures.medium_high, codes.medium);
+        figures.dcdl_fine_low = std::min(figures.dcdl_fine_low, codes.dcdl_fine);
+        figures.dcdl_fine_high = std::max(figures.dcdl_fine_high, codes.dcdl_fine);
+        figures.dcdl_carries += std::abs(codes.coarse - coarse);
+        coarse = codes.coarse;
+        if (step == ramp_steps / 2)
+            figures.dcdl_turn = dcdl_code(loop);
     }
     loop.advance(rest_ns);
 
-    print(out, "ramp_t1t0_ps", worst);
-    print(out, "ramp_lock_losses", std::to_string(loop.lock_losses() - losses));
-    print(out, "ramp_carries", std::to_string(loop.carries() - carries));
-    print(out, "ramp_medium_range", std::to_string(medium_low) + " " + std::to_string(medium_high));
-    print(out, "ramp_locked_at_end", std::to_string(loop.locked() ? 1 : 0));
+    figures.dcdl_end = dcdl_code(loop);
+    figures.lock_losses = loop.lock_losses() - losses;
+    figures.carries = loop.carries() - carries;
+    figures.locked_at_end = loop.locked();
+    return figures;
+}
+
+}
+
+void run_ramp(const Params& params, const ControlFactory& control, std::ostream& out)
+{
+    RampFigures figures = ramp(params, control, typical_count, -40.0, 125.0);
+    print(out, "ramp_t1t0_ps", figures.worst_ps);
+    print(out, "ramp_lock_losses", std::to_string(figures.lock_losses));
+    print(out, "ramp_carries", std::to_string(figures.carries));
+    print(out, "ramp_medium_range", std::to_string(figures.medium_low) + " " + std::to_string(figures.medium_high));
+    print(out, "ramp_locked_at_end", std::to_string(figures.locked_at_end ? 1 : 0));
+}
+
+// The DCDL stores T0 at the temperature of the lock and must follow its own drift from
+// there, so a start at the hot end moves its code the other way from a start at the cold end.
+void run_ramp_hot(const Params& params, const ControlFactory& control, int n, std::ostream& out)
+{
+    if (n < 14 || n > 18)
+        throw ScenarioError("ramp_hot: N must be 14 to 18, got " + std::to_string(n));
+
+    RampFigures figures = ramp(params, control, n, 125.0, -40.0);
+    print(out, "ramp_hot_t1t0_ps", figures.worst_ps);
+    print(out, "ramp_hot_lock_losses", std::to_string(figures.lock_losses));
+    print(out, "ramp_hot_carries", std::to_string(figures.carries));
+    print(out, "ramp_hot_dcdl_carries", std::to_string(figures.dcdl_carries));
+    print(out, "ramp_hot_dcdl_start", figures.dcdl_start);
+    print(out, "ramp_hot_dcdl_turn", figures.dcdl_turn);
+    print(out, "ramp_hot_dcdl_end", figures.dcdl_end);
+    print(out, "ramp_hot_dcdl_fine_range", std::to_string(figures.dcdl_fine_low) + " " + std::to_string(figures.dcdl_fine_high));
+    print(out, "ramp_hot_locked_at_end", std::to_string(figures.locked_at_end ? 1 : 0));
 }
 
 // RANDOM JITTER ESTIMATE
@@ -557,7 +615,7 @@ void run_writes(const Params& params, const ControlFactory& control, const std::
 int run_command(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err,
                 const ControlFactory& control)
 {
-    const std::string usage = "usage: rinft_model PARAMS cold N | bandwidth | ramp | jitter | replay FILE | walk FILE | writes FILE";
+    const std::string usage = "usage: rinft_model PARAMS cold N | bandwidth | ramp | ramp_hot N | jitter | replay FILE | walk FILE | writes FILE";
     try {
         if (arguments.size() < 2)
             throw ScenarioError(usage);
@@ -580,6 +638,12 @@ int run_command(const std::vector<std::string>& arguments, std::ostream& out, st
         } else if (scenario == "ramp") {
             argument_count(0);
             run_ramp(params, control, out);
+        } else if (scenario == "ramp_hot") {
+            argument_count(1);
+            int n = static_cast<int>(parse_number(arguments[2], "ramp_hot: N"));
+            if (std::to_string(n) != arguments[2])
+                throw ScenarioError("ramp_hot: N must be a whole number, got '" + arguments[2] + "'");
+            run_ramp_hot(params, control, n, out);
         } else if (scenario == "jitter") {
             argument_count(0);
             run_jitter(params, control, out);

@@ -40,6 +40,7 @@ double lock_from_cold(Loop& loop, int n, long limit_cycles);
 void run_cold(const Params& params, const ControlFactory& control, int n, std::ostream& out);
 void run_bandwidth(const Params& params, const ControlFactory& control, std::ostream& out);
 void run_ramp(const Params& params, const ControlFactory& control, std::ostream& out);
+void run_ramp_hot(const Params& params, const ControlFactory& control, int n, std::ostream& out);
 void run_jitter(const Params& params, const ControlFactory& control, std::ostream& out);
 void run_replay(const Params& params, const ControlFactory& control, const std::string& path, std::ostream& out);
 void run_walk(const Params& params, const ControlFactory& control, const std::string& path, std::ostream& out);

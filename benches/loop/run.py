@@ -397,34 +397,39 @@ def fitted_params(params, folder, corner, open_result):
     model_t0 = model_period(values, temp, band, medium, fine)
     ring_offset = open_result["t0_ps"] - model_t0
     dcdl = open_result["dcdl"]
-    delay = (math.floor(dcdl) // 32) * float(values["dcdl_coarse_ps"][0]) + (dcdl % 32) * float(values["dcdl_fine_ps"][0])
-    dcdl_offset = open_result["t0_ps"] - delay - float(values["dcdl_fine_ps"][0]) / 2
+    coarse_ps, fine_ps, offset_ps = (model_value(values, key, temp)
+                                     for key in ("dcdl_coarse_ps", "dcdl_fine_ps", "dcdl_offset_ps"))
+    delay = (math.floor(dcdl) // 32) * coarse_ps + (dcdl % 32) * fine_ps
+    dcdl_offset = open_result["t0_ps"] - delay - fine_ps / 2
     out = ["# Fitted by the loop bench to its open-loop run; generated, not a measurement of the blocks."]
     for line in lines:
         key = line.split("=")[0].strip()
         if key.startswith("period_ps."):
             words = line.split("=", 1)[1].split()
             line = f"{key} = " + " ".join(f"{float(word) + ring_offset:.4f}" for word in words)
-        elif key == "dcdl_offset_ps":
-            line = f"dcdl_offset_ps = {dcdl_offset:.4f}"
+        elif key.startswith("dcdl_offset_ps."):
+            line = f"{key} = {float(line.split('=', 1)[1]) + dcdl_offset - offset_ps:.4f}"
         out.append(line)
     path = folder / "fitted_params.txt"
     path.write_text("\n".join(out) + "\n")
     return path, ring_offset, dcdl_offset
 
 
+def model_value(values, key, temp, index=0):
+    """A temperature key of the model's parameter file, linear in temperature between the points."""
+    temps = [float(word) for word in values["temps_c"]]
+    points = [float(values[f"{key}.{point:g}"][index]) for point in temps]
+    for (low, low_value), (high, high_value) in zip(zip(temps, points), list(zip(temps, points))[1:]):
+        if temp <= high or high == temps[-1]:
+            return low_value + (high_value - low_value) * (temp - low) / (high - low)
+    return points[0]
+
+
 def model_period(values, temp, band, medium, fine):
     """The model ring's free period: the band's period at medium 64 and fine 32, lengthened by the DAC
     steps above them, linear in temperature between the points."""
-    def at(key):
-        temps = [float(word) for word in values["temps_c"]]
-        points = [float(values[f"{key}.{point:g}"][0]) if key != "period_ps" else float(values[f"period_ps.{point:g}"][band])
-                  for point in temps]
-        for (low, low_value), (high, high_value) in zip(zip(temps, points), list(zip(temps, points))[1:]):
-            if temp <= high or high == temps[-1]:
-                return low_value + (high_value - low_value) * (temp - low) / (high - low)
-        return points[0]
-    return at("period_ps") + (medium - 64) * at("medium_step_ps") + (fine - 32) * at("fine_step_ps")
+    return (model_value(values, "period_ps", temp, band) + (medium - 64) * model_value(values, "medium_step_ps", temp)
+            + (fine - 32) * model_value(values, "fine_step_ps", temp))
 
 
 def replay_writes(args, binary, params, folder, writes, codes, start_t1t0_ps, cycles):

@@ -227,6 +227,9 @@ def comparison(header, netlist, temp, interval_ps, coarse, fine, delay_only=Fals
     lines = head(f"model bench: comparison of {interval_ps:.3f} ps at DCDL code {coarse}.{fine}, {temp} C",
                  header, netlist, temp)
     lines.append(".option reltol=1e-4")
+    # The DCDL's switched-capacitor units float at DC, which fails the operating point at ss
+    # and -40 C, as in the tic bench.
+    lines.append(".option rshunt=1e9")
     lines += ["* SUPPLIES", "vvdd vdd 0 {vdd}", "vvcc vcc 0 {vcc}",
               "* EDGES E1 AND E2",
               cml_edge("e1_p", t_e1, True), cml_edge("e1_n", t_e1, False),

@@ -308,15 +308,42 @@ def comparator_figures(bench, temp, interval_ps=TARGET_PS):
     else:
         raise BenchError("no pair of fine codes brackets the interval")
     return {
-        "dcdl_fine_ps": fine_step,
-        "dcdl_coarse_ps": coarse_step,
-        "dcdl_offset_ps": delay[(0, 0)],
+        "dcdl_delays": dict(delay),
+        "dcdl_coarse_code": coarse,
         "detector_offset_ps": offset,
         "comparator_offset_ps": (trips[low] + trips[low + 1]) / 2 - interval_ps,
         "trip_low_ps": trips[low] - interval_ps,
         "trip_high_ps": trips[low + 1] - interval_ps,
         "stored_code": coarse * 32 + low,
     }
+
+
+def dcdl_line(delay, coarse, detector_offset_ps):
+    """The model's DCDL from the delays of codes 0.0, 15.0, C.0 and C.31 at one temperature: the
+    coarse step across the whole range, the fine step of code C, and an offset that puts the line
+    through C.0 and adds the detector's offset, so that the model stores T0 at the code that the
+    transistors store."""
+    coarse_step = (delay[(15, 0)] - delay[(0, 0)]) / 15
+    fine_step = (delay[(coarse, 31)] - delay[(coarse, 0)]) / 31
+    if coarse_step <= 0 or fine_step <= 0:
+        raise BenchError("the DCDL delay does not grow with its code")
+    return {"dcdl_offset_ps": delay[(coarse, 0)] - coarse * coarse_step + detector_offset_ps,
+            "dcdl_coarse_ps": coarse_step, "dcdl_fine_ps": fine_step}
+
+
+def dcdl_figures(bench, comparator, corner_temp, interval_ps=TARGET_PS):
+    """The DCDL's delay at each temperature point, at the codes that the comparator figures used;
+    the detector's offset is held at its value at the corner's own temperature."""
+    coarse = comparator["dcdl_coarse_code"]
+    codes = [(0, 0), (15, 0), (coarse, 0), (coarse, 31)]
+    jobs = [(temp, code) for temp in TEMPS if temp != corner_temp for code in codes]
+    results = bench.runner.map(
+        lambda job: comparison(bench, job[0], interval_ps, job[1][0], job[1][1], True), jobs)
+    delays = {temp: {} for temp in TEMPS}
+    delays[corner_temp] = comparator["dcdl_delays"]
+    for (temp, code), value in zip(jobs, results):
+        delays[temp][code] = value
+    return {temp: dcdl_line(delays[temp], coarse, comparator["detector_offset_ps"]) for temp in TEMPS}
 
 
 # JITTER
@@ -498,7 +525,7 @@ def reference_floor(bench, temp, carrier_hz=3.2e9, reference_hz=200e6):
 
 # PARAMETER FILE
 
-def parameter_text(corner, bands, medium_step, fine_step, settle, comparator, injection, jitter, floor):
+def parameter_text(corner, bands, medium_step, fine_step, settle, dcdl, comparator, injection, jitter, floor):
     lines = [f"corner = {corner}", f"reference_ps = {REFERENCE_PS:g}",
              "temps_c = " + " ".join(str(temp) for temp in TEMPS)]
     for temp in TEMPS:
@@ -509,8 +536,10 @@ def parameter_text(corner, bands, medium_step, fine_step, settle, comparator, in
         lines.append(f"fine_step_ps.{temp} = {fine_step[temp]:.5f}")
     lines += [f"medium_settle_ns = {settle['medium']:.3f}",
               f"fine_settle_ns = {settle['fine']:.3f}"]
-    for key in ("dcdl_fine_ps", "dcdl_coarse_ps", "dcdl_offset_ps", "comparator_offset_ps"):
-        lines.append(f"{key} = {comparator[key]:.3f}")
+    for key in ("dcdl_offset_ps", "dcdl_coarse_ps", "dcdl_fine_ps"):
+        for temp in TEMPS:
+            lines.append(f"{key}.{temp} = {dcdl[temp][key]:.3f}")
+    lines.append(f"comparator_offset_ps = {comparator['comparator_offset_ps']:.3f}")
     lines += injection["lines"]
     if jitter:
         lines += [f"ring_jitter_fs_per_cycle = {jitter['ring_jitter_fs_per_cycle']:.2f}",
@@ -543,7 +572,7 @@ def model_figures(bench, params, folder):
         result = subprocess.run([str(binary), str(params)] + list(words), capture_output=True, text=True)
         figures = {}
         for line in result.stdout.splitlines():
-            match = re.match(r"^(\w+) = (\S+)$", line.strip())
+            match = re.match(r"^(\w+) = (\S+(?: \S+)?)$", line.strip())
             if match:
                 figures[match.group(1)] = match.group(2)
         if result.returncode != 0:
@@ -565,15 +594,37 @@ def model_figures(bench, params, folder):
     figures = scenario(["ramp"])
     for name in ("ramp_t1t0_ps", "ramp_lock_losses", "ramp_carries"):
         printed.append((name, number(figures, name, "ramp")))
+
+    # Lock at 125 C, then to -40 C and back, at every N
+    hot = {}
+    for n in range(14, 19):
+        figures = scenario(["ramp_hot", str(n)])
+        hot[n] = number(figures, "ramp_hot_t1t0_ps", f"ramp_hot {n}")
+        printed.append((f"ramp_hot_t1t0_ps_n{n}", hot[n]))
+        for name in ("lock_losses", "dcdl_carries"):
+            printed.append((f"ramp_hot_{name}_n{n}", number(figures, f"ramp_hot_{name}", f"ramp_hot {n}")))
+        for end in ("start", "turn", "end"):
+            coarse, fine = codes(figures, f"ramp_hot_dcdl_{end}", f"ramp_hot {n}")
+            printed += [(f"ramp_hot_dcdl_coarse_{end}_n{n}", coarse), (f"ramp_hot_dcdl_fine_{end}_n{n}", fine)]
+    worst = max(hot, key=hot.get)
+    printed += [("ramp_hot_t1t0_ps", hot[worst]), ("ramp_hot_worst_n", worst)]
     if bench.jitter:
         figures = scenario(["jitter"])
         printed.append(("jitter_ps", number(figures, "jitter_ps", "jitter")))
         for name, value in figures.items():
-            if name.startswith("jitter_") and name != "jitter_ps":
+            if name.startswith("jitter_") and name != "jitter_ps" and len(value.split()) == 1:
                 printed.append((name, number(figures, name, "jitter")))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     bench.runner.cpu_s["model"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return printed
+
+
+def codes(figures, name, scenario):
+    """A DCDL code printed as its coarse and fine parts."""
+    words = figures.get(name, "").split()
+    if len(words) != 2 or not all(word.isdigit() for word in words):
+        raise BenchError(f"rinft_model {scenario} printed {name} = {figures.get(name)!r}, not a DCDL code")
+    return int(words[0]), int(words[1])
 
 
 def number(figures, name, scenario):
@@ -649,7 +700,14 @@ def main():
     print(f"fine_settle_ns = {settle['fine']:.3f}")
     comparator = comparator_figures(bench, corner_temp)
     for name, value in comparator.items():
-        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+        if name != "dcdl_delays":
+            print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+
+    # DCDL AT EVERY TEMPERATURE POINT
+    dcdl = dcdl_figures(bench, comparator, corner_temp)
+    for temp in TEMPS:
+        for name, value in dcdl[temp].items():
+            print(f"{name}_{tag(temp)} = {value:.3f}")
 
     # INJECTION
     injection = injection_figures(bench, corner_temp, band, bands[corner_temp][band])
@@ -671,7 +729,7 @@ def main():
     print(f"refrx_noise_mv = {floor['noise_mv']:.4f}")
 
     params = folder / "rinft_params.txt"
-    params.write_text(parameter_text(bench.corner, bands, medium_step, fine_step, settle,
+    params.write_text(parameter_text(bench.corner, bands, medium_step, fine_step, settle, dcdl,
                                      comparator, injection, jitter, floor))
     log(f"parameter file {params}")
     for group, cpu in sorted(bench.runner.cpu_s.items()):

@@ -162,9 +162,10 @@ class Parameters(unittest.TestCase):
         bands = {temp: [270.0 + 14 * band for band in range(8)] for temp in run.TEMPS}
         steps = {temp: 1.1 for temp in run.TEMPS}
         fine = {temp: 0.038 for temp in run.TEMPS}
+        dcdl = {temp: {"dcdl_offset_ps": 150.0 + temp / 10, "dcdl_coarse_ps": 25.6, "dcdl_fine_ps": 2.4}
+                for temp in run.TEMPS}
         text = run.parameter_text(
-            "tt", bands, steps, fine, {"medium": 4.0, "fine": 6.0},
-            {"dcdl_fine_ps": 2.4, "dcdl_coarse_ps": 25.6, "dcdl_offset_ps": 123.7, "comparator_offset_ps": -0.4},
+            "tt", bands, steps, fine, {"medium": 4.0, "fine": 6.0}, dcdl, {"comparator_offset_ps": -0.4},
             {"lines": ["injection_extra_ps = 0.2"]},
             {"ring_jitter_fs_per_cycle": 100.0, "ring_flicker_corner_hz": 1e5},
             {"lines": ["reference_floor_dbc = -150.0"]})
@@ -172,18 +173,47 @@ class Parameters(unittest.TestCase):
         expected = ["corner", "reference_ps", "temps_c"]
         for stem in ("period_ps", "medium_step_ps", "fine_step_ps"):
             expected += [f"{stem}.{temp}" for temp in (-40, 27, 125)]
-        expected += ["medium_settle_ns", "fine_settle_ns", "dcdl_fine_ps", "dcdl_coarse_ps", "dcdl_offset_ps",
-                     "comparator_offset_ps", "injection_extra_ps", "ring_jitter_fs_per_cycle",
+        expected += ["medium_settle_ns", "fine_settle_ns"]
+        for stem in ("dcdl_offset_ps", "dcdl_coarse_ps", "dcdl_fine_ps"):
+            expected += [f"{stem}.{temp}" for temp in (-40, 27, 125)]
+        expected += ["comparator_offset_ps", "injection_extra_ps", "ring_jitter_fs_per_cycle",
                      "ring_flicker_corner_hz", "reference_floor_dbc"]
         self.assertEqual(keys, expected)
         self.assertIn("period_ps.-40 = 270.000 284.000", text)
+        self.assertIn("dcdl_offset_ps.-40 = 146.000\n", text)
+        self.assertIn("dcdl_offset_ps.125 = 162.500\n", text)
         text = run.parameter_text(
-            "slow", bands, steps, fine, {"medium": 4.0, "fine": 6.0},
-            {"dcdl_fine_ps": 2.4, "dcdl_coarse_ps": 25.6, "dcdl_offset_ps": 123.7, "comparator_offset_ps": -0.4},
+            "slow", bands, steps, fine, {"medium": 4.0, "fine": 6.0}, dcdl, {"comparator_offset_ps": -0.4},
             {"lines": ["injection_extra_ps = 0.2"]}, None, {"lines": ["reference_floor_dbc = -150.0"]})
         keys = [line.split(" = ")[0] for line in text.splitlines() if not line.startswith("#")]
         self.assertEqual(keys, expected)
         self.assertIn("ring_jitter_fs_per_cycle = 0\n", text)
+
+
+class DcdlLine(unittest.TestCase):
+    def test_line_through_the_working_code(self):
+        # 2 ps a fine unit at coarse 6, whose fine 0 lies 10 ps above the straight coarse line
+        delay = {(0, 0): 100.0, (15, 0): 400.0, (6, 0): 230.0, (6, 31): 292.0}
+        line = run.dcdl_line(delay, 6, 25.0)
+        self.assertAlmostEqual(line["dcdl_coarse_ps"], 20.0)
+        self.assertAlmostEqual(line["dcdl_fine_ps"], 2.0)
+        self.assertAlmostEqual(line["dcdl_offset_ps"], 230.0 - 120.0 + 25.0)
+
+    def test_falling_delay_fails(self):
+        with self.assertRaises(run.BenchError):
+            run.dcdl_line({(0, 0): 100.0, (15, 0): 400.0, (6, 0): 230.0, (6, 31): 229.0}, 6, 25.0)
+        with self.assertRaises(run.BenchError):
+            run.dcdl_line({(0, 0): 400.0, (15, 0): 100.0, (6, 0): 230.0, (6, 31): 292.0}, 6, 25.0)
+
+
+class PrintedCodes(unittest.TestCase):
+    def test_code_and_garbled(self):
+        self.assertEqual(run.codes({"x": "3 26"}, "x", "s"), (3, 26))
+        for value in ("3", "3 a", "3 26 1", ""):
+            with self.assertRaises(run.BenchError):
+                run.codes({"x": value}, "x", "s")
+        with self.assertRaises(run.BenchError):
+            run.codes({}, "x", "s")
 
 
 if __name__ == "__main__":

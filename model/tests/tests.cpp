@@ -144,12 +144,15 @@ void test_params()
     near("midway between -40 and 27 C", params.at(-6.5).period_ps[3], (311.6 + 317.3) / 2, 1e-9);
     near("midway between 27 and 125 C, medium step", params.at(76).medium_step_ps, (1.10 + 1.17) / 2, 1e-12);
     near("beyond 125 C the last segment goes on", params.at(223).fine_step_ps, 0.041 + (0.041 - 0.038), 1e-12);
+    near("DCDL offset midway between -40 and 27 C", params.at(-6.5).dcdl_offset_ps,
+         (params.points[0].dcdl_offset_ps + params.points[1].dcdl_offset_ps) / 2, 1e-9);
+    check("DCDL fine step differs between -40 and 125 C", params.at(-40).dcdl_fine_ps != params.at(125).dcdl_fine_ps);
 
     std::string error = error_of_params((scratch / "absent.params").string());
     check("missing file fails naming it", contains(error, "absent.params") && contains(error, "cannot open"), error);
 
-    error = error_of_params(edited_sample("no_key.params", "dcdl_fine_ps", ""));
-    check("missing key fails naming it", contains(error, "missing key 'dcdl_fine_ps'"), error);
+    error = error_of_params(edited_sample("no_key.params", "comparator_offset_ps", ""));
+    check("missing key fails naming it", contains(error, "missing key 'comparator_offset_ps'"), error);
 
     error = error_of_params(edited_sample("no_temperature_key.params", "fine_step_ps.125", ""));
     check("missing temperature key fails naming it", contains(error, "missing key 'fine_step_ps.125'"), error);
@@ -277,15 +280,16 @@ void test_comparator()
     double t1 = period + start_t1t0 - params.injection_extra_ps;
     double t0 = period + params.injection_extra_ps;   // after the forced edge
 
-    // DCDL = 20 + 8 x 35 + fine x 2.9 = 300 + 2.9 fine
-    auto decide = [&](bool arm_t1, int fine) {
+    // DCDL = 20 + 8 x 35 + fine x 2.9 = 300 + 2.9 fine at 27 C
+    auto decide = [&](bool arm_t1, int fine, double celsius = 27.0, int coarse = 8) {
         std::vector<int> decisions;
         ControlOutputs outputs = running_outputs(3, 64, 32, true);
         outputs.arm_t1 = arm_t1;
-        outputs.coarse = 8;
+        outputs.coarse = coarse;
         outputs.dcdl_fine = fine;
         Loop loop(params, std::make_unique<FixedControl>(outputs, &decisions));
-        loop.ring().set_offset(period - 317.3);
+        loop.set_temperature(celsius);
+        loop.ring().set_offset(period - loop.ring().period_at(3, 64, 32));
         loop.advance(3000.0);
         return decisions.empty() ? -1 : decisions.back();
     };
@@ -296,6 +300,13 @@ void test_comparator()
     int below_t0 = static_cast<int>(std::floor((t0 - 300) / 2.9));
     check("T0 longer than the DCDL is early", decide(false, below_t0) == 1);
     check("T0 shorter than the DCDL is late", decide(false, below_t0 + 1) == 0);
+
+    // At 125 C the sample's DCDL is 21.42 + 37.485 coarse + 3.106 fine, 283.815 + 3.106 fine
+    // at coarse 7, where the same T0 lies near fine 9.
+    int hot_t0 = static_cast<int>(std::floor((t0 - 283.815) / 3.106));
+    check("T0 longer than the hot DCDL is early", decide(false, hot_t0, 125.0, 7) == 1, std::to_string(hot_t0));
+    check("T0 shorter than the hot DCDL is late", decide(false, hot_t0 + 1, 125.0, 7) == 0);
+    check("the cold DCDL at the hot code is short of T0", decide(false, hot_t0 + 1, 27.0, 7) == 1);
 }
 
 // NOISE AND BANDWIDTH
@@ -420,8 +431,9 @@ void check_cold_dcdl(const std::string& text)
     Ring ring(params);
     ring.set_temperature(27.0);
     double t0 = ring.period_at(static_cast<int>(codes[0]), codes[1], codes[2]) + params.injection_extra_ps;
-    double delay = params.dcdl_offset_ps + dcdl[0] * params.dcdl_coarse_ps + dcdl[1] * params.dcdl_fine_ps;
-    near("DCDL delay at lock against the stored T0", delay, t0, params.dcdl_fine_ps);
+    TemperaturePoint point = params.at(27.0);
+    double delay = point.dcdl_offset_ps + dcdl[0] * point.dcdl_coarse_ps + dcdl[1] * point.dcdl_fine_ps;
+    near("DCDL delay at lock against the stored T0", delay, t0, point.dcdl_fine_ps);
 }
 
 void test_command()
@@ -429,8 +441,8 @@ void test_command()
     Output output = run_tool({(scratch / "absent.params").string(), "cold", "16"});
     check("command fails on a missing file", output.status != 0 && contains(output.err, "absent.params"), output.err);
 
-    output = run_tool({edited_sample("garbled_cmd.params", "dcdl_fine_ps", "dcdl_fine_ps = three"), "ramp"});
-    check("command fails on a garbled number", output.status != 0 && contains(output.err, "dcdl_fine_ps"), output.err);
+    output = run_tool({edited_sample("garbled_cmd.params", "dcdl_fine_ps.27", "dcdl_fine_ps.27 = three"), "ramp"});
+    check("command fails on a garbled number", output.status != 0 && contains(output.err, "dcdl_fine_ps.27"), output.err);
 
     output = run_tool({sample_path(), "warm", "16"});
     check("command fails on an unknown scenario", output.status != 0 && contains(output.err, "warm"), output.err);
@@ -498,9 +510,10 @@ std::map<std::string, std::string> walk_keys(double t1t0_ps, int gear, int step)
     Params params = read_params(sample_path());
     double period = (params.reference_ps - t1t0_ps - params.injection_extra_ps) / 16;
     double t0 = period + params.injection_extra_ps;
+    TemperaturePoint point = params.at(27.0);
     int coarse = 8;
-    int fine = static_cast<int>(std::floor((t0 - params.dcdl_offset_ps - coarse * params.dcdl_coarse_ps)
-                                           / params.dcdl_fine_ps));
+    int fine = static_cast<int>(std::floor((t0 - point.dcdl_offset_ps - coarse * point.dcdl_coarse_ps)
+                                           / point.dcdl_fine_ps));
     std::ostringstream t1t0;
     t1t0 << t1t0_ps;
     return {{"n", "16"}, {"band", "3"}, {"medium", "60"}, {"fine", "20"}, {"t1t0_ps", t1t0.str()},
@@ -610,10 +623,10 @@ void test_walk()
               std::to_string(moves[0].change) + " " + std::to_string(moves[1].change));
         int wrong = 0;
         for (const Move& move : moves)
-            if (std::fabs(move.before_ps - balance) > params.dcdl_fine_ps && (move.change > 0) != (move.before_ps > balance))
+            if (std::fabs(move.before_ps - balance) > params.at(27.0).dcdl_fine_ps && (move.change > 0) != (move.before_ps > balance))
                 ++wrong;
         check("walk from +8 ps steps the right way", wrong == 0, std::to_string(wrong) + " wrong-signed");
-        near("walk from +8 ps ends at balance", walk.cycles.back().t1t0_ps, balance, params.dcdl_fine_ps);
+        near("walk from +8 ps ends at balance", walk.cycles.back().t1t0_ps, balance, params.at(27.0).dcdl_fine_ps);
         check("walk from +8 ps ends in a single-step dither",
               std::abs(moves.back().change) == 1 && moves[moves.size() - 2].change == -moves.back().change);
         check("walk stays on the medium code", walk.cycles.back().medium == 60);

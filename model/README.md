@@ -32,9 +32,11 @@ the reference is still low, which pulls the ring in by T/4 a reference cycle. T0
 T1 - T0 is the free period at e(N), and T1 is e(N) - e(N-1) as injected, so an injected ring at
 balance reads T1 - T0 = Tref - N T - `injection_extra_ps`.
 
-**Comparator.** The DCDL delay is `dcdl_offset_ps` + coarse `dcdl_coarse_ps` + fine units
-`dcdl_fine_ps`. With `arm_t1` low the interval is e(N) to e(N+1), with it high e(N-1) to
-e(N), and `early` is set when the interval is longer than the DCDL. Block sharing cancels the
+**Comparator.** The DCDL delay is D = `dcdl_offset_ps` + coarse `dcdl_coarse_ps` + fine units
+`dcdl_fine_ps`, each interpolated in temperature like the ring's figures, so the line drifts
+with the die. D is the interval that the detector matches at that code, the detector's own
+offset included. With `arm_t1` low the interval is e(N) to e(N+1), with it high e(N-1) to
+e(N), and `early` is set when the interval is longer than D. Block sharing cancels the
 common offsets, so only the residual trip point is applied: a T1 interval is reduced by
 `comparator_offset_ps`, which makes the comparator trip at T1 - T0 = `comparator_offset_ps`
 against the stored period.
@@ -55,6 +57,7 @@ message on stderr on any error, including a cold start that does not lock.
 | `cold N` | enable and N, then start, through the registers, at every temperature point of the file; fails after 10000 reference cycles without lock | `lock_us` (worst, from the enable write to the lock pin), `lock_us.T`, `codes.T` and `dcdl.T` a temperature |
 | `bandwidth` | N = 16 at 27 C, locked and settled for 20 us, then 16 steps of the ring period | `track_bw_linear_mhz`, `track_bw_step_mhz`, `track_bw_mhz` (the larger) |
 | `ramp` | N = 16, locked at -40 C, then -40 to 125 C and back in 2 ms | `ramp_t1t0_ps` (largest \|T1 - T0\| of every injected cycle after lock), `ramp_lock_losses`, `ramp_carries` |
+| `ramp_hot N` | locked at 125 C, then 125 to -40 C and back in 2 ms | `ramp_hot_t1t0_ps`, `ramp_hot_lock_losses`, `ramp_hot_carries`, `ramp_hot_dcdl_carries` (coarse DCDL steps), `ramp_hot_dcdl_start`, `_turn` and `_end` (DCDL code at lock, at -40 C and at the end), `ramp_hot_dcdl_fine_range` |
 | `jitter` | N = 16 at 27 C, 32768 reference cycles recorded while the die warms at the ramp rate | `jitter_ps`, `jitter_ring_ps`, `jitter_reference_ps`, `jitter_dac_ps`, `jitter_bangbang_ps`, `jitter_is_estimate = 1` |
 | `replay FILE` | manual start from given codes and T1 - T0 | `t1t0.K = TIME_NS T1T0_PS COMPARED MEDIUM FINE` for every count cycle |
 | `walk FILE` | as `replay`, but the DCDL search and the medium gear are skipped by a preloaded acquisition | `walk_start_ns`, then the `t1t0.K` lines from the preload |
@@ -110,7 +113,7 @@ point as written in `temps_c` (`period_ps.-40`).
 | `period_ps.T` | free period of bands 0 to 7 at medium 64, fine 32 |
 | `medium_step_ps.T`, `fine_step_ps.T` | period change for one medium and one fine code |
 | `medium_settle_ns`, `fine_settle_ns` | time constants of the tail currents after a step |
-| `dcdl_fine_ps`, `dcdl_coarse_ps`, `dcdl_offset_ps` | DCDL steps, and its delay at code 0 less the matched path |
+| `dcdl_offset_ps.T`, `dcdl_coarse_ps.T`, `dcdl_fine_ps.T` | interval that the comparator matches at DCDL code 0, and the DCDL's coarse and fine steps |
 | `comparator_offset_ps` | residual T1 - T0 at the trip point after cancellation |
 | `injection_extra_ps` | lengthening of the period after the forced edge |
 | `ring_jitter_fs_per_cycle`, `ring_flicker_corner_hz` | white period jitter of the free ring and its 1/f corner |
@@ -184,7 +187,8 @@ T/4 out of the window and landing on the reference inside it, the comparator's s
 sides of the DCDL delay for T0 and T1, flat and -20 dB/decade phase-noise profiles against
 their closed forms, a sign loop of known gain in Gaussian noise against its linearised
 bandwidth, parameter files with a missing, unknown or garbled key, and a file whose bands all
-miss the target, which must fail the calibration. For the DCDL code of `cold`, its delay must
+miss the target, which must fail the calibration. The comparator's sign must also follow the
+DCDL's delay at 125 C. For the DCDL code of `cold`, its delay must
 lie within one fine step of the stored T0 at the printed codes, and the ports must agree with
 register 0x3. For the walk, a deposit must
 reach the ports at once, a walk at balance must reverse on its first two single steps, 30 to

@@ -17,7 +17,7 @@ runs them alone). Each deck runs in its own folder under `$SIGNOFF_DIR/runs`, tw
 The header sets the corner's temperature with `.temp`. Each deck puts its own `.temp` card
 after the header, which ngspice takes as the later one, and a B source that reads `temper`
 is written with every waveform. The script fails a run whose waveform shows another
-temperature. The ring runs are made at -40, 27 and 125 C at every corner. The tuning, DCDL,
+temperature. The ring and DCDL runs are made at -40, 27 and 125 C at every corner. The tuning,
 detector, injection, receiver and jitter runs are made at the corner's own temperature (27 C
 typical, 125 C slow, -40 C fast), since their parameters are single values. The bench prints
 the temperature of each group (`temp_c_*`, `block_temp_c`).
@@ -30,7 +30,7 @@ the temperature of each group (`temp_c_*`, `block_temp_c`).
 | `medium_step_ps.T` | the same ring at the band nearest 312.5 ps at 27 C | medium 60 and 68 at fine 32, a transient each, periods from the 5th to the 8th rising edge, difference over 8 codes |
 | `fine_step_ps.T` | as above | fine 16 and 48 at medium 64, difference over 32 codes |
 | `medium_settle_ns`, `fine_settle_ns` | bias core and DACs into the four real stages held static; one thermometer bit of each DAC switches at its own time (fine 32 to 33 at 2 ns, medium 64 to 65 at 42 ns) | the cross-coupled pair's share of the first stage's tail current is read from the VBE of the two equal diode npn under its pairs; the figure is the time after the step at which the share last leaves a band of 1/e of its change around its final value (the time constant for a first-order response, longer with overshoot) |
-| `dcdl_fine_ps`, `dcdl_coarse_ps`, `dcdl_offset_ps` | `dcdl` and `bbpd` fed through the real converters from CML edges, timed as in the `tic` bench | DCDL output less matched-path output at codes 0.0, 15.0, C.0 and C.31, where C is the coarse code whose fine range holds 312.5 ps near its middle |
+| `dcdl_offset_ps.T`, `dcdl_coarse_ps.T`, `dcdl_fine_ps.T` | the extracted `dcdl` and the `bbpd` schematic, fed through the real converters from CML edges, timed as in the `tic` bench | DCDL output less matched-path output (D - F) at codes 0.0, 15.0, C.0 and C.31 at each temperature, where C is the coarse code whose fine range holds 312.5 ps less the detector's offset near its middle at the corner's temperature; the coarse step spans codes 0 to 15, the fine step is that of code C, and the offset puts the line through C.0 and adds the detector's offset, held at its value at the corner's temperature |
 | `comparator_offset_ps` | as above, with the detector | the two fine codes whose trip points bracket 312.5 ps are found as the stored T0 dithers between them, each trip point by bisection to 0.1 ps; the figure is the midpoint of the two trip points less 312.5 ps, signed |
 | `injection_extra_ps` | ring at the step band with a CML reference edge (300 ohm) and a T/2 select pulse (200 ohm) | a free run gives the multiplexer's ring-input crossing before the 8th output edge; a second run puts the reference edge at that crossing and centres the select pulse on it; the figure is the period after the forced edge less the free period |
 | `ring_jitter_fs_per_cycle`, `ring_flicker_corner_hz` | ring at the step band with 20 differential charge kicks of 2 fC into the first stage's outputs, the first after 15 periods and then 2.5 periods apart, 100 steps a period; `.noise` of the first stage at its switching point | see Jitter |
@@ -119,6 +119,12 @@ failed measurement or model error stops the bench with a non-zero exit.
 - **Operating-point warnings.** A singular matrix met during gmin stepping is printed as a
   warning even when the operating point then converges, so the bench no longer treats it as
   a failure; a run that stops early is caught by its waveform's end time instead.
+- **DCDL runs at slow and cold.** The first run with DCDL delays at every temperature (run
+  before1_slow, before its rerun) stopped on the -40 C delay runs at codes 0.0, 2.0 and 2.31,
+  whose transient operating point failed in a converter's follower, while code 15.0 solved.
+  With its switches off, a switched-capacitor unit of the DCDL floats at DC, the failure of
+  the tic bench at slow and cold (crossings note). The comparison decks now carry
+  `.option rshunt=1e9`, as the tic bench does, and every run then solved at all three corners.
 
 ## Figures
 
