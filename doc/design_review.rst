@@ -333,3 +333,8 @@ is missed; *risk* means a row can be missed at some corner, temperature or contr
      - ``model_error_pct`` of the loop bench at every corner: 27.0 % at slow and 27.4 % at fast
        (runs slow3 and fast3), 89 % for the typical acquisition of run tt2, all over the 20 %
        limit; not in CI yet.
+   * - R32
+     - A DCDL code stored at 125 C runs out of fine range as the die cools: 23.5 ps of T1 - T0.
+     - misses ``ramp_hot_t1_t0``
+     - The fine code carries into the coarse code, calibrating until settled.
+     - ``ramp_hot_t1_t0``, ``dcdl_drift_hot_start``, ``tic_ctrl`` testbench.

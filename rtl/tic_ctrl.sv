@@ -18,10 +18,34 @@ module tic_ctrl (
   output logic        done
 );
 
+  // A coarse step spans about this many fine units at every corner, so a carry out of
+  // either end of the fine code lands the line within a unit or two of the next code.
+  localparam int COARSE_IN_FINE = 11;
+  localparam logic [4:0] FINE_AFTER_UP   = 5'(32 - COARSE_IN_FINE);   // one unit above fine 31
+  localparam logic [4:0] FINE_AFTER_DOWN = 5'(COARSE_IN_FINE - 1);    // one unit below fine 0
+
   logic       start_q;
   logic [3:0] bit_index;          // code bit on trial, 8 is the coarse MSB
+  logic       settling;           // calibrations only, after a carry, until the decision reverses
+  logic       settle_seen;        // a calibration decided since the carry
+  logic       last_early;         // previous calibration decision
 
   logic [8:0] trial;              // code once the bit on trial is decided
+  logic       carry_up;
+  logic       carry_down;
+  logic       at_end;             // the code cannot move the way the decision asks
+  logic       settled;
+
+  // FINE CARRY
+  // The stored code must follow the line's own drift over temperature, about 20 fine units
+  // from -40 to 125 C, which the fine code alone cannot hold from every start. At either end
+  // it carries into the coarse code. The carry leaves a mismatch of a unit or two between
+  // the coarse and fine steps, so calibrations then run back to back, and no T1 decision is
+  // made against the unsettled code, until two decisions after the carry disagree.
+  assign carry_up   = early && fine == 5'd31 && coarse != 4'd15;
+  assign carry_down = !early && fine == 5'd0 && coarse != 4'd0;
+  assign at_end     = early ? {coarse, fine} == 9'h1ff : {coarse, fine} == 9'h000;
+  assign settled    = !settling || (settle_seen && early != last_early) || at_end;
 
   // SEARCH STEP
   always_comb begin
@@ -37,25 +61,31 @@ module tic_ctrl (
   // the previous edge, so arm_t1 as it stands tells what kind of cycle ended.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      start_q   <= 1'b0;
-      bit_index <= 4'd8;
-      coarse    <= 4'd0;
-      fine      <= 5'd0;
-      arm_t1    <= 1'b0;
-      t1_valid  <= 1'b0;
-      t1_early  <= 1'b0;
-      searching <= 1'b0;
-      done      <= 1'b0;
+      start_q     <= 1'b0;
+      bit_index   <= 4'd8;
+      coarse      <= 4'd0;
+      fine        <= 5'd0;
+      arm_t1      <= 1'b0;
+      t1_valid    <= 1'b0;
+      t1_early    <= 1'b0;
+      searching   <= 1'b0;
+      done        <= 1'b0;
+      settling    <= 1'b0;
+      settle_seen <= 1'b0;
+      last_early  <= 1'b0;
     end else if (clear) begin
-      start_q   <= 1'b0;
-      bit_index <= 4'd8;
-      coarse    <= 4'd0;
-      fine      <= 5'd0;
-      arm_t1    <= 1'b0;
-      t1_valid  <= 1'b0;
-      t1_early  <= 1'b0;
-      searching <= 1'b0;
-      done      <= 1'b0;
+      start_q     <= 1'b0;
+      bit_index   <= 4'd8;
+      coarse      <= 4'd0;
+      fine        <= 5'd0;
+      arm_t1      <= 1'b0;
+      t1_valid    <= 1'b0;
+      t1_early    <= 1'b0;
+      searching   <= 1'b0;
+      done        <= 1'b0;
+      settling    <= 1'b0;
+      settle_seen <= 1'b0;
+      last_early  <= 1'b0;
     end else begin
       start_q  <= start;
       t1_valid <= 1'b0;
@@ -68,6 +98,7 @@ module tic_ctrl (
         arm_t1         <= 1'b0;
         searching      <= 1'b0;
         done           <= 1'b1;
+        settling       <= 1'b0;
       end else if (start && !start_q) begin
         // The fine MSB is on from the start, so it sits at 16 through the
         // coarse search and is the first fine trial when that search ends.
@@ -76,6 +107,7 @@ module tic_ctrl (
         arm_t1         <= 1'b0;
         searching      <= 1'b1;
         done           <= 1'b0;
+        settling       <= 1'b0;
       end else if (searching) begin
         {coarse, fine} <= trial;
 
@@ -91,12 +123,24 @@ module tic_ctrl (
         if (arm_t1) begin
           t1_valid <= 1'b1;
           t1_early <= early;
-        end else if (early && fine != 5'd31) begin
-          fine <= fine + 1'b1;
-        end else if (!early && fine != 5'd0) begin
-          fine <= fine - 1'b1;
+          arm_t1   <= 1'b0;
+        end else begin
+          if (carry_up) begin
+            coarse <= coarse + 1'b1;
+            fine   <= FINE_AFTER_UP;
+          end else if (carry_down) begin
+            coarse <= coarse - 1'b1;
+            fine   <= FINE_AFTER_DOWN;
+          end else if (early && fine != 5'd31) begin
+            fine <= fine + 1'b1;
+          end else if (!early && fine != 5'd0) begin
+            fine <= fine - 1'b1;
+          end
+          settling    <= carry_up || carry_down || !settled;
+          settle_seen <= settling && !(carry_up || carry_down);
+          last_early  <= early;
+          arm_t1      <= !(carry_up || carry_down || !settled);
         end
-        arm_t1 <= !arm_t1;
       end
     end
   end

@@ -395,6 +395,75 @@ Result temperature_ramp(const std::string &params) {
   return result;
 }
 
+// CASE 3B: DCDL DRIFT FROM A HOT START
+// The DCDL's delay grows with temperature more than the ring's period, so a code stored at
+// 125 C must rise by more than the fine range holds as the die cools. The code must then carry
+// into the coarse code, one coarse step a carry, and the loop must stay within the
+// specification's |T1 - T0| throughout.
+Result dcdl_drift_hot_start(const std::string &params) {
+  Result result;
+  const int n = 16;
+  const double limit_ps = 8.0;
+  Loop loop(params, 125.0);
+  loop.start(n);
+  if (wait_lock(loop, kLockWaitNs) < 0) {
+    result.miss("no lock at 125 C");
+    return result;
+  }
+  loop.advance(5000.0);
+
+  const double half_ns = 1.0e6;
+  const double poll_ns = 5.0;
+  double origin = loop.now();
+  auto dcdl = [&loop]() { return (loop.read(kFine) >> 6) & 0x1ff; };
+  int last = dcdl();
+  int stored = last;
+  int carries = 0, drops = 0;
+  double largest = 0.0;
+  bool was_locked = true;
+
+  for (double elapsed = 0.0; elapsed < 2.0 * half_ns;) {
+    loop.advance(poll_ns);
+    elapsed = loop.now() - origin;
+    double fraction = elapsed < half_ns ? elapsed / half_ns : 2.0 - elapsed / half_ns;
+    double celsius = 125.0 - 165.0 * std::fmin(std::fmax(fraction, 0.0), 1.0);
+    loop.temperature(celsius);
+
+    bool is_locked = loop.locked();
+    if (was_locked && !is_locked)
+      ++drops;
+    was_locked = is_locked;
+    if (is_locked && std::fabs(loop.t1_t0()) > largest) {
+      if (largest <= limit_ps && std::fabs(loop.t1_t0()) > limit_ps)
+        result.miss(format("|T1 - T0| passed %.0f ps at %.1f C, DCDL code %d/%d", limit_ps, celsius,
+                           dcdl() >> 5, dcdl() & 31));
+      largest = std::fabs(loop.t1_t0());
+    }
+
+    int now = dcdl();
+    if (now >> 5 != last >> 5) {
+      bool up = (now >> 5) == (last >> 5) + 1 && (last & 31) == 31 && (now & 31) == 21;
+      bool down = (now >> 5) == (last >> 5) - 1 && (last & 31) == 0 && (now & 31) == 10;
+      if (up || down)
+        ++carries;
+      else
+        result.miss(format("DCDL code went from %d/%d to %d/%d at %.1f C, not a carry", last >> 5, last & 31,
+                           now >> 5, now & 31, celsius));
+    }
+    last = now;
+  }
+
+  if (drops > 0)
+    result.miss(format("%d lock pin drops", drops));
+  if (carries == 0)
+    result.miss("no carry of the DCDL code");
+  result.note = format("DCDL code %d/%d at lock, %d carries, %d/%d at the end, largest |T1 - T0| %.2f ps",
+                       stored >> 5, stored & 31, carries, last >> 5, last & 31, largest);
+  if (!result.misses.empty())
+    result.miss(result.note);
+  return result;
+}
+
 // CASE 4: LOSS OF LOCK WITH BOTH DACS AT ONE END
 // Heating walks the frozen bank's codes down to medium 0 and fine 0, and at 125 C the target
 // is 3 ps of period out of reach. Lock must hold until the DACs reach the end, drop there,
@@ -794,6 +863,7 @@ int main(int argc, char **argv) {
   auto fails = [](const std::string &params, int n) { return calibration_fails(params, n); };
   auto reach = [](const std::string &params, int n) { return out_of_reach(params, n); };
   auto ramp = [](const std::string &params, int) { return temperature_ramp(params); };
+  auto drift = [](const std::string &params, int) { return dcdl_drift_hot_start(params); };
   auto end = [](const std::string &folder, int) { return lock_loss_at_end(folder); };
   auto outage = [](const std::string &folder, int) { return reference_return(folder); };
   auto enable = [](const std::string &folder, int) { return enable_restart(folder); };
@@ -812,6 +882,7 @@ int main(int argc, char **argv) {
       {"false_lock_beyond_capture", reach, folder + "/beyond_capture.params", 16},
       {"temperature_ramp", ramp, folder + "/nominal.params", 0},
       {"temperature_ramp_slow_settle", ramp, folder + "/slow_settle.params", 0},
+      {"dcdl_drift_hot_start", drift, folder + "/dcdl_drift.params", 0},
       {"lock_loss_dac_end", end, folder, 0},
       {"reference_return", outage, folder, 0},
       {"enable_restart", enable, folder, 0},

@@ -455,6 +455,20 @@ void test_command()
           output.out + output.err);
     check_cold_dcdl(output.out);
 
+    // A code stored at 125 C must rise as the die cools, past the end of the fine range
+    output = run_tool({sample_path(), "ramp_hot", "14"});
+    auto hot = printed(output.out);
+    check("ramp_hot 14 on the sample prints its figures", output.status == 0 && hot["ramp_hot_t1t0_ps"].size() == 1
+              && hot["ramp_hot_dcdl_start"].size() == 2 && hot["ramp_hot_dcdl_turn"].size() == 2,
+          output.out + output.err);
+    if (hot["ramp_hot_dcdl_turn"].size() == 2 && hot["ramp_hot_dcdl_start"].size() == 2) {
+        check("ramp_hot 14 carries the DCDL code", hot["ramp_hot_dcdl_carries"] == std::vector<double>{1}
+                  && hot["ramp_hot_dcdl_turn"][0] == hot["ramp_hot_dcdl_start"][0] + 1, output.out);
+        check("ramp_hot 14 holds T1 - T0 within 8 ps", hot["ramp_hot_t1t0_ps"][0] <= 8.0, output.out);
+    }
+    output = run_tool({sample_path(), "ramp_hot", "13"});
+    check("ramp_hot fails for N outside 14 to 18", output.status != 0 && contains(output.err, "14 to 18"), output.err);
+
     std::string fast = edited_sample("bands_too_fast.params", "period_ps.", "");
     {
         std::ofstream file(fast, std::ios::app);

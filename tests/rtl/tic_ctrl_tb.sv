@@ -186,7 +186,7 @@ module tic_ctrl_tb;
       end_case(order ? "decision_kind_t0_long_t1_short" : "decision_kind_t0_short_t1_long");
     end
 
-    // Tracking a moving T0, both ways, and saturation of the fine code
+    // Tracking a moving T0, both ways, within the fine range
     begin_case();
     t1 = 0.0;
     search(407.0);
@@ -197,13 +197,74 @@ module tic_ctrl_tb;
     t0 = t0 - 20 * FINE_STEP;
     repeat (44) @(negedge clk);
     check(fine == low - 10 || fine == low - 9, $sformatf("after T0 down fine %0d, from %0d", fine, low));
-    t0 = 2000.0;
-    repeat (80) @(negedge clk);
-    check(fine == 31, "fine must saturate at 31");
-    t0 = 100.0;
-    repeat (80) @(negedge clk);
-    check(fine == 0, "fine must saturate at 0");
     end_case("bang_bang_follows_t0");
+
+    // A T0 that drifts past either end of the fine range carries into the coarse code. The
+    // bench's coarse step is 12 fine units against the logic's 11, so each carry lands a unit
+    // off and needs calibrations of its own, with no T1 decision, until two of them disagree.
+    for (int way = 0; way < 2; way++) begin
+      int carries, calibrations_in_settling, t1_in_settling, longest_settling, run;
+      logic [3:0] previous_coarse;
+      begin_case();
+      t1 = 0.0;
+      search(way ? 560.0 : 330.0);
+      carries = 0;
+      t1_in_settling = 0;
+      longest_settling = 0;
+      run = 0;
+      previous_coarse = coarse;
+      // One fine step of drift every 60 ns, over 48 fine steps
+      repeat (288) begin
+        t0 = t0 + (way ? -FINE_STEP : FINE_STEP) / 6;
+        @(negedge clk);
+        if (coarse != previous_coarse) begin
+          carries++;
+          check(way ? coarse == previous_coarse - 1 && fine == 10 : coarse == previous_coarse + 1 && fine == 21,
+                $sformatf("carry to coarse %0d fine %0d from coarse %0d", coarse, fine, previous_coarse));
+        end
+        previous_coarse = coarse;
+        if (dut.settling) begin
+          run++;
+          if (t1_valid) t1_in_settling++;
+          check(!arm_t1, "a T1 cycle while the code settles after a carry");
+        end else begin
+          if (run > longest_settling) longest_settling = run;
+          run = 0;
+        end
+      end
+      repeat (4) @(negedge clk);
+      check(carries >= 3, $sformatf("%0d carries over 48 fine steps of drift", carries));
+      check(t1_in_settling == 0, $sformatf("%0d T1 decisions while settling", t1_in_settling));
+      check(longest_settling >= 2 && longest_settling <= 8,
+            $sformatf("settling lasted up to %0d cycles", longest_settling));
+      check(t0 > dcdl_delay(coarse, fine) - FINE_STEP - 0.01 && t0 < dcdl_delay(coarse, fine) + FINE_STEP + 0.01,
+            $sformatf("T0 %.2f ps is not within a step of code %0d/%0d", t0, coarse, fine));
+      end_case(way ? "fine_carry_down" : "fine_carry_up");
+    end
+
+    // The whole line saturates at its ends and keeps making T1 decisions there
+    begin_case();
+    t1 = 0.0;
+    search(407.0);
+    t0 = 2000.0;
+    repeat (400) @(negedge clk);
+    check({coarse, fine} == 9'h1ff, $sformatf("code %0d/%0d for a T0 above the line", coarse, fine));
+    strobes = 0;
+    repeat (16) begin
+      @(negedge clk);
+      if (t1_valid) strobes++;
+    end
+    check(strobes == 8, $sformatf("%0d T1 strobes in 16 cycles at the top code", strobes));
+    t0 = 100.0;
+    repeat (400) @(negedge clk);
+    check({coarse, fine} == 9'h000, $sformatf("code %0d/%0d for a T0 below the line", coarse, fine));
+    strobes = 0;
+    repeat (16) begin
+      @(negedge clk);
+      if (t1_valid) strobes++;
+    end
+    check(strobes == 8, $sformatf("%0d T1 strobes in 16 cycles at the bottom code", strobes));
+    end_case("line_saturates");
 
     // A decision taken at an edge judges the trial set one edge earlier
     begin_case();

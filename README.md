@@ -83,10 +83,18 @@ loop model (`model/`) runs it, Verilated, around an event simulation of the ring
 comparator whose parameters the `model` bench measures from the blocks at each corner. The
 `logic` bench closes its cases around that model: cold starts at every N, calibrations that
 cannot succeed (a control word of 19, a ring whose reach ends short of the target, a target
-beyond the capture range), the temperature ramp with carries at both fine ends, loss of lock at
-a DAC end, a reference outage and a restart through the registers. The tracker ignores the two
-T1 decisions after a carry, because the product's tuning currents still settle in 4 to 7 ns
-(the logic notes in `doc/notes/`); with that, the model's ramp loses lock at no corner.
+beyond the capture range), the temperature ramp with carries at both fine ends, a hot start
+whose DCDL code must carry as the die cools, loss of lock at a DAC end, a reference outage and
+a restart through the registers. The tracker ignores the two T1 decisions after a carry,
+because the product's tuning currents still settle in 4 to 7 ns (the logic notes in
+`doc/notes/`); with that, the model's ramp loses lock at no corner. The DCDL's delay grows by
+about 10 % from -40 to 125 C, which the fine code alone cannot follow from every start, so
+`tic_ctrl` carries the fine code into the coarse code at either end and makes no T1 decision
+until the code has settled again. The model takes the DCDL's delay at each temperature from
+the extracted line, and its ramps that lock at 125 C (`ramp_hot_t1_t0`) stay within 4.9 ps (the
+parameter files of runs before1 with the repaired logic, in the logic notes),
+but they still lose lock up to twice at some N at the slow and fast corners, each time after a
+medium carry (`ramp_hot_lock_loss`).
 
 The transistor loop that CI runs (`benches/loop/first_loop.py`) is still the first one. It drives
 the blocks from the first loop's bench-side logic (`benches/loop/loop_logic.sv`), finds its

@@ -188,7 +188,8 @@ sides of the DCDL delay for T0 and T1, flat and -20 dB/decade phase-noise profil
 their closed forms, a sign loop of known gain in Gaussian noise against its linearised
 bandwidth, parameter files with a missing, unknown or garbled key, and a file whose bands all
 miss the target, which must fail the calibration. The comparator's sign must also follow the
-DCDL's delay at 125 C. For the DCDL code of `cold`, its delay must
+DCDL's delay at 125 C, and `ramp_hot 14` on the sample must carry the DCDL code once and keep
+T1 - T0 within 8 ps. For the DCDL code of `cold`, its delay must
 lie within one fine step of the stored T0 at the printed codes, and the ports must agree with
 register 0x3. For the walk, a deposit must
 reach the ports at once, a walk at balance must reverse on its first two single steps, 30 to
@@ -200,17 +201,21 @@ missing key, `dcdl_fine` = 32 or `gear` = 2 must fail naming the key.
 ## Figures on the sample parameters
 
 `tests/cases/model/typical.params` is a test input written by hand from the ring and
-loop-closing notes and the README's results table, not a measurement. On it, with `rtl/*.sv` as of 22:10 UTC, the command line gave:
+loop-closing notes and the README's results table, not a measurement. Its DCDL's delay grows
+12.5 % from -40 to 125 C, a little more than the extracted line's (about 10 %). On it, with `rtl/*.sv` as
+committed with the DCDL carry, the command line gave:
 
 | scenario | figure |
 |---|---|
-| `cold 14` to `cold 18` | `lock_us` 9.54, 9.52, 9.46, 10.74, 10.78 |
+| `cold 14` to `cold 18` | `lock_us` 9.61, 9.59, 9.61, 10.81, 10.93 |
 | `bandwidth` | linearised 0.131 MHz, step 0.083 MHz, `track_bw_mhz` 0.131 |
-| `ramp` | `ramp_t1t0_ps` 5.05, `ramp_carries` 23, `ramp_lock_losses` 0 |
-| `jitter` | `jitter_ps` 0.243 (ring 0.129, reference 0.014, DAC 0.084, bang-bang 0.188) |
+| `ramp` | `ramp_t1t0_ps` 6.28, `ramp_carries` 23, `ramp_lock_losses` 0 |
+| `ramp_hot 14`, `16`, `18` | `ramp_hot_t1t0_ps` 6.88, 6.59, 6.42, one DCDL carry each |
+| `jitter` | `jitter_ps` 0.386 (ring 0.129, reference 0.014, DAC 0.084, bang-bang 0.353) |
 
 The ramp keeps lock through all its carries at the reset value of `lockcfg` (loss threshold
-40 on the 64-decision sign sum).
+48 on the 64-decision sign sum). The sample's balance lies at T1 - T0 = 2.8 ps
+(`comparator_offset_ps` + `injection_extra_ps`), which the ramp figures include.
 
 Because the walk's variables are open for writing, Verilator evaluates the logic that depends
 on them at every input change, and not only after a clock edge. On the sample the ramp takes

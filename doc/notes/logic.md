@@ -31,6 +31,47 @@ step, which brought the largest sum while locked to 34 (model ramp) and 36 (logi
 ramp), and we raised the default loss threshold to 48. T1 - T0 through the model's ramp
 stayed at 5.05 ps.
 
+## DCDL fine code ran out after a hot start
+
+**Failure.** `tic_ctrl` searched the DCDL code once and afterwards moved only the fine code,
+which stops at 0 and 31. The search leaves the fine code between 16 and 28, and the extracted
+line's delay at a fixed code grows by about 10 % from -40 to 125 C, 12 to 18 fine units at the
+stored code. A code stored at 125 C must rise by that much as the die cools, so it ran into
+31, the DCDL then held less than T0, and the tracker trimmed the ring until T1 matched the
+short DCDL. The lock flag stayed set, because the T1 signs still alternated. A start at -40 C
+moves the code down and had room, which is why the specification's ramp row passed.
+
+The model's DCDL now takes its delay at each temperature point from the extracted line
+(`dcdl_offset_ps.T`, `dcdl_coarse_ps.T`, `dcdl_fine_ps.T`), and `rinft_model PARAMS ramp_hot N`
+locks at 125 C and runs to -40 C and back in 2 ms. Before the repair the model bench gave
+(`signoff sim signoff/rinft.toml model --corner C`, runs before1_tt, before1_slow and
+before1_fast, on the tree without the carry):
+
+| corner | largest \|T1 - T0\| over N = 14 to 18 | at N | DCDL code at lock, at -40 C |
+|---|---|---|---|
+| tt | 18.31 ps | 17 | 2/25, 2/31 |
+| slow | 12.72 ps | 15 | 1/24, 1/31 |
+| fast | 23.52 ps | 14 | 8/26, 8/31 |
+
+**Fix.** At either end of the fine code the calibration carries into the coarse code, to fine
+21 from 31 and to fine 10 from 0. A coarse step spans 11.0 to 11.7 fine units on the extracted
+line at every corner and temperature (model bench), so the carry lands within a unit of the
+next code. Calibrations then run in every logic cycle, and no T1 decision is made, until two
+decisions after the carry disagree, which puts the code back on one of the two codes around
+T0. At the ends of the whole line (15/31 and 0/0) the T1 decisions go on, as before. The same
+parameter files with the repaired logic give 4.89, 4.22 and 4.16 ps at tt, slow and fast
+(`rinft_model ramp_hot N` on the files of runs before1), with one or two DCDL carries in 13 of
+the 15 ramps.
+
+The losses of lock that these ramps print (up to two in a ramp at the slow and fast corners,
+none at tt) come before and after the repair, some at N where the DCDL never carries. Each
+follows a medium carry. A drifting DCDL sweeps T0 across the DCDL step, which brings out the
+same loss in the logic bench's cold ramp: with the drift of `dcdl_drift.params` in
+`nominal.params`, `temperature_ramp` lost lock at 41.8 C, 1.44 us after a medium carry, with
+the old and with the new `tic_ctrl` (hand runs). The other logic cases therefore keep a DCDL
+that does not drift, and `dcdl_drift_hot_start` holds the carry (`ramp_hot_lock_loss` in
+`signoff/pending`).
+
 ## Ring-domain counter at the fastest band
 
 The first frequency counter was an 11-bit binary counter clocked by div_half, which reaches
