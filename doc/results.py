@@ -52,6 +52,36 @@ def pending_rows():
     return rows
 
 
+def configuration(name):
+    """The rows and the cells with an extracted netlist of a configuration, from every file that it
+    includes: the locked limits and the project's own parts."""
+    top = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
+    includes = top.get("include", [])
+    includes = [includes] if isinstance(includes, str) else includes
+    specs, extracted, benches = [], {}, {}
+    for path in includes:
+        part = tomllib.loads((ROOT / path).read_text())
+        specs += part.get("spec", [])
+        for cell in part.get("cell", []):
+            if "extracted" in cell:
+                extracted[cell["name"]] = cell.get("bench")
+        for bench in part.get("bench", []):
+            cells = bench.get("cell", [])
+            benches[bench["name"]] = [cells] if isinstance(cells, str) else cells
+    return specs, extracted, benches
+
+
+def source_text(bench, netlist, extracted, benches):
+    """Where a transistor figure comes from. signoff names a bench's netlist schematic unless every
+    cell in it is extracted, so the cells that are extracted in a bench that holds them are named."""
+    text = "transistors, " + NETLISTS.get(netlist, netlist)
+    held = sorted(cell for cell, judged_by in extracted.items()
+                  if judged_by == bench or cell in benches.get(bench, []))
+    if netlist == "schematic" and held:
+        text += ", " + " and ".join(held) + " extracted"
+    return text
+
+
 def table(run, name, heading, pending):
     report = run / "report.json"
     values_path = run / "spec" / "values.csv"
@@ -61,7 +91,7 @@ def table(run, name, heading, pending):
     stamp = datetime.datetime.fromtimestamp(report.stat().st_mtime, datetime.timezone.utc)
     run_name = f"signoff run {stamp:%Y-%m-%d %H:%M} UTC"
 
-    limits = tomllib.loads((ROOT / "signoff" / f"{name}.limits.toml").read_text())
+    specs, extracted, benches = configuration(name)
     measured = {}
     with values_path.open() as handle:
         for row in csv.DictReader(handle):
@@ -73,7 +103,7 @@ def table(run, name, heading, pending):
     lines = [f"{heading}, from the {run_name} (verdict: {verdict}).", "",
              "| Row | Figure | Limit | Worst | Unit | Where | Source | Run | Status |",
              "|---|---|---|---|---|---|---|---|---|"]
-    for spec in limits.get("spec", []):
+    for spec in specs:
         row = spec["name"]
         bench = spec["figure"].split(".")[0]
         found = worst(spec, measured.get(row, []))
@@ -83,7 +113,7 @@ def table(run, name, heading, pending):
         else:
             where, number, netlist = found
             value = f"{number:.4g}"
-            source = SOURCES.get(bench, "transistors, " + NETLISTS.get(netlist, netlist))
+            source = SOURCES.get(bench) or source_text(bench, netlist, extracted, benches)
         if key in pending:
             status = "pending: " + re.sub(r"\s+", " ", pending[key])
         elif spec.get("stretch"):

@@ -388,8 +388,9 @@ def read_params(path):
 
 def fitted_params(params, folder, corner, open_result):
     """The model's parameter file with its ring and DCDL moved onto the open-loop run of the deck:
-    every band period by the ring's error at the open-loop codes, and the DCDL offset so that the
-    stored code's delay plus half a step is the open-loop period."""
+    every band period by the ring's error at the open-loop codes, and the DCDL offset at every
+    temperature by the same amount, so that the stored code's delay plus half a step is the
+    open-loop period at the corner's temperature."""
     values = read_params(params)
     lines = pathlib.Path(params).read_text().splitlines()
     band, medium, fine = open_result["codes"]

@@ -61,7 +61,7 @@ decisions after the carry disagree, which puts the code back on one of the two c
 T0. At the ends of the whole line (15/31 and 0/0) the T1 decisions go on, as before. The same
 parameter files with the repaired logic give 4.89, 4.22 and 4.16 ps at tt, slow and fast
 (`rinft_model ramp_hot N` on the files of runs before1), with one or two DCDL carries in 13 of
-the 15 ramps.
+the 15 ramps. The model bench in the `.ci/run` of commit e818cda gave the same figures.
 
 The losses of lock that these ramps print (up to two in a ramp at the slow and fast corners,
 none at tt) come before and after the repair, some at N where the DCDL never carries. Each
