@@ -18,15 +18,15 @@ module tic_ctrl (
   output logic        done
 );
 
-  // A coarse step spans about this many fine units at every corner, so a carry out of
-  // either end of the fine code lands the line within a unit or two of the next code.
+  // A coarse step spans 11 to 12 fine units at every corner and temperature, so a carry out
+  // of either end of the fine code lands the line within a unit of the next code.
   localparam int COARSE_IN_FINE = 11;
   localparam logic [4:0] FINE_AFTER_UP   = 5'(32 - COARSE_IN_FINE);   // one unit above fine 31
   localparam logic [4:0] FINE_AFTER_DOWN = 5'(COARSE_IN_FINE - 1);    // one unit below fine 0
 
   logic       start_q;
   logic [3:0] bit_index;          // code bit on trial, 8 is the coarse MSB
-  logic       settling;           // calibrations only, after a carry, until the decision reverses
+  logic       settling;           // calibrations only, after a carry, until two decisions disagree
   logic       settle_seen;        // a calibration decided since the carry
   logic       last_early;         // previous calibration decision
 
@@ -37,11 +37,11 @@ module tic_ctrl (
   logic       settled;
 
   // FINE CARRY
-  // The stored code must follow the line's own drift over temperature, about 20 fine units
+  // The stored code must follow the line's own drift over temperature, up to 18 fine units
   // from -40 to 125 C, which the fine code alone cannot hold from every start. At either end
-  // it carries into the coarse code. The carry leaves a mismatch of a unit or two between
-  // the coarse and fine steps, so calibrations then run back to back, and no T1 decision is
-  // made against the unsettled code, until two decisions after the carry disagree.
+  // it carries into the coarse code. The carry leaves a mismatch of up to a unit between the
+  // coarse and fine steps, so calibrations then run back to back, and no T1 decision is made
+  // against the unsettled code, until two decisions after the carry disagree.
   assign carry_up   = early && fine == 5'd31 && coarse != 4'd15;
   assign carry_down = !early && fine == 5'd0 && coarse != 4'd0;
   assign at_end     = early ? {coarse, fine} == 9'h1ff : {coarse, fine} == 9'h000;
