@@ -202,7 +202,8 @@ missing key, `dcdl_fine` = 32 or `gear` = 2 must fail naming the key.
 
 `tests/cases/model/typical.params` is a test input written by hand from the ring and
 loop-closing notes and the README's results table, not a measurement. Its DCDL's delay grows
-12.5 % from -40 to 125 C, a little more than the extracted line's (about 10 %). On it, with `rtl/*.sv` as
+12.5 % from -40 to 125 C, a little more than the extracted line's (about 10 %, the model bench's delay runs in the
+`.ci/run` of commit e818cda). On it, with `rtl/*.sv` as
 committed with the DCDL carry, the command line gave:
 
 | scenario | figure |

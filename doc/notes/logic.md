@@ -35,8 +35,8 @@ stayed at 5.05 ps.
 
 **Failure.** `tic_ctrl` searched the DCDL code once and afterwards moved only the fine code,
 which stops at 0 and 31. The search leaves the fine code between 16 and 28, and the extracted
-line's delay at a fixed code grows by about 10 % from -40 to 125 C, 12 to 18 fine units at the
-stored code. A code stored at 125 C must rise by that much as the die cools, so it ran into
+line's delay at a fixed code grows by about 10 % from -40 to 125 C (transistors, extracted DCDL,
+delay runs of runs before1), 12 to 18 fine units at the stored code. A code stored at 125 C must rise by that much as the die cools, so it ran into
 31, the DCDL then held less than T0, and the tracker trimmed the ring until T1 matched the
 short DCDL. The lock flag stayed set, because the T1 signs still alternated. A start at -40 C
 moves the code down and had room, which is why the specification's ramp row passed.
@@ -47,7 +47,7 @@ locks at 125 C and runs to -40 C and back in 2 ms. Before the repair the model b
 (`signoff sim signoff/rinft.toml model --corner C`, runs before1_tt, before1_slow and
 before1_fast, on the tree without the carry):
 
-| corner | largest \|T1 - T0\| over N = 14 to 18 | at N | DCDL code at lock, at -40 C |
+| corner | largest \|T1 - T0\| over N = 14 to 18 (model) | at N | DCDL code at lock, at -40 C |
 |---|---|---|---|
 | tt | 18.31 ps | 17 | 2/25, 2/31 |
 | slow | 12.72 ps | 15 | 1/24, 1/31 |
@@ -55,8 +55,8 @@ before1_fast, on the tree without the carry):
 
 **Fix.** At either end of the fine code the calibration carries into the coarse code, to fine
 21 from 31 and to fine 10 from 0. A coarse step spans 11.0 to 11.7 fine units on the extracted
-line at every corner and temperature (model bench), so the carry lands within a unit of the
-next code. Calibrations then run in every logic cycle, and no T1 decision is made, until two
+line at every corner and temperature (delay runs of runs before1), so the carry lands within
+a unit of the next code. Calibrations then run in every logic cycle, and no T1 decision is made, until two
 decisions after the carry disagree, which puts the code back on one of the two codes around
 T0. At the ends of the whole line (15/31 and 0/0) the T1 decisions go on, as before. The same
 parameter files with the repaired logic give 4.89, 4.22 and 4.16 ps at tt, slow and fast
@@ -64,13 +64,13 @@ parameter files with the repaired logic give 4.89, 4.22 and 4.16 ps at tt, slow 
 the 15 ramps. The model bench in the `.ci/run` of commit e818cda gave the same figures.
 
 The losses of lock that these ramps print (up to two in a ramp at the slow and fast corners,
-none at tt) come before and after the repair, some at N where the DCDL never carries. Each
-follows a medium carry. A drifting DCDL sweeps T0 across the DCDL step, which brings out the
-same loss in the logic bench's cold ramp: with the drift of `dcdl_drift.params` in
-`nominal.params`, `temperature_ramp` lost lock at 41.8 C, 1.44 us after a medium carry, with
-the old and with the new `tic_ctrl` (hand runs). The other logic cases therefore keep a DCDL
-that does not drift, and `dcdl_drift_hot_start` holds the carry (`ramp_hot_lock_loss` in
-`signoff/pending`).
+none at tt) come before and after the repair, some at N where the DCDL never carries. Their
+times were not traced. A drifting DCDL also brings out a loss in the logic bench's cold ramp:
+with the drift of `dcdl_drift.params` in `nominal.params`, `temperature_ramp` lost lock at
+41.8 C, 1.44 us after a medium carry, with the old and with the new `tic_ctrl` (hand runs of
+the logic bench on a copy of `nominal.params` with that drift, model). The other logic cases
+therefore keep a DCDL that does not drift, and `dcdl_drift_hot_start` holds the carry
+(`ramp_hot_lock_loss` in `signoff/pending`).
 
 ## Ring-domain counter at the fastest band
 

@@ -125,6 +125,10 @@ failed measurement or model error stops the bench with a non-zero exit.
   With its switches off, a switched-capacitor unit of the DCDL floats at DC, the failure of
   the tic bench at slow and cold (crossings note). The comparison decks now carry
   `.option rshunt=1e9`, as the tic bench does, and every run then solved at all three corners.
+- **Two-word figures of the model.** The bench first read every `name = A B` line of the model
+  so that it could take the DCDL codes of `ramp_hot`, and then stopped at the typical corner on
+  `jitter_record_c = 27 54.0`, which it took for a jitter figure (first run before1_tt). Only
+  the one-word jitter lines are now taken as figures.
 
 ## Figures
 
