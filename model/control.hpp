@@ -32,6 +32,7 @@ struct ControlOutputs {
     bool locked = false;
     uint16_t reg_rdata = 0;
     int state = 0;             // sequencer state, as in status[7:4]
+    int sign_sum = 0;          // ups less downs in the lock detector's window
 
     int prescaler_cycles() const { return 3 + m; }          // M
     int count() const { return 4 * prescaler_cycles() + s; } // N = 4M + S

@@ -63,6 +63,8 @@ public:
         outputs_.locked = logic_->locked;
         outputs_.reg_rdata = logic_->reg_rdata;
         outputs_.state = logic_->rootp->rinft_ctrl__DOT__control__DOT__state;
+        outputs_.sign_sum = 2 * logic_->rootp->rinft_ctrl__DOT__lock_detector__DOT__ups
+                            - logic_->rootp->rinft_ctrl__DOT__lock_detector__DOT__filled;
     }
 
     // Names as Verilator flattens them, opened by rinft_ctrl.vlt

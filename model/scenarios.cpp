@@ -225,6 +225,8 @@ namespace {
 struct RampFigures {
     double worst_ps = 0.0;             // largest |T1 - T0| of an injected cycle
     long lock_losses = 0;
+    int sign_sum = 0;                  // largest magnitude in the lock detector's window while locked
+    double first_loss_us = -1.0;       // from the start of the ramp, -1 without a loss
     long carries = 0;
     long dcdl_carries = 0;             // coarse DCDL code steps
     int medium_low = 0, medium_high = 0;
@@ -238,12 +240,24 @@ std::string dcdl_code(const Loop& loop)
     return std::to_string(loop.outputs().coarse) + " " + std::to_string(loop.outputs().dcdl_fine);
 }
 
-RampFigures ramp(const Params& params, const ControlFactory& control, int n, double from_c, double to_c)
+// The DCDL's offset moved by a fraction of its fine step at every temperature, which moves
+// where the stored T0 falls within a step.
+Params shifted_dcdl(const Params& params, double steps)
+{
+    Params shifted = params;
+    for (TemperaturePoint& point : shifted.points)
+        point.dcdl_offset_ps += steps * point.dcdl_fine_ps;
+    return shifted;
+}
+
+RampFigures ramp(const Params& unshifted, const ControlFactory& control, int n, double from_c, double to_c,
+                 double shift_steps)
 {
     const double ramp_ns = 2e6;
     const long ramp_steps = 40000;
     const double rest_ns = 2000.0;
 
+    const Params params = shifted_dcdl(unshifted, shift_steps);
     Loop loop = locked_loop(params, control, from_c, n);
 
     RampFigures figures;
@@ -257,6 +271,13 @@ RampFigures ramp(const Params& params, const ControlFactory& control, int n, dou
     long losses = loop.lock_losses();
     long carries = loop.carries();
     int coarse = loop.outputs().coarse;
+    double start_ps = loop.time_ps();
+    loop.on_clock = [&] {
+        if (loop.locked())
+            figures.sign_sum = std::max(figures.sign_sum, std::abs(loop.outputs().sign_sum));
+        else if (figures.first_loss_us < 0.0)
+            figures.first_loss_us = (loop.time_ps() - start_ps) * 1e-6;
+    };
 
     loop.advance(rest_ns);
     for (long step = 1; step <= ramp_steps; ++step) {
@@ -284,13 +305,30 @@ RampFigures ramp(const Params& params, const ControlFactory& control, int n, dou
     return figures;
 }
 
+void print_losses(std::ostream& out, const std::string& prefix, const RampFigures& figures)
+{
+    print(out, prefix + "_lock_losses", std::to_string(figures.lock_losses));
+    print(out, prefix + "_sign_sum", std::to_string(figures.sign_sum));
+    print(out, prefix + "_first_loss_us", figures.first_loss_us < 0.0 ? "none" : number(figures.first_loss_us, 2));
 }
 
-void run_ramp(const Params& params, const ControlFactory& control, std::ostream& out)
+void check_ramp(const std::string& scenario, int n, double shift_steps)
 {
-    RampFigures figures = ramp(params, control, typical_count, -40.0, 125.0);
+    if (n < 14 || n > 18)
+        throw ScenarioError(scenario + ": N must be 14 to 18, got " + std::to_string(n));
+    if (!(shift_steps >= 0.0 && shift_steps < 1.0))
+        throw ScenarioError(scenario + ": the DCDL shift must be at least 0 and under one step, got "
+                            + number(shift_steps));
+}
+
+}
+
+void run_ramp(const Params& params, const ControlFactory& control, int n, double shift_steps, std::ostream& out)
+{
+    check_ramp("ramp", n, shift_steps);
+    RampFigures figures = ramp(params, control, n, -40.0, 125.0, shift_steps);
     print(out, "ramp_t1t0_ps", figures.worst_ps);
-    print(out, "ramp_lock_losses", std::to_string(figures.lock_losses));
+    print_losses(out, "ramp", figures);
     print(out, "ramp_carries", std::to_string(figures.carries));
     print(out, "ramp_medium_range", std::to_string(figures.medium_low) + " " + std::to_string(figures.medium_high));
     print(out, "ramp_locked_at_end", std::to_string(figures.locked_at_end ? 1 : 0));
@@ -298,14 +336,12 @@ void run_ramp(const Params& params, const ControlFactory& control, std::ostream&
 
 // The DCDL stores T0 at the temperature of the lock and must follow its own drift from
 // there, so a start at the hot end moves its code the other way from a start at the cold end.
-void run_ramp_hot(const Params& params, const ControlFactory& control, int n, std::ostream& out)
+void run_ramp_hot(const Params& params, const ControlFactory& control, int n, double shift_steps, std::ostream& out)
 {
-    if (n < 14 || n > 18)
-        throw ScenarioError("ramp_hot: N must be 14 to 18, got " + std::to_string(n));
-
-    RampFigures figures = ramp(params, control, n, 125.0, -40.0);
+    check_ramp("ramp_hot", n, shift_steps);
+    RampFigures figures = ramp(params, control, n, 125.0, -40.0, shift_steps);
     print(out, "ramp_hot_t1t0_ps", figures.worst_ps);
-    print(out, "ramp_hot_lock_losses", std::to_string(figures.lock_losses));
+    print_losses(out, "ramp_hot", figures);
     print(out, "ramp_hot_carries", std::to_string(figures.carries));
     print(out, "ramp_hot_dcdl_carries", std::to_string(figures.dcdl_carries));
     print(out, "ramp_hot_dcdl_start", figures.dcdl_start);
@@ -615,7 +651,7 @@ void run_writes(const Params& params, const ControlFactory& control, const std::
 int run_command(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err,
                 const ControlFactory& control)
 {
-    const std::string usage = "usage: rinft_model PARAMS cold N | bandwidth | ramp | ramp_hot N | jitter | replay FILE | walk FILE | writes FILE";
+    const std::string usage = "usage: rinft_model PARAMS cold N | bandwidth | ramp [N [SHIFT]] | ramp_hot N [SHIFT] | jitter | replay FILE | walk FILE | writes FILE";
     try {
         if (arguments.size() < 2)
             throw ScenarioError(usage);
@@ -635,15 +671,22 @@ int run_command(const std::vector<std::string>& arguments, std::ostream& out, st
         } else if (scenario == "bandwidth") {
             argument_count(0);
             run_bandwidth(params, control, out);
-        } else if (scenario == "ramp") {
-            argument_count(0);
-            run_ramp(params, control, out);
-        } else if (scenario == "ramp_hot") {
-            argument_count(1);
-            int n = static_cast<int>(parse_number(arguments[2], "ramp_hot: N"));
-            if (std::to_string(n) != arguments[2])
-                throw ScenarioError("ramp_hot: N must be a whole number, got '" + arguments[2] + "'");
-            run_ramp_hot(params, control, n, out);
+        } else if (scenario == "ramp" || scenario == "ramp_hot") {
+            // ramp [N [SHIFT]] and ramp_hot N [SHIFT], SHIFT in DCDL steps
+            size_t given = arguments.size() - 2;
+            if (given > 2 || (scenario == "ramp_hot" && given == 0))
+                throw ScenarioError(scenario + ": " + usage);
+            int n = typical_count;
+            if (given >= 1) {
+                n = static_cast<int>(parse_number(arguments[2], scenario + ": N"));
+                if (std::to_string(n) != arguments[2])
+                    throw ScenarioError(scenario + ": N must be a whole number, got '" + arguments[2] + "'");
+            }
+            double shift = given == 2 ? parse_number(arguments[3], scenario + ": SHIFT") : 0.0;
+            if (scenario == "ramp")
+                run_ramp(params, control, n, shift, out);
+            else
+                run_ramp_hot(params, control, n, shift, out);
         } else if (scenario == "jitter") {
             argument_count(0);
             run_jitter(params, control, out);

@@ -39,8 +39,9 @@ double lock_from_cold(Loop& loop, int n, long limit_cycles);
 // Each prints `name = value` lines and throws ScenarioError when the loop fails.
 void run_cold(const Params& params, const ControlFactory& control, int n, std::ostream& out);
 void run_bandwidth(const Params& params, const ControlFactory& control, std::ostream& out);
-void run_ramp(const Params& params, const ControlFactory& control, std::ostream& out);
-void run_ramp_hot(const Params& params, const ControlFactory& control, int n, std::ostream& out);
+// The ramps take N and the DCDL offset moved by SHIFT of its fine step, 0 <= SHIFT < 1.
+void run_ramp(const Params& params, const ControlFactory& control, int n, double shift_steps, std::ostream& out);
+void run_ramp_hot(const Params& params, const ControlFactory& control, int n, double shift_steps, std::ostream& out);
 void run_jitter(const Params& params, const ControlFactory& control, std::ostream& out);
 void run_replay(const Params& params, const ControlFactory& control, const std::string& path, std::ostream& out);
 void run_walk(const Params& params, const ControlFactory& control, const std::string& path, std::ostream& out);

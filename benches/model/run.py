@@ -22,6 +22,7 @@ REFERENCE_PS = 5000.0
 TARGET_PS = REFERENCE_PS / 16           # 3.2 GHz
 MEDIUM_CODES = (60, 68)
 FINE_CODES = (16, 48)
+RAMP_SHIFTS = (0.0, 0.2, 0.4, 0.6, 0.8)  # DCDL offset moves, in DCDL steps
 
 # Ring period at medium 64, fine 32 by process, 10% above the typical figures, only to size
 # the transients: a guess that is too long costs time, one that is too short fails the window.
@@ -591,14 +592,22 @@ def model_figures(bench, params, folder):
     printed.append(("lock_worst_n", worst))
     figures = scenario(["bandwidth"])
     printed.append(("track_bw_mhz", number(figures, "track_bw_mhz", "bandwidth")))
-    figures = scenario(["ramp"])
+
+    # Both ramps at every N, with the DCDL offset moved across one of its steps, which moves
+    # where the stored T0 falls within a step. The unmoved runs give the ramp rows.
+    ramps = {}
+    for kind in ("ramp", "ramp_hot"):
+        for n in range(14, 19):
+            for shift in RAMP_SHIFTS:
+                ramps[kind, n, shift] = scenario([kind, str(n), f"{shift:g}"])
+    figures = ramps["ramp", 16, 0.0]
     for name in ("ramp_t1t0_ps", "ramp_lock_losses", "ramp_carries"):
         printed.append((name, number(figures, name, "ramp")))
 
     # Lock at 125 C, then to -40 C and back, at every N
     hot = {}
     for n in range(14, 19):
-        figures = scenario(["ramp_hot", str(n)])
+        figures = ramps["ramp_hot", n, 0.0]
         hot[n] = number(figures, "ramp_hot_t1t0_ps", f"ramp_hot {n}")
         printed.append((f"ramp_hot_t1t0_ps_n{n}", hot[n]))
         for name in ("lock_losses", "dcdl_carries"):
@@ -608,6 +617,7 @@ def model_figures(bench, params, folder):
             printed += [(f"ramp_hot_dcdl_coarse_{end}_n{n}", coarse), (f"ramp_hot_dcdl_fine_{end}_n{n}", fine)]
     worst = max(hot, key=hot.get)
     printed += [("ramp_hot_t1t0_ps", hot[worst]), ("ramp_hot_worst_n", worst)]
+    printed += ramp_sweep(ramps)
     if bench.jitter:
         figures = scenario(["jitter"])
         printed.append(("jitter_ps", number(figures, "jitter_ps", "jitter")))
@@ -616,6 +626,34 @@ def model_figures(bench, params, folder):
                 printed.append((name, number(figures, name, "jitter")))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     bench.runner.cpu_s["model"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return printed
+
+
+def ramp_sweep(ramps):
+    """Losses of lock and the largest sign sum of the shifted ramps, by ramp and N and in all."""
+    printed = []
+    losses = 0
+    largest = None                       # sign sum, ramp, N, shift
+    t1t0 = 0.0
+    for kind in ("ramp", "ramp_hot"):
+        for n in range(14, 19):
+            kind_losses = 0
+            kind_sum = 0
+            for shift in RAMP_SHIFTS:
+                figures = ramps[kind, n, shift]
+                where = f"{kind} {n} {shift:g}"
+                kind_losses += int(number(figures, f"{kind}_lock_losses", where))
+                sign_sum = int(number(figures, f"{kind}_sign_sum", where))
+                kind_sum = max(kind_sum, sign_sum)
+                if largest is None or sign_sum > largest[0]:
+                    largest = (sign_sum, kind, n, shift)
+                t1t0 = max(t1t0, number(figures, f"{kind}_t1t0_ps", where))
+            printed += [(f"sweep_{kind}_lock_losses_n{n}", kind_losses), (f"sweep_{kind}_sign_sum_n{n}", kind_sum)]
+            losses += kind_losses
+    printed += [("ramp_sweep_lock_losses", losses), ("ramp_sweep_sign_sum", largest[0]),
+                ("ramp_sweep_sign_sum_lock_c", 125 if largest[1] == "ramp_hot" else -40),
+                ("ramp_sweep_sign_sum_n", largest[2]), ("ramp_sweep_sign_sum_shift", largest[3]),
+                ("ramp_sweep_t1t0_ps", t1t0)]
     return printed
 
 

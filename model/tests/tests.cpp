@@ -468,6 +468,17 @@ void test_command()
     }
     output = run_tool({sample_path(), "ramp_hot", "13"});
     check("ramp_hot fails for N outside 14 to 18", output.status != 0 && contains(output.err, "14 to 18"), output.err);
+    output = run_tool({sample_path(), "ramp", "16", "1"});
+    check("ramp fails for a DCDL shift of a whole step", output.status != 0 && contains(output.err, "under one step"),
+          output.err);
+
+    // The shifted ramp prints the losses of lock and the largest sign sum in the window
+    output = run_tool({sample_path(), "ramp", "17", "0.5"});
+    auto shifted = printed(output.out);
+    check("ramp 17 0.5 on the sample prints its losses and sign sum", output.status == 0
+              && shifted["ramp_lock_losses"].size() == 1 && shifted["ramp_sign_sum"].size() == 1
+              && shifted["ramp_sign_sum"][0] >= 1 && shifted["ramp_sign_sum"][0] <= 64,
+          output.out + output.err);
 
     std::string fast = edited_sample("bands_too_fast.params", "period_ps.", "");
     {

@@ -103,8 +103,8 @@ bench's delay runs in the `.ci/run` of commit e818cda), which the fine code alon
 from every start, so `tic_ctrl` carries the fine code into the coarse code at either end and
 makes no T1 decision until the code has settled again. The model takes the DCDL's delay at each
 temperature from the extracted line, and its ramps that lock at 125 C stay within 4.9 ps
-(`ramp_hot_t1_t0` in the table above), but they still lose lock up to twice at some N at the
-slow and fast corners (model, the same run, `ramp_hot_lock_loss`).
+(`ramp_hot_t1_t0` in the table above). With the DCDL's offset moved within a step, the ramps
+that lock at either end lose lock at every corner (`ramp_sweep_lock_loss`, pending).
 
 The transistor loop that CI runs (`benches/loop/first_loop.py`) is still the first one. It drives
 the blocks from the first loop's bench-side logic (`benches/loop/loop_logic.sv`), finds its

@@ -49,15 +49,15 @@ reference low, so `clk_ctl` stops while the ring and `div_half` keep running.
 
 ## Command line
 
-`build/model/rinft_model PARAMS SCENARIO [ARG]` prints `name = value` lines and exits 1 with a
+`build/model/rinft_model PARAMS SCENARIO [ARG ...]` prints `name = value` lines and exits 1 with a
 message on stderr on any error, including a cold start that does not lock.
 
 | scenario | what runs | main figures |
 |---|---|---|
 | `cold N` | enable and N, then start, through the registers, at every temperature point of the file; fails after 10000 reference cycles without lock | `lock_us` (worst, from the enable write to the lock pin), `lock_us.T`, `codes.T` and `dcdl.T` a temperature |
 | `bandwidth` | N = 16 at 27 C, locked and settled for 20 us, then 16 steps of the ring period | `track_bw_linear_mhz`, `track_bw_step_mhz`, `track_bw_mhz` (the larger) |
-| `ramp` | N = 16, locked at -40 C, then -40 to 125 C and back in 2 ms | `ramp_t1t0_ps` (largest \|T1 - T0\| of every injected cycle after lock), `ramp_lock_losses`, `ramp_carries` |
-| `ramp_hot N` | locked at 125 C, then 125 to -40 C and back in 2 ms | `ramp_hot_t1t0_ps`, `ramp_hot_lock_losses`, `ramp_hot_carries`, `ramp_hot_dcdl_carries` (coarse DCDL steps), `ramp_hot_dcdl_start`, `_turn` and `_end` (DCDL code at lock, at -40 C and at the end), `ramp_hot_dcdl_fine_range` |
+| `ramp [N [SHIFT]]` | N (16 if not given), locked at -40 C, then -40 to 125 C and back in 2 ms, the DCDL offset moved by SHIFT of its fine step (0 if not given, under 1) at every temperature point | `ramp_t1t0_ps` (largest \|T1 - T0\| of every injected cycle after lock), `ramp_lock_losses`, `ramp_sign_sum` (largest \|ups - downs\| in the lock detector's window while the lock flag is set), `ramp_first_loss_us` (from the start of the ramp, or `none`), `ramp_carries` |
+| `ramp_hot N [SHIFT]` | locked at 125 C, then 125 to -40 C and back in 2 ms, SHIFT as for `ramp` | `ramp_hot_t1t0_ps`, `ramp_hot_lock_losses`, `ramp_hot_sign_sum`, `ramp_hot_first_loss_us`, `ramp_hot_carries`, `ramp_hot_dcdl_carries` (coarse DCDL steps), `ramp_hot_dcdl_start`, `_turn` and `_end` (DCDL code at lock, at -40 C and at the end), `ramp_hot_dcdl_fine_range` |
 | `jitter` | N = 16 at 27 C, 32768 reference cycles recorded while the die warms at the ramp rate | `jitter_ps`, `jitter_ring_ps`, `jitter_reference_ps`, `jitter_dac_ps`, `jitter_bangbang_ps`, `jitter_is_estimate = 1` |
 | `replay FILE` | manual start from given codes and T1 - T0 | `t1t0.K = TIME_NS T1T0_PS COMPARED MEDIUM FINE` for every count cycle |
 | `walk FILE` | as `replay`, but the DCDL search and the medium gear are skipped by a preloaded acquisition | `walk_start_ns`, then the `t1t0.K` lines from the preload |
@@ -189,7 +189,9 @@ their closed forms, a sign loop of known gain in Gaussian noise against its line
 bandwidth, parameter files with a missing, unknown or garbled key, and a file whose bands all
 miss the target, which must fail the calibration. The comparator's sign must also follow the
 DCDL's delay at 125 C, and `ramp_hot 14` on the sample must carry the DCDL code once and keep
-T1 - T0 within 8 ps. For the DCDL code of `cold`, its delay must
+T1 - T0 within 8 ps. `ramp 17 0.5` must print its losses and a sign sum of 1 to 64, and a shift
+of a whole step must fail. The sign sum is read from the lock detector's `ups` and `filled`,
+which `rinft_ctrl.vlt` opens for reading. For the DCDL code of `cold`, its delay must
 lie within one fine step of the stored T0 at the printed codes, and the ports must agree with
 register 0x3. For the walk, a deposit must
 reach the ports at once, a walk at balance must reverse on its first two single steps, 30 to

@@ -69,8 +69,43 @@ times were not traced. A drifting DCDL also brings out a loss in the logic bench
 with the drift of `dcdl_drift.params` in `nominal.params`, `temperature_ramp` lost lock at
 41.8 C, 1.44 us after a medium carry, with the old and with the new `tic_ctrl` (hand runs of
 the logic bench on a copy of `nominal.params` with that drift, model). The other logic cases
-therefore keep a DCDL that does not drift, and `dcdl_drift_hot_start` holds the carry
-(`ramp_hot_lock_loss` in `signoff/pending`).
+therefore keep a DCDL that does not drift, and `dcdl_drift_hot_start` holds the carry. The
+losses are traced in the next note.
+
+## Lock lost where T0 falls within a DCDL step
+
+A loss of lock was found at the slow corner, N = 16, in a ramp locked at -40 C: 667 us into the
+ramp, 1.4 us after a medium carry, the 64-decision sign sum reached 50 against the loss
+threshold of 48, while |T1 - T0| stayed within 4.4 ps. The model's ramps had met no such case,
+and nothing in the model or logic bench moved where T0 falls within a DCDL step.
+
+The model bench now runs both ramps (locked at -40 C and at 125 C) at every N with the DCDL's
+offset moved by 0, 0.2, 0.4, 0.6 and 0.8 of its fine step at every temperature point
+(`rinft_model PARAMS ramp N SHIFT`, `ramp_hot N SHIFT`), and prints the losses and the largest
+sign sum while locked; `ramp_sweep_lock_loss` holds the losses. Before the repair (the model
+bench's loop-model part run by hand on the parameter files of runs before1_tt, before1_slow and
+before1_fast; the ring and DCDL have not changed since):
+
+| corner | losses over the 50 ramps | ramps with a loss | largest sign sum | largest \|T1 - T0\| |
+|---|---|---|---|---|
+| tt | 9 | 9 | 50 | 5.39 ps |
+| slow | 16 | 14 | 50 | 4.50 ps |
+| fast | 12 | 11 | 50 | 4.20 ps |
+
+**Cause.** T1 decisions are made at whichever of the two codes the calibration dithers
+between, so the comparator cannot tell where T1 - T0 lies within one DCDL step: 2.2 to 5.7
+fine units of T1 - T0 over the corners, N = 14 to 18 and temperature (the parameter files'
+`dcdl_fine_ps.T` over N `fine_step_ps.T`). Within that window the signs alternate, and outside
+it they are one-sided. The window always holds the balance point and jumps by a whole step
+when the stored T0 moves to a new pair of codes, as the DCDL's delay drifts against the ring's
+period through the ramp. Traces of the model (a copy of the model printing every T1 decision)
+show two ways to leave the code units outside the window. The first jump after lock finds
+T1 - T0 wherever the acquisition left it in the window (slow, N = 14, shift 0.6: 2 ps out,
+9 us into the ramp). After a carry the single steps end one unit past the window's edge when
+the last step is taken on a decision made at the dither's far code, and the carry's settling
+can move the stored pair by a code at the same time (slow, N = 18, shift 0, 452.4 us: the
+steps ended at fine 27, and the signs alternated again only at 29). At F = 5
+each unit outside then costs 32 one-sided decisions, and the window loses lock at 56 of 64.
 
 ## Ring-domain counter at the fastest band
 
