@@ -338,3 +338,9 @@ is missed; *risk* means a row can be missed at some corner, temperature or contr
      - misses ``ramp_hot_t1_t0``
      - The fine code carries into the coarse code, calibrating until settled.
      - ``ramp_hot_t1_t0``, ``dcdl_drift_hot_start``, ``tic_ctrl`` testbench.
+   * - R33
+     - A carry or a new stored T0 pair leaves the code units outside the comparator's window;
+       the sign sum reaches 50.
+     - misses ``ramp_sweep_lock_loss``
+     - 16 like signs in the tracking gear fall back to single steps.
+     - ``ramp_sweep_lock_loss``, ``temperature_ramp_dcdl_drift``, ``tracker_tb``.

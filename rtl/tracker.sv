@@ -39,32 +39,43 @@ module tracker #(
   // ends the single steps too early.
   localparam logic [1:0] CARRY_SETTLE = SETTLE_DECISIONS > 2 ? 2'(SETTLE_DECISIONS) : 2'd2;
 
+  // The comparator cannot tell where T1 - T0 lies within one DCDL step (2.2 to 5.7 fine units
+  // over the corners, N and temperature), and that window jumps by a step whenever the stored
+  // T0 code moves, so a carry or a jump can leave the code several units outside it. At F = 5
+  // each unit then costs 32 one-sided decisions, and 57 like signs of 64 lose lock, so a run
+  // of 16 like signs in the tracking gear falls back to single steps until the next reversal.
+  // Well inside the window the signs alternate with the DCDL's dither.
+  localparam logic [4:0] RUN_LENGTH = 5'd16;
+
   logic [6:0] medium_state;
   logic [5:0] fine_state;
   logic [4:0] fraction;
   logic [4:0] step;
-  logic       after_carry;              // single steps until the next reversal
+  logic       walk;                     // single steps until the next reversal
   logic       running;                  // presets loaded and enabled
   logic       last_up;
   logic       have_last;
   logic [1:0] settle_count;             // decisions still to be ignored
+  logic [4:0] run;                      // like signs in a row in the tracking gear
 
   logic [6:0] medium_next;
   logic [5:0] fine_next;
   logic [4:0] fraction_next;
   logic [4:0] step_next;
-  logic       after_carry_next;
+  logic       walk_next;
   logic [1:0] gear_next;
   logic       fine_move;
   logic       carry;
   logic       saturated;                // a carry asked for with medium at its end
   logic [4:0] move;                     // fine units to move in the direction of up
+  logic [4:0] run_next;
 
   logic up;
   logic reversal;
 
   assign up       = t1_early;
   assign reversal = have_last && (up != last_up);
+  assign run_next = (run != 5'd0 && up != last_up) ? 5'd1 : run + 1'b1;
 
   // NEXT CODE
   always_comb begin
@@ -72,7 +83,7 @@ module tracker #(
     fine_next        = fine_state;
     fraction_next    = fraction;
     step_next        = step;
-    after_carry_next = after_carry;
+    walk_next        = walk;
     gear_next        = gear;
     fine_move        = 1'b0;
     carry            = 1'b0;
@@ -103,14 +114,14 @@ module tracker #(
           gear_next = GEAR_SINGLE;
       end
 
-      // The reversal that ends the single steps after a carry takes no step.
+      // The reversal that ends the single steps after a carry or a run takes no step.
       // Stepping back would leave the code one unit behind under a drift, and
       // the 16 decisions the fraction then needs pile up in the sign sum.
       GEAR_SINGLE: begin
-        fine_move = !(after_carry && reversal);
+        fine_move = !(walk && reversal);
         if (reversal)
-          after_carry_next = 1'b0;
-        if (!after_carry_next && locked && !hold_acquire) begin
+          walk_next = 1'b0;
+        if (!walk_next && locked && !hold_acquire) begin
           gear_next     = GEAR_TRACK;
           fraction_next = FRACTION_MID;
         end
@@ -119,6 +130,10 @@ module tracker #(
       GEAR_TRACK:
         if (!locked || hold_acquire) begin
           gear_next = GEAR_SINGLE;
+          fine_move = 1'b1;
+        end else if (run_next == RUN_LENGTH) begin
+          gear_next = GEAR_SINGLE;
+          walk_next = 1'b1;
           fine_move = 1'b1;
         end else if (up) begin
           fraction_next = fraction + 1'b1;
@@ -146,7 +161,7 @@ module tracker #(
           fine_next        = FINE_MID;
           fraction_next    = FRACTION_MID;
           step_next        = 5'd1;
-          after_carry_next = 1'b1;
+          walk_next        = 1'b1;
           gear_next        = GEAR_SINGLE;
         end else begin
           saturated     = 1'b1;
@@ -167,11 +182,12 @@ module tracker #(
       fine_state   <= 6'd0;
       fraction     <= FRACTION_MID;
       step         <= FIRST_STEP;
-      after_carry  <= 1'b0;
+      walk         <= 1'b0;
       gear         <= GEAR_MEDIUM;
       last_up      <= 1'b0;
       have_last    <= 1'b0;
       settle_count <= 2'd0;
+      run          <= 5'd0;
       stuck        <= 1'b0;
     end else if (!enable || !running) begin
       running      <= enable;
@@ -179,11 +195,12 @@ module tracker #(
       fine_state   <= fine_preset;
       fraction     <= FRACTION_MID;
       step         <= single_start ? 5'd1 : FIRST_STEP;
-      after_carry  <= 1'b0;
+      walk         <= 1'b0;
       gear         <= single_start ? GEAR_SINGLE : GEAR_MEDIUM;
       last_up      <= 1'b0;
       have_last    <= 1'b0;
       settle_count <= 2'd0;
+      run          <= 5'd0;
       stuck        <= 1'b0;
     end else if (fine_load) begin
       // Medium code, gear and fraction are kept, and a decision at this edge is dropped
@@ -199,10 +216,11 @@ module tracker #(
         fine_state   <= fine_next;
         fraction     <= fraction_next;
         step         <= step_next;
-        after_carry  <= after_carry_next;
+        walk         <= walk_next;
         gear         <= gear_next;
         last_up      <= up;
         have_last    <= 1'b1;
+        run          <= (gear == GEAR_TRACK && gear_next == GEAR_TRACK) ? run_next : 5'd0;
         if (carry)
           settle_count <= CARRY_SETTLE;
         else if (medium_next != medium_state)

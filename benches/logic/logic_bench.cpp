@@ -882,6 +882,7 @@ int main(int argc, char **argv) {
       {"false_lock_beyond_capture", reach, folder + "/beyond_capture.params", 16},
       {"temperature_ramp", ramp, folder + "/nominal.params", 0},
       {"temperature_ramp_slow_settle", ramp, folder + "/slow_settle.params", 0},
+      {"temperature_ramp_dcdl_drift", ramp, folder + "/ramp_drift.params", 0},
       {"dcdl_drift_hot_start", drift, folder + "/dcdl_drift.params", 0},
       {"lock_loss_dac_end", end, folder, 0},
       {"reference_return", outage, folder, 0},

@@ -480,6 +480,14 @@ void test_command()
               && shifted["ramp_sign_sum"][0] >= 1 && shifted["ramp_sign_sum"][0] <= 64,
           output.out + output.err);
 
+    // On the sample this ramp lost lock once, with a sign sum of 50, while the tracking gear
+    // answered a one-sided run at 32 decisions a unit
+    output = run_tool({sample_path(), "ramp", "14"});
+    auto kept = printed(output.out);
+    check("ramp 14 on the sample keeps lock", output.status == 0 && kept["ramp_lock_losses"] == std::vector<double>{0}
+              && kept["ramp_sign_sum"].size() == 1 && kept["ramp_sign_sum"][0] <= 48,
+          output.out + output.err);
+
     std::string fast = edited_sample("bands_too_fast.params", "period_ps.", "");
     {
         std::ofstream file(fast, std::ios::app);

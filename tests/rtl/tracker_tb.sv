@@ -99,6 +99,22 @@ module tracker_tb;
     enable = 1'b1;
   endtask
 
+  // From medium 64 fine 32 to the tracking gear at medium 65: medium steps, halving and single
+  // steps, then the lock flag
+  task automatic decide_to_tracking();
+    decide(1);
+    decide(0);
+    for (int k = 0; k < 4; k++) decide(k % 2 == 0);
+    locked = 1'b1;
+    decide(1);
+    check(gear == GEAR_TRACK, "not in the tracking gear");
+  endtask
+
+  task automatic enter_tracking();
+    preset(64, 32, 0);
+    decide_to_tracking();
+  endtask
+
   // Medium and fine codes in fine units
   function automatic int position();
     return medium_code * FINE_PER_MEDIUM + fine_code;
@@ -231,18 +247,17 @@ module tracker_tb;
     expect_codes(64, 32, GEAR_MEDIUM, "load while disabled");
     enable = 1'b1;
     @(negedge clk);
-    decide(1);
-    decide(0);
-    for (int k = 0; k < 4; k++) decide(k % 2 == 0);
-    locked = 1'b1;
-    decide(1);
-    check(gear == GEAR_TRACK, "not in the tracking gear");
+    decide_to_tracking();
     begin
       int medium_before;
       medium_before = medium_code;
       load_fine(5, 1);
       expect_codes(medium_before, 5, GEAR_TRACK, "load with a decision at the same edge");
-      decide_many(1, 40);
+      // 20 net over 40 decisions, no run of 16 like signs
+      repeat (10) begin
+        decide_many(1, 3);
+        decide(0);
+      end
       check(medium_code == medium_before && fine_code == 6 && gear == GEAR_TRACK,
             $sformatf("tracking after the load: medium %0d fine %0d gear %0d", medium_code, fine_code, gear));
       freeze = 1'b1;
@@ -275,38 +290,51 @@ module tracker_tb;
     expect_codes(70, 20, GEAR_MEDIUM, "medium gear without it");
     end_case("single_start");
 
-    // In the tracking gear the fine code moves once per 32 net decisions
+    // In the tracking gear the fine code follows the net of the decisions, a unit per 32
     begin_case();
-    preset(64, 32, 0);
-    decide(1);
-    decide(0);
-    for (int k = 0; k < 4; k++) decide(k % 2 == 0);
-    locked = 1'b1;
-    decide(1);
-    check(gear == GEAR_TRACK, "not in the tracking gear");
+    enter_tracking();
     last_fine = fine_code;
     for (int k = 0; k < 40; k++) decide(k % 2);
     check(fine_code == last_fine, "alternating signs moved the fine code");
     for (int direction = 1; direction >= 0; direction--) begin
-      moves = 0;
-      since_move = 0;
+      int first_fine;
+      first_fine = fine_code;
       last_fine = fine_code;
-      repeat (120) begin
-        decide(direction);
-        since_move++;
-        if (fine_code != last_fine) begin
-          check(fine_code == (direction ? last_fine + 1 : last_fine - 1), "fine moved by more than one");
-          if (moves > 0)
-            check(since_move == 32, $sformatf("fine moved after %0d decisions", since_move));
-          moves++;
-          since_move = 0;
-          last_fine = fine_code;
-        end
+      // Three like signs and one unlike, 64 net over 128 decisions
+      for (int k = 0; k < 128; k++) begin
+        decide(k % 4 == 3 ? !direction : direction);
+        check(int'(fine_code) - last_fine <= 1 && last_fine - int'(fine_code) <= 1, "fine moved by more than one");
+        last_fine = fine_code;
       end
-      check(moves >= 3, $sformatf("only %0d fine moves in 120 decisions", moves));
+      check(fine_code == (direction ? first_fine + 2 : first_fine - 2),
+            $sformatf("fine moved from %0d to %0d on 64 net decisions", first_fine, fine_code));
       check(gear == GEAR_TRACK && medium_code == 65, "left the tracking gear");
     end
     end_case("tracking_fraction");
+
+    // A run of 16 like signs in the tracking gear falls back to single steps until the next
+    // reversal, which takes no step; 15 leave the fraction to act
+    for (int direction = 1; direction >= 0; direction--) begin
+      begin_case();
+      enter_tracking();
+      for (int k = 0; k < 8; k++) decide(k % 2);
+      last_fine = fine_code;
+      decide(!direction);
+      decide_many(direction, 15);
+      check(gear == GEAR_TRACK && fine_code == last_fine,
+            $sformatf("15 like signs: fine %0d from %0d, gear %0d", fine_code, last_fine, gear));
+      decide(direction);
+      expect_codes(65, direction ? last_fine + 1 : last_fine - 1, GEAR_SINGLE, "the 16th like sign");
+      decide_many(direction, 3);
+      expect_codes(65, direction ? last_fine + 4 : last_fine - 4, GEAR_SINGLE, "single steps");
+      decide(!direction);
+      expect_codes(65, direction ? last_fine + 4 : last_fine - 4, GEAR_TRACK, "reversal returns to tracking");
+      decide_many(direction, 15);
+      check(gear == GEAR_TRACK && fine_code == (direction ? last_fine + 4 : last_fine - 4),
+            "15 like signs after the return left the tracking gear");
+      locked = 1'b0;
+      end_case(direction ? "tracking_run_up" : "tracking_run_down");
+    end
 
     // Carry at the top of the fine DAC in acquisition, then single steps, never halving. The
     // two decisions right after the carry are ignored, even reversals, and the reversal that
@@ -381,7 +409,7 @@ module tracker_tb;
         decide(direction);
         moves++;
       end
-      check(moves == (direction ? 16 : 17), $sformatf("carry after %0d decisions", moves));
+      check(moves == 16, $sformatf("carry after %0d decisions", moves));
       expect_codes(direction ? 66 : 64, 32, GEAR_SINGLE, "carry");
       decide_many(!direction, 2);
       expect_codes(direction ? 66 : 64, 32, GEAR_SINGLE, "two decisions after the carry ignored");

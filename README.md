@@ -93,7 +93,7 @@ loop model (`model/`) runs it, Verilated, around an event simulation of the ring
 comparator whose parameters the `model` bench measures from the blocks at each corner. The
 `logic` bench closes its cases around that model: cold starts at every N, calibrations that
 cannot succeed (a control word of 19, a ring whose reach ends short of the target, a target
-beyond the capture range), the temperature ramp with carries at both fine ends, a hot start
+beyond the capture range), the temperature ramp with carries at both fine ends (with a flat and with a drifting DCDL), a hot start
 whose DCDL code must carry as the die cools, loss of lock at a DAC end, a reference outage and
 a restart through the registers. The tracker ignores the two T1 decisions after a carry,
 because the product's tuning currents still settle in 4 to 7 ns (the logic notes in
@@ -103,8 +103,11 @@ bench's delay runs in the `.ci/run` of commit e818cda), which the fine code alon
 from every start, so `tic_ctrl` carries the fine code into the coarse code at either end and
 makes no T1 decision until the code has settled again. The model takes the DCDL's delay at each
 temperature from the extracted line, and its ramps that lock at 125 C stay within 4.9 ps
-(`ramp_hot_t1_t0` in the table above). With the DCDL's offset moved within a step, the ramps
-that lock at either end lose lock at every corner (`ramp_sweep_lock_loss`, pending).
+(`ramp_hot_t1_t0` in the table above). Where the stored T0 falls within a DCDL step decides how
+far a carry, or a new stored pair of codes, leaves T1 - T0 from the comparator's window, so
+both ramps also run at every N with the DCDL's offset moved within a step; after 16 like signs
+the tracking gear takes single steps until the next reversal, and none of these ramps loses
+lock (`ramp_sweep_lock_loss`).
 
 The transistor loop that CI runs (`benches/loop/first_loop.py`) is still the first one. It drives
 the blocks from the first loop's bench-side logic (`benches/loop/loop_logic.sv`), finds its

@@ -75,7 +75,9 @@ T1 - T0 by N dF / 32 at F = 5. Its pole is -ln(1 - gain step) fd / 2 pi, with fd
 decision rate counted in the run. For the step response we note that the DCDL code storing T0
 dithers between the two codes around it, so T1 decisions alternate and the loop stands still
 anywhere within one DCDL step. Each step therefore spans one DCDL step and four fine steps,
-the loss threshold is raised through `lockcfg` so that the tracking gear holds, and the error
+the loss threshold is raised through `lockcfg` so that the lock flag, and with it the tracking
+gear, holds (after 16 like signs the tracker takes single steps until the next reversal, as it
+does in the product), and the error
 against the settled value is averaged over the 16 steps. The bandwidth is 1/(2 pi tau), tau
 being the time to 1/e.
 
@@ -137,7 +139,7 @@ deposits follow, each made right after the clock edge that entered the state:
 | state entered | deposit |
 |---|---|
 | 5, pull-in | sequencer `timer` = `pull_in_cycles` - 1 |
-| 6, DCDL search | sequencer `state` = 7; tic_ctrl `start_q` = 1, `searching` = 0, `done` = 1, `coarse`, `fine` = `dcdl_fine`, `arm_t1` = 0; tracker `running` = 1, `medium_state`, `fine_state`, `gear`, `step`, `fraction` = 16, `after_carry` = 0, `have_last` = 0, `settle_count` = 0 |
+| 6, DCDL search | sequencer `state` = 7; tic_ctrl `start_q` = 1, `searching` = 0, `done` = 1, `coarse`, `fine` = `dcdl_fine`, `arm_t1` = 0; tracker `running` = 1, `medium_state`, `fine_state`, `gear`, `step`, `fraction` = 16, `walk` = 0, `run` = 0, `have_last` = 0, `settle_count` = 0 |
 
 The first cycle after the second deposit therefore calibrates the DCDL, and the first T1
 decision is taken on the cycle after it, so the codes first move three logic cycles (30 ns)
@@ -206,17 +208,19 @@ missing key, `dcdl_fine` = 32 or `gear` = 2 must fail naming the key.
 loop-closing notes and the README's results table, not a measurement. Its DCDL's delay grows
 12.5 % from -40 to 125 C, a little more than the extracted line's (about 10 %, the model bench's delay runs in the
 `.ci/run` of commit e818cda). On it, with `rtl/*.sv` as
-committed with the DCDL carry, the command line gave:
+committed with the tracking gear's fall-back to single steps after 16 like signs, the command
+line gave:
 
 | scenario | figure |
 |---|---|
 | `cold 14` to `cold 18` | `lock_us` 9.61, 9.59, 9.61, 10.81, 10.93 |
-| `bandwidth` | linearised 0.131 MHz, step 0.083 MHz, `track_bw_mhz` 0.131 |
-| `ramp` | `ramp_t1t0_ps` 6.28, `ramp_carries` 23, `ramp_lock_losses` 0 |
-| `ramp_hot 14`, `16`, `18` | `ramp_hot_t1t0_ps` 6.88, 6.59, 6.42, one DCDL carry each |
-| `jitter` | `jitter_ps` 0.386 (ring 0.129, reference 0.014, DAC 0.084, bang-bang 0.353) |
+| `bandwidth` | linearised 0.131 MHz, step 0.419 MHz, `track_bw_mhz` 0.419 |
+| `ramp` | `ramp_t1t0_ps` 6.12, `ramp_carries` 23, `ramp_lock_losses` 0, `ramp_sign_sum` 32 |
+| `ramp 14` | `ramp_lock_losses` 0, `ramp_sign_sum` 22 |
+| `ramp_hot 14`, `16`, `18` | `ramp_hot_t1t0_ps` 6.66, 6.50, 6.36, one DCDL carry each, no loss |
+| `jitter` | `jitter_ps` 0.416 (ring 0.129, reference 0.014, DAC 0.084, bang-bang 0.386) |
 
-The ramp keeps lock through all its carries at the reset value of `lockcfg` (loss threshold
+The ramps keep lock through all their carries at the reset value of `lockcfg` (loss threshold
 48 on the 64-decision sign sum). The sample's balance lies at T1 - T0 = 2.8 ps
 (`comparator_offset_ps` + `injection_extra_ps`), which the ramp figures include.
 

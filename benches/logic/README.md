@@ -26,6 +26,7 @@ reach phase alignment or a later state.
 | `false_lock_beyond_capture` | `beyond_capture`, N = 16 | the same with 16.4 ps short, beyond the select pulse's pull, where the comparator's signs follow the ring's slips and nearly balance |
 | `temperature_ramp` | `nominal`, N = 16 | -40 to 125 C and back in 2 ms after lock at -40 C: carries both ways, every other code change a single fine step, no fine step in the two decisions after a carry and then a fine step at every decision until the first step back, bank unchanged, lock pin never dropped |
 | `temperature_ramp_slow_settle` | `slow_settle`, N = 16 | the same, with tuning currents that settle as slowly as the model bench measures them at the slow corner (4.6 and 7.5 ns) |
+| `temperature_ramp_dcdl_drift` | `ramp_drift`, N = 16 | the same, with the DCDL of `dcdl_drift`, whose stored T0 moves to new pairs of codes through the ramp |
 | `dcdl_drift_hot_start` | `dcdl_drift`, N = 16 | lock at 125 C, then to -40 C and back in 2 ms with a DCDL that grows 12.5 % over the range: the DCDL code carries from fine 31 into the next coarse code at fine 21 (or from 0 at fine 10), never changes its coarse code otherwise, \|T1 - T0\| stays within 8 ps while locked and the lock pin never drops |
 | `lock_loss_dac_end` | `dac_end`, N = 16 | -40 to 125 C in 4 ms: lock held until medium and fine are both 0, dropped within 100 ns of that, and at 125 C still lost with lock lost set and the codes at 0 |
 | `reference_return` | `nominal`, N = 18 | reference stopped for 2 us after lock at -40 C, back at 125 C: lock pin low within four halved prescaler cycles of the last logic clock edge, reference lost in status, then the medium search with the bank kept, a count within 64 M / (4 N) of 64 M before phase alignment, and lock within 20 us of the return |

@@ -104,8 +104,32 @@ T1 - T0 wherever the acquisition left it in the window (slow, N = 14, shift 0.6:
 9 us into the ramp). After a carry the single steps end one unit past the window's edge when
 the last step is taken on a decision made at the dither's far code, and the carry's settling
 can move the stored pair by a code at the same time (slow, N = 18, shift 0, 452.4 us: the
-steps ended at fine 27, and the signs alternated again only at 29). At F = 5
-each unit outside then costs 32 one-sided decisions, and the window loses lock at 56 of 64.
+steps ended at fine 27, and the signs alternated again only at 29). At F = 5 each unit
+outside then costs 32 one-sided decisions, and the window loses lock at 57 like signs of 64.
+
+**Fix.** In the tracking gear a run of 16 like signs falls back to single steps until the next
+reversal, which takes no step, as after a carry; then the gear returns with the fraction at
+mid-range. Well inside the window the signs alternate with the dither, so the rule acts
+where the code has left it. The same parameter files gave (the model bench's loop-model
+part by hand, as before the repair):
+
+| corner | losses | largest sign sum | largest \|T1 - T0\| | `ramp_t1t0_ps` | `ramp_hot_t1t0_ps` | `track_bw_mhz` |
+|---|---|---|---|---|---|---|
+| tt | 0 | 32 | 4.93 ps | 4.58 (4.63 before) | 4.84 (4.89) | 0.379 (0.098) |
+| slow | 0 | 32 | 4.32 ps | 3.58 (4.02) | 4.16 (4.22) | 0.379 (0.153) |
+| fast | 0 | 24 | 4.01 ps | 2.83 (2.90) | 3.65 (4.16) | 0.379 (0.263) |
+
+The tracking bandwidth is now the step response's, 16 decisions and a few single steps, and
+stays under the 2 MHz limit. Runs of 12, 20 and 24 also lost no lock, with largest sign sums of
+24, 38 and 44 (hand sweeps of the same files, a copy of the model with `RUN_LENGTH` changed);
+16 leaves a margin of 16 under the threshold. The model's jitter estimate at tt rose from 0.474
+to 0.522 ps rms (bang-bang part 0.273 to 0.349 ps), against the 6 ps limit and the 4 ps stretch,
+and took 0.51 to 0.52 ps with every run length tried. In the logic bench the largest
+|T1 - T0| after lock at N = 18 rose from 4.73 to 5.35 ps, and the ramps moved by under 0.1 ps.
+The cold ramp with the DCDL of `dcdl_drift.params` (new case `temperature_ramp_dcdl_drift`)
+lost lock 1.44 us after a medium carry on the old tracker and keeps it now. The loop bench's
+starts write gear override 1 or 3, which keep the tracker out of the tracking gear, so the
+rule does not act in its runs or in the model's replays that `model_agreement` compares.
 
 ## Ring-domain counter at the fastest band
 
