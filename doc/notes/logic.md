@@ -111,7 +111,8 @@ outside then costs 32 one-sided decisions, and the window loses lock at 57 like 
 reversal, which takes no step, as after a carry; then the gear returns with the fraction at
 mid-range. Well inside the window the signs alternate with the dither, so the rule acts
 where the code has left it. The same parameter files gave (the model bench's loop-model
-part by hand, as before the repair):
+part by hand, as before the repair; the model bench in the `.ci/run` of commit 8139f94 gave the
+same figures):
 
 | corner | losses | largest sign sum | largest \|T1 - T0\| | `ramp_t1t0_ps` | `ramp_hot_t1t0_ps` | `track_bw_mhz` |
 |---|---|---|---|---|---|---|
