@@ -94,7 +94,6 @@ public:
         root->rinft_ctrl__DOT__track__DOT__step = static_cast<uint8_t>(preload.step & 0x1f);
         root->rinft_ctrl__DOT__track__DOT__fraction = fraction_mid;
         root->rinft_ctrl__DOT__track__DOT__walk = 0;
-        root->rinft_ctrl__DOT__track__DOT__run = 0;
         root->rinft_ctrl__DOT__track__DOT__have_last = 0;
         root->rinft_ctrl__DOT__track__DOT__settle_count = 0;
     }

@@ -122,7 +122,7 @@ module tracker_tb;
 
   // TESTS
   initial begin
-    int moves, since_move, last_fine, carries_up, carries_down, worst;
+    int moves, last_fine, carries_up, carries_down, worst;
 
     $timeformat(-9, 1, " ns", 0);
 

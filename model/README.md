@@ -139,7 +139,7 @@ deposits follow, each made right after the clock edge that entered the state:
 | state entered | deposit |
 |---|---|
 | 5, pull-in | sequencer `timer` = `pull_in_cycles` - 1 |
-| 6, DCDL search | sequencer `state` = 7; tic_ctrl `start_q` = 1, `searching` = 0, `done` = 1, `coarse`, `fine` = `dcdl_fine`, `arm_t1` = 0; tracker `running` = 1, `medium_state`, `fine_state`, `gear`, `step`, `fraction` = 16, `walk` = 0, `run` = 0, `have_last` = 0, `settle_count` = 0 |
+| 6, DCDL search | sequencer `state` = 7; tic_ctrl `start_q` = 1, `searching` = 0, `done` = 1, `coarse`, `fine` = `dcdl_fine`, `arm_t1` = 0; tracker `running` = 1, `medium_state`, `fine_state`, `gear`, `step`, `fraction` = 16, `walk` = 0, `have_last` = 0, `settle_count` = 0 |
 
 The first cycle after the second deposit therefore calibrates the DCDL, and the first T1
 decision is taken on the cycle after it, so the codes first move three logic cycles (30 ns)

@@ -124,11 +124,15 @@ The tracking bandwidth is now the step response's, 16 decisions and a few single
 stays under the 2 MHz limit. Runs of 12, 20 and 24 also lost no lock, with largest sign sums of
 24, 38 and 44 (hand sweeps of the same files, a copy of the model with `RUN_LENGTH` changed);
 16 leaves a margin of 16 under the threshold. The model's jitter estimate at tt rose from 0.474
-to 0.522 ps rms (bang-bang part 0.273 to 0.349 ps), against the 6 ps limit and the 4 ps stretch,
-and took 0.51 to 0.52 ps with every run length tried. In the logic bench the largest
-|T1 - T0| after lock at N = 18 rose from 4.73 to 5.35 ps, and the ramps moved by under 0.1 ps.
-The cold ramp with the DCDL of `dcdl_drift.params` (new case `temperature_ramp_dcdl_drift`)
-lost lock 1.44 us after a medium carry on the old tracker and keeps it now. The loop bench's
+to 0.522 ps rms (bang-bang part 0.273 to 0.349 ps; `rinft_model jitter` by hand on the file of
+run before1_tt, and 0.522 in the `.ci/run` of commit 8139f94), against the 6 ps limit and the
+4 ps stretch, and took 0.51 to 0.52 ps with every run length tried. In the logic bench (hand
+runs on the old and the new tracker, logic in the model) the largest |T1 - T0| after lock at
+N = 18 rose from 4.73 to 5.35 ps, and the ramps moved by under 0.1 ps. The cold ramp with the
+DCDL of `dcdl_drift.params` and the nominal comparator (new case `temperature_ramp_dcdl_drift`)
+lost lock 1.44 us after a medium carry on the old tracker and keeps it now, in the same hand
+runs; on `dcdl_drift.params` itself, whose comparator balances near T1 = T0, the old tracker
+kept lock through the cold ramp. The loop bench's
 starts write gear override 1 or 3, which keep the tracker out of the tracking gear, so the
 rule does not act in its runs or in the model's replays that `model_agreement` compares.
 
